@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was raised
+later by reading the plan and the specification. Each finding is listed below with the
+change it caused and the test or run that covers it now. A finding whose test does not
+exist yet says so, and its open item stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the reference chain in the start branch, the calibration input time was
+       R(0) - R(code), which is never positive, so bit 0's boundary (about +16 ps at
+       fast, +40 ps at slow) was never bracketed and no calibrated row could be measured.
+     - high
+     - The reference chain delays the stop branch and a replica of its zero-code path
+       delays the start branch, so the input time rises from zero with the code.
+     - No test yet. The start unit, the reference chain and the calibration command are
+       not built (unbuilt:tool_calibrate and the tdc rows in signoff/pending).
+   * - 2
+     - An 8-bit reference chain of about 1 ps steps only 0.61 to 0.67 ps at fast, so
+       full code falls short of b0 + 15 LSB, the last two stages share a code and the
+       last width collapses.
+     - high
+     - 9 or 10 bits, at most 1 ps a step at slow, full code at least b0 + 15 LSB plus
+       10% at fast, and a run whose target lies past full code fails.
+     - No test yet. The reference chain and `size tdc` are not built
+       (unbuilt:tool_size_tdc).
+   * - 3
+     - An nmos gate load slows a falling node about three times as much as a rising
+       one at slow, so a bank sized on one edge direction lacks range or breaks the
+       2 ps trim step.
+     - high
+     - Two-inverter stages with the bank on the fast stage's inner node, which falls
+       during a conversion. The step is measured for each edge direction.
+     - The stage bench prints the step of each trim bit for a falling and a rising
+       trim node at every corner. Characterisation fixtures for both edges are not
+       built yet (unbuilt:tool_characterise).
+   * - 4
+     - The budgets contradicted each other: the calibration needs 20 to 32
+       conversions, a conversion costs 8 to 22 s, and the sign-off runs did not fit
+       the CI time on 2 cores.
+     - high
+     - Budgets counted in conversions, a lean device count (one multi-finger device per
+       trim bit), partial and pipelined transients, and `make bench`.
+     - The trim bits are single multi-finger devices in the stage. `make bench` is not
+       built yet. The CI time is recorded in each closing note.
+   * - 5
+     - Under a layout fault only nets labelled in the top cell keep their names, so
+       benches that probe inner nodes would lose their vectors and a fault would count
+       as not caught.
+     - high
+     - Every probed net carries a label in the top cell, and a bench fails when a
+       probed name is missing from its netlist.
+     - The stage layout labels s_mid and f_mid beside its ports. The three fault
+       entries and the missing-label test are not built yet
+       (unbuilt:fault_slow_wide, unbuilt:fault_trim_lsb, unbuilt:fault_stage_swapped).
+   * - 6
+     - A sampler stuck at its metastable point, or a measure past the end of the
+       transient, reads between 20% and 80% of vdd and would be taken as a boundary
+       exactly on target.
+     - medium
+     - An unresolved read counts only inside a bracket of at most 0.1 ps, or between
+       adjacent trim codes, whose ends resolved to opposite decisions. Anything else is
+       an error.
+     - No test yet. The calibration command is not built (unbuilt:tool_calibrate).
+   * - 7
+     - With the trim unit bounded only from above, a small unit (0.87 ps at slow)
+       leaves the largest step at 1.74 ps once the LSB load is removed, so the named
+       fault would pass the trim step row.
+     - medium
+     - The mean unit at slow is kept between 1.1 and 1.35 ps and no step exceeds
+       1.6 ps. The first-cut unit of 0.6 um gave 1.12 ps at slow in the schematic run
+       of the stage bench.
+     - No test yet. `size tdc` and the trim_lsb_removed fault are not built
+       (unbuilt:tool_size_tdc, unbuilt:fault_trim_lsb).
+   * - 8
+     - Minimum devices give a stage sigma of about 1.8 ps at fast and 4.9 ps at slow,
+       so the raw LSB at slow needs more trim range than 31 steps of 1.6 ps.
+     - medium
+     - Mismatch, range and step are sized together. The first cut has 6 trim bits.
+     - No test yet. The dnl_mc row needs the calibration (tdc:spec:dnl_mc in
+       signoff/pending), and no sigma has been measured on the drawn stage.
+
+Two lower findings were noted. At ss, 1.08 V and -40 C the trim range needs about 12%
+more codes than at the locked slow corner, which the first-cut bank allows for. The
+bracket-based DNL is about 0.35 LSB at slow by construction, so the full
+characterisation run will report the exact DNL beside it. Neither has a run yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Disposition
+     - Covered by
+   * - 1
+     - In calibration mode both chains start from the same edge, so q only tells
+       whether R(code) - R(0) exceeds an unknown boundary. A die whose delays all scale
+       together gives the same codes, and the loop cannot tell an 11 ps LSB from a
+       26 ps one without a way to measure the reference delays from the ports.
+     - Not built yet. The start unit must sample both chain inputs on a clock
+       asynchronous to cal_edge, with that clock and the results on ports, and a bench
+       must recover one reference delay from the ports alone.
+     - Nothing yet. Open as tdc:spec:lsb and unbuilt:tool_calibrate in signoff/pending.
+   * - 2
+     - The cross-coupled NAND sampler resets itself when its inputs fall. If stop falls
+       while start is still high, a sampler that decided for stop flips to q = 1, and
+       in the other order a good code turns to zeros.
+     - Held in simulation of the drawn stage's schematic. The fix belongs to the start
+       unit, which must hold each chain input high from its rising edge until clear.
+     - The tool test sampler-holds-after-stop-falls, which fails and is listed as a miss
+       in signoff/pending until the start unit holds its edges.
+   * - 3
+     - The decoder has no wordline enable, so a row stays on during precharge and a
+       repeated address gives no new wordline edge.
+     - Not built yet. The decoder needs an enable that gates all 16 wordlines.
+     - Nothing yet. Open under unbuilt:decoder.
+   * - 4
+     - The precharge enable has no defined driver, so an ideal source in the bench can
+       hide the 30 um or more of gate that it switches.
+     - Not built yet. The decoder's description must state the enable's polarity, its
+       pin capacitance and the driver that the precharge bench uses.
+     - Nothing yet. Open under unbuilt:decoder.

@@ -1,0 +1,42 @@
+# leith-vernier
+
+An on-die delay-slack monitor for SRAM read paths on IHP SG13G2. The monitor is a
+16-stage Vernier time-to-digital converter with a binary-weighted trim bank in every
+stage, a start unit and a reference delay chain, calibrated by the loop of the in-situ
+slack monitor paper. Beside it sits a 4-to-16 row decoder with wordline drivers and
+bitline precharge. Both are sized by the Tcl tool in tool/, drawn in xschem and Magic
+Tcl, and signed off after extraction at the three corners of the specification
+(1.08 V to 1.32 V, -40 C to 125 C).
+
+## Set-up
+
+    make         # netlists every schematic and draws every layout into build/
+    make test    # runs the tool's tests
+
+The build needs ngspice, xschem, Magic, netgen and KLayout on PATH, the IHP SG13G2 kit
+in $PDK_ROOT (default /opt/pdk), and tcllib. xschem needs a folder $HOME/.xschem.
+
+## Sign-off
+
+The project is signed off by the `signoff` command, which must be installed on the
+machine:
+
+    signoff run signoff/tdc.toml
+
+Only a run whose last line is SIGNOFF PASS is signed off. Items that are still open
+are listed with their reasons in signoff/pending, and while it holds a row the verdict
+is at best SIGNOFF OPEN. .ci/run builds everything, runs the tests and the sign-off,
+and prints the pending list.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| tool/ | the sizing tool (`tool/vernier`) and its tests |
+| design/ | parameter files of each block |
+| xschem/ | schematics and symbols |
+| layout/ | Magic Tcl layout generators |
+| benches/ | ngspice decks for sign-off |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | test cases, fixtures and fault patches |
+| doc/ | design notes and the design review |
