@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 all:
 
 include xschem/xschem.mk
-include layout/layout.mk
+-include layout/layout.mk
 
 test: build/xschem/vernier_stage.spice
 	$(TCLSH) tool/tests/all.tcl
