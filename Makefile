@@ -13,3 +13,13 @@ test: build/xschem/vernier_stage.spice
 
 clean:
 	rm -rf build
+
+# STAGE BENCH
+# Prints the stage delays, raw LSB and trim bit steps at the three corners.
+# The layout of the stage is not finished, so this runs on the schematic.
+STAGE_VIEW ?= --schematic
+.PHONY: stage-bench
+stage-bench: build/xschem/vernier_stage.spice
+	for corner in typical slow fast; do \
+	    signoff sim signoff/tdc.toml stage --corner $$corner $(STAGE_VIEW) || exit 1; \
+	done

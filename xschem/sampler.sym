@@ -8,7 +8,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -50 -40 50 40 {}
+L 4 -50 -40 50 -40 {}
+L 4 50 -40 50 40 {}
+L 4 50 40 -50 40 {}
+L 4 -50 40 -50 -40 {}
 B 5 -72.5 -22.5 -67.5 -17.5 {name=a dir=in}
 L 4 -70 -20 -50 -20 {}
 T {a} -45 -26 0 0 0.2 0.2 {}

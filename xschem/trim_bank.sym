@@ -8,7 +8,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -70 60 70 {}
+L 4 -60 -70 60 -70 {}
+L 4 60 -70 60 70 {}
+L 4 60 70 -60 70 {}
+L 4 -60 70 -60 -70 {}
 B 5 77.5 -52.5 82.5 -47.5 {name=node dir=inout}
 L 4 80 -50 60 -50 {}
 T {node} 55 -56 0 1 0.2 0.2 {}

@@ -8,7 +8,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -70 -90 70 90 {}
+L 4 -70 -90 70 -90 {}
+L 4 70 -90 70 90 {}
+L 4 70 90 -70 90 {}
+L 4 -70 90 -70 -90 {}
 B 5 -92.5 -72.5 -87.5 -67.5 {name=s_in dir=in}
 L 4 -90 -70 -70 -70 {}
 T {s_in} -65 -76 0 0 0.2 0.2 {}
