@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 all:
 
 include xschem/xschem.mk
--include layout/layout.mk
+include layout/layout.mk
 
 test: build/xschem/vernier_stage.spice
 	$(TCLSH) tool/tests/all.tcl
@@ -15,11 +15,14 @@ clean:
 	rm -rf build
 
 # STAGE BENCH
-# Prints the stage delays, raw LSB and trim bit steps at the three corners.
-# The layout of the stage is not finished, so this runs on the schematic.
-STAGE_VIEW ?= --schematic
-.PHONY: stage-bench
-stage-bench: build/xschem/vernier_stage.spice
-	for corner in typical slow fast; do \
-	    signoff sim signoff/tdc.toml stage --corner $$corner $(STAGE_VIEW) || exit 1; \
-	done
+# Prints the stage delays, raw LSB and trim bit steps at the three corners, on the
+# extracted stage (STAGE_VIEW=--schematic runs it on the schematic instead). The
+# corners run in parallel, each in its own folder.
+STAGE_VIEW ?=
+STAGE_CORNERS := typical slow fast
+.PHONY: stage-bench $(addprefix stage-bench-,$(STAGE_CORNERS))
+stage-bench: $(addprefix stage-bench-,$(STAGE_CORNERS))
+$(addprefix stage-bench-,$(STAGE_CORNERS)): stage-bench-%: build/xschem/vernier_stage.spice build/gds/vernier_stage.gds
+	signoff sim signoff/tdc.toml stage --corner $* $(STAGE_VIEW) --out build/stage/$* > build/stage-$*.txt 2>&1 \
+	    || { cat build/stage-$*.txt >&2; exit 1; }
+	@grep '^stage $*:' build/stage-$*.txt

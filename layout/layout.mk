@@ -1,0 +1,18 @@
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+all: build/gds/vernier_stage.gds
+
+# Magic writes into its working folder, so it runs in build/layout.
+# A Tcl error in batch mode still exits 0, so the script is sourced under catch.
+build/gds/vernier_stage.gds: layout/vernier_stage.tcl layout/batch.tcl design/tdc.params tool/lib/params.tcl
+	mkdir -p build/layout $(@D)
+	rm -f build/layout/vernier_stage.gds
+	cd build/layout && VERNIER_ROOT=$(CURDIR) VERNIER_OUT=$(CURDIR)/build/layout \
+	    VERNIER_GENERATOR=$(CURDIR)/layout/vernier_stage.tcl \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/batch.tcl \
+	    > vernier_stage.log 2>&1 \
+	    || { cat vernier_stage.log >&2; exit 1; }
+	@grep -q '^magic drc: 0$$' build/layout/vernier_stage.log \
+	    || { cat build/layout/vernier_stage.log >&2; echo "$@: layout failed or Magic DRC not clean" >&2; exit 1; }
+	cp build/layout/vernier_stage.gds $@
