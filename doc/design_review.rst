@@ -44,8 +44,12 @@ First review
      - Two-inverter stages with the bank on the fast stage's inner node, which falls
        during a conversion. The step is measured for each edge direction.
      - The stage bench prints the step of each trim bit for a falling and a rising
-       trim node at every corner. Characterisation fixtures for both edges are not
-       built yet (unbuilt:tool_characterise).
+       trim node at every corner, on the extracted stage. `tool/vernier characterise`
+       measures the step of a switched gate load on a falling and on a rising node at
+       each corner, and the model fits gate loads for each edge direction. On the
+       1.0/2.0 um stage a 0.3 um, L 0.22 unit gave 1.64 ps falling and 1.26 ps rising
+       at slow in that run, a ratio of 1.3 at stage level, while per unit of
+       capacitance in the delay window the ratio is about 2.8.
    * - 4
      - The budgets contradicted each other: the calibration needs 20 to 32
        conversions, a conversion costs 8 to 22 s, and the sign-off runs did not fit
@@ -89,8 +93,13 @@ First review
        so the raw LSB at slow needs more trim range than 31 steps of 1.6 ps.
      - medium
      - Mismatch, range and step are sized together. The first cut has 6 trim bits.
-     - No test yet. The dnl_mc row needs the calibration (tdc:spec:dnl_mc in
-       signoff/pending), and no sigma has been measured on the drawn stage.
+     - `tool/vernier characterise` measures the sigma of ts, tf and ts - tf over 30
+       fixed seeds of the kit's mismatch models. For the stage of the params file at
+       the time (1.0/2.0 um chains, 29.4 um slow load, 6-bit bank of 0.3 um x 0.22 um
+       units, schematic netlist) sigma(ts - tf) was 4.95 ps at typical, 8.83 ps at
+       slow and 2.98 ps at fast, larger than the plan's figures because the loads are
+       larger. The model files record it. The dnl_mc row needs the calibration
+       (tdc:spec:dnl_mc in signoff/pending).
 
 Two lower findings were noted. At ss, 1.08 V and -40 C the trim range needs about 12%
 more codes than at the locked slow corner, which the first-cut bank allows for. The

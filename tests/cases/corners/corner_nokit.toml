@@ -1,0 +1,14 @@
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "elsewhere"
+process = "tt"
+vdd = 1.2
+temp = 27
+kit = "nokit"

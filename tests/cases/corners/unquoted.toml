@@ -1,0 +1,7 @@
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = typical
+process = "tt"
+vdd = 1.2
+temp = 27
