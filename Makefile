@@ -14,6 +14,24 @@ test: build/xschem/vernier_stage.spice
 clean:
 	rm -rf build
 
+# REBUILT
+# design/tdc.params and the three schematics are generated and committed. They are
+# rebuilt here from the committed models and the extracted stage, and signoff's
+# [[rebuilt]] check compares them with the committed ones.
+EXTRACTED_MODELS := $(addprefix model/extracted/,typical.tcl slow.tcl fast.tcl)
+all: build/rebuilt/design/tdc.params build/rebuilt/xschem/vernier_stage.sch
+
+build/extracted/vernier_stage.spice: build/gds/vernier_stage.gds build/xschem/vernier_stage.spice
+	signoff extract signoff/tdc.toml vernier_stage
+
+build/rebuilt/design/tdc.params: build/extracted/vernier_stage.spice $(EXTRACTED_MODELS) tool/lib/size.tcl tool/vernier
+	mkdir -p $(@D)
+	tool/vernier size tdc --extracted $< --out $@ > build/rebuilt/size_tdc.txt \
+	    || { cat build/rebuilt/size_tdc.txt >&2; exit 1; }
+
+build/rebuilt/xschem/vernier_stage.sch: design/tdc.params tool/lib/schematics.tcl tool/vernier
+	tool/vernier schematics --out $(@D) > /dev/null
+
 # STAGE BENCH
 # Prints the stage delays, raw LSB and trim bit steps at the three corners, on the
 # extracted stage (STAGE_VIEW=--schematic runs it on the schematic instead). The
@@ -26,3 +44,11 @@ $(addprefix stage-bench-,$(STAGE_CORNERS)): stage-bench-%: build/xschem/vernier_
 	signoff sim signoff/tdc.toml stage --corner $* $(STAGE_VIEW) --out build/stage/$* > build/stage-$*.txt 2>&1 \
 	    || { cat build/stage-$*.txt >&2; exit 1; }
 	@grep '^stage $*:' build/stage-$*.txt
+
+# The sizing report's raw LSB and mean trim unit against the extracted stage bench.
+# The limit catches a factor of 2 or a swapped edge; the errors seen are in doc/tdc.rst.
+SIZE_CHECK_LIMIT := 50
+.PHONY: size-check
+size-check: build/rebuilt/design/tdc.params stage-bench
+	tclsh tool/check_stage.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
+	    $(foreach corner,$(STAGE_CORNERS),build/stage-$(corner).txt)

@@ -84,10 +84,11 @@ First review
        fault would pass the trim step row.
      - medium
      - The mean unit at slow is kept between 1.1 and 1.35 ps and no step exceeds
-       1.6 ps. The first-cut unit of 0.6 um gave 1.12 ps at slow in the schematic run
-       of the stage bench.
-     - No test yet. `size tdc` and the trim_lsb_removed fault are not built
-       (unbuilt:tool_size_tdc, unbuilt:fault_trim_lsb).
+       1.6 ps, and `size tdc` prints the largest step with bit 0 removed beside the
+       2 ps limit. On the extracted stage the unit is 1.107 ps at slow.
+     - The tool tests size-unit-examples (units of 0.9 and 1.4 ps fail) and
+       size-bound-* (each bound just inside and just past). The trim_lsb_removed fault
+       entry is not built yet (unbuilt:fault_trim_lsb).
    * - 8
      - Minimum devices give a stage sigma of about 1.8 ps at fast and 4.9 ps at slow,
        so the raw LSB at slow needs more trim range than 31 steps of 1.6 ps.
@@ -98,8 +99,10 @@ First review
        the time (1.0/2.0 um chains, 29.4 um slow load, 6-bit bank of 0.3 um x 0.22 um
        units, schematic netlist) sigma(ts - tf) was 4.95 ps at typical, 8.83 ps at
        slow and 2.98 ps at fast, larger than the plan's figures because the loads are
-       larger. The model files record it. The dnl_mc row needs the calibration
-       (tdc:spec:dnl_mc in signoff/pending).
+       larger. The model files record it, and `size tdc` prints the sigma it used at
+       each corner, scaled to the sizes it tries, and sizes the chain inverters, the
+       bit count and the range against it (tool test size-bound-range). The dnl_mc row
+       needs the calibration (tdc:spec:dnl_mc in signoff/pending).
 
 Two lower findings were noted. At ss, 1.08 V and -40 C the trim range needs about 12%
 more codes than at the locked slow corner, which the first-cut bank allows for. The

@@ -140,8 +140,17 @@ proc gate_pad {x y side} {
     return $centre
 }
 
-proc track {x0 x1 y} {
-    rect metal2 $x0 [expr {$y - $::rule_track / 2}] $x1 [expr {$y + $::rule_track / 2}]
+# A chain wire: painted, and its length and width kept for the wire report.
+set wires {}
+proc wire {net layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    set dx [expr {abs($x1 - $x0)}]
+    set dy [expr {abs($y1 - $y0)}]
+    lappend ::wires [list $net $layer [expr {max($dx, $dy)}] [expr {min($dx, $dy)}]]
+}
+
+proc track {net x0 x1 y} {
+    wire $net metal2 $x0 [expr {$y - $::rule_track / 2}] $x1 [expr {$y + $::rule_track / 2}]
 }
 
 proc pin {name layer x0 y0 x1 y1 {use signal} {direction input}} {
@@ -179,7 +188,7 @@ set gap 0.5
 # CHAIN INVERTERS
 # Each inverter is one n and one p finger on a shared gate column, source on the left,
 # drain strip crossing the channel on the right.
-proc inverter {x0 wn wp track_y} {
+proc inverter {x0 wn wp track_y output} {
     set n [fet n $x0 [expr {$::n_top - $wn}] $wn 1]
     set p [fet p $x0 $::p_bottom $wp 1]
     set gate [lindex [dict get $n gates] 0]
@@ -190,15 +199,15 @@ proc inverter {x0 wn wp track_y} {
     set drain [lindex [dict get $n contacts] 1]
     strip_to $source $::rule_rail [dict get $n cy1]
     strip_to $source [dict get $p cy0] $::vdd_rail
-    strip_to $drain [dict get $n cy0] [dict get $p cy1]
+    wire $output metal1 [expr {$drain - $::rule_strip / 2}] [dict get $n cy0] [expr {$drain + $::rule_strip / 2}] [dict get $p cy1]
     return [dict create pad $pad drain $drain]
 }
 
 set margin 0.35
 set x $margin
-set s1 [inverter $x [param slow_wn] [param slow_wp] $y_a]
+set s1 [inverter $x [param slow_wn] [param slow_wp] $y_a s_mid]
 set x [expr {$x + $chain_pitch}]
-set f1 [inverter $x [param fast_wn] [param fast_wp] $y_b]
+set f1 [inverter $x [param fast_wn] [param fast_wp] $y_b f_mid]
 set x [expr {$x + $chain_pitch - 0.21 + $gap}]
 
 # SLOW LOAD
@@ -213,7 +222,7 @@ foreach contact [dict get $load contacts] {
 set bar0 [expr {$n_top + $rule_endcap}]
 set bar1 [expr {$bar0 + 0.3}]
 set gates [dict get $load gates]
-rect poly [expr {[lindex $gates 0] - 0.15}] $bar0 [expr {[lindex $gates end] + 0.15}] $bar1
+wire s_mid poly [expr {[lindex $gates 0] - 0.15}] $bar0 [expr {[lindex $gates end] + 0.15}] $bar1
 set strap_y [expr {($bar0 + $bar1) / 2}]
 foreach gate $gates {
     rect poly [expr {$gate - 0.065}] $n_top [expr {$gate + 0.065}] $bar0
@@ -222,9 +231,9 @@ for {set i 0} {$i < [llength $gates]} {incr i 2} {
     set gate [lindex $gates $i]
     rect polycont [expr {$gate - 0.08}] [expr {$strap_y - 0.08}] [expr {$gate + 0.08}] [expr {$strap_y + 0.08}]
 }
-rect metal1 [expr {[lindex $gates 0] - 0.13}] [expr {$strap_y - 0.13}] [expr {[lindex $gates end] + 0.13}] [expr {$strap_y + 0.13}]
+wire s_mid metal1 [expr {[lindex $gates 0] - 0.13}] [expr {$strap_y - 0.13}] [expr {[lindex $gates end] + 0.13}] [expr {$strap_y + 0.13}]
 set riser [lindex $gates [expr {[llength $gates] / 2}]]
-rect metal1 [expr {$riser - 0.13}] $strap_y [expr {$riser + 0.13}] [expr {$y_a + 0.2}]
+wire s_mid metal1 [expr {$riser - 0.13}] $strap_y [expr {$riser + 0.13}] [expr {$y_a + 0.2}]
 via1 $riser $y_a
 set x [expr {[dict get $load x1] + $gap}]
 
@@ -289,7 +298,7 @@ foreach row {0 1} {
 }
 set all_gates [lsort -real $all_gates]
 set trim_x1 [expr {max([lindex $widths 0], [lindex $widths 1]) + $trim_x0 - $gap}]
-rect poly [expr {[lindex $all_gates 0] - 0.1 - $trim_l / 2}] $gate_bar0 [expr {[lindex $all_gates end] + 0.1 + $trim_l / 2}] $gate_bar1
+wire f_mid poly [expr {[lindex $all_gates 0] - 0.1 - $trim_l / 2}] $gate_bar0 [expr {[lindex $all_gates end] + 0.1 + $trim_l / 2}] $gate_bar1
 set strap_y [expr {($gate_bar0 + $gate_bar1) / 2}]
 set last -1.0
 foreach gate $all_gates {
@@ -298,7 +307,7 @@ foreach gate $all_gates {
         set last $gate
     }
 }
-rect metal1 [expr {[lindex $all_gates 0] - 0.13}] [expr {$strap_y - 0.13}] [expr {[lindex $all_gates end] + 0.13}] [expr {$strap_y + 0.13}]
+wire f_mid metal1 [expr {[lindex $all_gates 0] - 0.13}] [expr {$strap_y - 0.13}] [expr {[lindex $all_gates end] + 0.13}] [expr {$strap_y + 0.13}]
 
 # Drops: the upper row first, each at its middle contact; then the lower row, each at the
 # contact farthest from every drop taken; the trim node rises where nothing drops.
@@ -338,14 +347,14 @@ foreach row {1 0} {
 }
 set trim_riser [farthest $all_gates $taken]
 via1 $trim_riser $strap_y h
-rect metal2 [expr {$trim_riser - 0.14}] $strap_y [expr {$trim_riser + 0.14}] $y_b
+wire f_mid metal2 [expr {$trim_riser - 0.14}] $strap_y [expr {$trim_riser + 0.14}] $y_b
 set label_x [expr {[lindex $all_gates 0] - 0.05}]
 inner_label f_mid metal1 [expr {$label_x - 0.05}] [expr {$strap_y - 0.05}] [expr {$label_x + 0.05}] [expr {$strap_y + 0.05}]
 set x [expr {$trim_x1 + $gap + 0.21}]
 
-set s2 [inverter $x [param slow_wn] [param slow_wp] $y_a]
+set s2 [inverter $x [param slow_wn] [param slow_wp] $y_a s_out]
 set x [expr {$x + $chain_pitch}]
-set f2 [inverter $x [param fast_wn] [param fast_wp] $y_b]
+set f2 [inverter $x [param fast_wn] [param fast_wp] $y_b f_out]
 set x [expr {$x + $chain_pitch - 0.21 + 0.3}]
 
 # SAMPLER
@@ -471,11 +480,18 @@ set segments [list \
     f_in 0 [dict get $f1 pad] $y_b \
     f_mid [dict get $f1 drain] [dict get $f2 pad] $y_b \
     f_out [dict get $f2 drain] $width $y_b]
-set report [open [file join $out vernier_stage.wires] w]
-puts $report "# metal2 length of each chain wire in the stage, um"
 foreach {name x0 x1 y} $segments {
-    track $x0 $x1 $y
-    puts $report [format "%-6s %.3f" $name [expr {$x1 - $x0}]]
+    track $name $x0 $x1 $y
+}
+
+# WIRE REPORT
+# Every drawn piece of a chain wire: net, layer, length and width in um. The sizing
+# tool turns these into capacitance; s_in and f_in join the previous stage's s_out
+# and f_out.
+set report [open [file join $out vernier_stage.wires] w]
+puts $report "# Written by layout/vernier_stage.tcl: net layer length_um width_um"
+foreach piece $::wires {
+    puts $report [format "%-6s %-7s %8.3f %6.3f" {*}$piece]
 }
 close $report
 inner_label s_mid metal2 [expr {[dict get $s1 drain] + 0.3}] [expr {$y_a - 0.1}] [expr {[dict get $s1 drain] + 0.5}] [expr {$y_a + 0.1}]

@@ -11,9 +11,9 @@ C {opin.sym} -220 -60 0 0 {name=p3 lab=q}
 C {iopin.sym} -220 -40 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -220 -20 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA1
-l="tcleval($tdc(nand_l)u)"
-w="tcleval($tdc(nand_wp)u)"
-ng="1"
+l=0.13u
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -21,9 +21,9 @@ spiceprefix=X
 N -20 0 -40 0 {}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MPA2
-l="tcleval($tdc(nand_l)u)"
-w="tcleval($tdc(nand_wp)u)"
-ng="1"
+l=0.13u
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -31,9 +31,9 @@ spiceprefix=X
 N 140 0 120 0 {}
 C {lab_pin.sym} 120 0 0 0 {name=l2 lab=yb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNA1
-l="tcleval($tdc(nand_l)u)"
-w="tcleval($tdc(nand_wn)u)"
-ng="1"
+l=0.13u
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -41,9 +41,9 @@ spiceprefix=X
 N -20 100 -40 100 {}
 C {lab_pin.sym} -40 100 0 0 {name=l3 lab=yb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNA2
-l="tcleval($tdc(nand_l)u)"
-w="tcleval($tdc(nand_wn)u)"
-ng="1"
+l=0.13u
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -71,9 +71,9 @@ N 20 130 20 150 {}
 N 20 150 20 170 {}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=na}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPB1
-l="tcleval($tdc(nand_l)u)"
-w="tcleval($tdc(nand_wp)u)"
-ng="1"
+l=0.13u
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -81,9 +81,9 @@ spiceprefix=X
 N 380 0 360 0 {}
 C {lab_pin.sym} 360 0 0 0 {name=l7 lab=b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MPB2
-l="tcleval($tdc(nand_l)u)"
-w="tcleval($tdc(nand_wp)u)"
-ng="1"
+l=0.13u
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -91,9 +91,9 @@ spiceprefix=X
 N 540 0 520 0 {}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=ya}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MNB1
-l="tcleval($tdc(nand_l)u)"
-w="tcleval($tdc(nand_wn)u)"
-ng="1"
+l=0.13u
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -101,9 +101,9 @@ spiceprefix=X
 N 380 100 360 100 {}
 C {lab_pin.sym} 360 100 0 0 {name=l9 lab=ya}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNB2
-l="tcleval($tdc(nand_l)u)"
-w="tcleval($tdc(nand_wn)u)"
-ng="1"
+l=0.13u
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -131,17 +131,17 @@ N 420 130 420 150 {}
 N 420 150 420 170 {}
 C {lab_pin.sym} 420 150 0 0 {name=l12 lab=nb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 0 0 0 {name=MQP
-l="tcleval($tdc(out_l)u)"
-w="tcleval($tdc(out_wp)u)"
-ng="1"
+l=0.13u
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 100 0 0 {name=MQN
-l="tcleval($tdc(out_l)u)"
-w="tcleval($tdc(out_wn)u)"
-ng="1"
+l=0.13u
+w=0.3u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -161,17 +161,17 @@ N 800 50 840 50 {}
 C {lab_pin.sym} 800 50 0 0 {name=l13 lab=ya}
 C {lab_pin.sym} 960 50 0 1 {name=l14 lab=q}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MQBP
-l="tcleval($tdc(out_l)u)"
-w="tcleval($tdc(out_wp)u)"
-ng="1"
+l=0.13u
+w=0.6u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MQBN
-l="tcleval($tdc(out_l)u)"
-w="tcleval($tdc(out_wn)u)"
-ng="1"
+l=0.13u
+w=0.3u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -14,9 +14,9 @@ C {ipin.sym} -300 0 0 0 {name=p6 lab=trimb5}
 C {iopin.sym} -220 20 0 0 {name=p7 lab=node}
 C {iopin.sym} -220 40 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0
-l="tcleval($tdc(trim_l)u)"
-w="tcleval([expr $tdc(trim_unit_w)*1]u)"
-ng="1"
+l=0.21u
+w=0.3u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -29,9 +29,9 @@ N 20 0 70 0 {}
 N 70 0 70 -110 {}
 N -20 0 -20 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=M1
-l="tcleval($tdc(trim_l)u)"
-w="tcleval([expr $tdc(trim_unit_w)*2]u)"
-ng="2"
+l=0.21u
+w=0.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -44,9 +44,9 @@ N 200 0 250 0 {}
 N 250 0 250 -110 {}
 N 160 0 160 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M2
-l="tcleval($tdc(trim_l)u)"
-w="tcleval([expr $tdc(trim_unit_w)*4]u)"
-ng="4"
+l=0.21u
+w=1.2u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -59,9 +59,9 @@ N 380 0 430 0 {}
 N 430 0 430 -110 {}
 N 340 0 340 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 0 {name=M3
-l="tcleval($tdc(trim_l)u)"
-w="tcleval([expr $tdc(trim_unit_w)*8]u)"
-ng="8"
+l=0.21u
+w=2.4u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -74,9 +74,9 @@ N 560 0 610 0 {}
 N 610 0 610 -110 {}
 N 520 0 520 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M4
-l="tcleval($tdc(trim_l)u)"
-w="tcleval([expr $tdc(trim_unit_w)*16]u)"
-ng="16"
+l=0.21u
+w=4.8u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,9 +89,9 @@ N 740 0 790 0 {}
 N 790 0 790 -110 {}
 N 700 0 700 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M5
-l="tcleval($tdc(trim_l)u)"
-w="tcleval([expr $tdc(trim_unit_w)*32]u)"
-ng="32"
+l=0.21u
+w=9.6u
+ng=32
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

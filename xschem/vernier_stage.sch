@@ -20,17 +20,17 @@ C {iopin.sym} -320 140 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -320 160 0 0 {name=p13 lab=vss}
 T {SLOW CHAIN} 40 -130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MS1P
-l="tcleval($tdc(chain_l)u)"
-w="tcleval($tdc(slow_wp)u)"
-ng="1"
+l=0.13u
+w=3u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS1N
-l="tcleval($tdc(chain_l)u)"
-w="tcleval($tdc(slow_wn)u)"
-ng="1"
+l=0.13u
+w=1.5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -48,17 +48,17 @@ N 80 0 80 50 {}
 N 80 50 80 100 {}
 N 40 50 80 50 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MS2P
-l="tcleval($tdc(chain_l)u)"
-w="tcleval($tdc(slow_wp)u)"
-ng="1"
+l=0.13u
+w=3u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 100 0 0 {name=MS2N
-l="tcleval($tdc(chain_l)u)"
-w="tcleval($tdc(slow_wn)u)"
-ng="1"
+l=0.13u
+w=1.5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -79,9 +79,9 @@ C {lab_pin.sym} 40 50 0 0 {name=l1 lab=s_in}
 C {lab_pin.sym} 200 50 3 1 {name=l2 lab=s_mid}
 C {lab_pin.sym} 360 50 0 1 {name=l3 lab=s_out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 50 0 0 {name=MSL
-l="tcleval($tdc(slow_load_l)u)"
-w="tcleval($tdc(slow_load_w)u)"
-ng="tcleval($tdc(slow_load_ng))"
+l=0.13u
+w=50.3u
+ng=19
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -96,17 +96,17 @@ N 590 50 590 160 {}
 T {slow load} 470 -40 0 0 0.3 0.3 {}
 T {FAST CHAIN} 40 190 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 320 0 0 {name=MF1P
-l="tcleval($tdc(chain_l)u)"
-w="tcleval($tdc(fast_wp)u)"
-ng="1"
+l=0.13u
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 420 0 0 {name=MF1N
-l="tcleval($tdc(chain_l)u)"
-w="tcleval($tdc(fast_wn)u)"
-ng="1"
+l=0.13u
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -124,17 +124,17 @@ N 80 320 80 370 {}
 N 80 370 80 420 {}
 N 40 370 80 370 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 320 0 0 {name=MF2P
-l="tcleval($tdc(chain_l)u)"
-w="tcleval($tdc(fast_wp)u)"
-ng="1"
+l=0.13u
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 420 0 0 {name=MF2N
-l="tcleval($tdc(chain_l)u)"
-w="tcleval($tdc(fast_wn)u)"
-ng="1"
+l=0.13u
+w=1u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -21,6 +21,9 @@ namespace eval ::vernier::characterise {
     variable seeds 30
     variable seedGroups 2
     variable minimum {0.5 1.0}
+
+    # 0 gives every device the kit's post-layout switch, as an extracted netlist has
+    variable pre_layout 1
 }
 
 # Fill a deck template. Every {{NAME}} must be given.
@@ -40,6 +43,10 @@ proc ::vernier::characterise::template {name values} {
     set text [string map $pairs $text]
     if {[regexp {\{\{(\w+)\}\}} $text -> missing]} {
         error "characterise: $name needs a value for $missing"
+    }
+    variable pre_layout
+    if {!$pre_layout} {
+        set text [regsub -all -line {^(X\S*\s.*\ssg13_lv_[np]mos\s.*)$} $text {\1 pre_layout=0}]
     }
     return $text
 }

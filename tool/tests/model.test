@@ -173,7 +173,7 @@ test model-predict-command {predict prints the stage delays and FO4 of a corner}
 } -result {1 1}
 
 test model-predict-override {a larger slow load predicts a slower slow stage} -body {
-    set base [exec tclsh $vernier predict slow]
+    set base [exec tclsh $vernier predict slow slow_load_w=20]
     set heavy [exec tclsh $vernier predict slow slow_load_w=40]
     regexp {slow stage +([0-9.]+)} $base -> first
     regexp {slow stage +([0-9.]+)} $heavy -> second

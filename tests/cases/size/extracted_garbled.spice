@@ -1,0 +1,7 @@
+* a capacitor value that is no number
+.subckt vernier_stage s_in f_in s_out f_out vdd vss
+C1 s_mid vss 2e-15
+C3 f_mid vss three
+C4 s_out vss 1.5e-15
+C5 f_out vss 1.25e-15
+.ends
