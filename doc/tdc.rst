@@ -38,7 +38,9 @@ Layout
 ------
 
 The stage is one n row and one p row between the vss rail (bottom) and the vdd rail
-(top), with a routing channel between them. Both chains run left to right on two
+(top), with a routing channel between them. Every transistor is placed from the kit's
+Magic device generator (sg13_lv_nmos and sg13_lv_pmos, without gate contacts or
+vias), and the generator draws the gate pads, straps and wiring around them. Both chains run left to right on two
 metal2 tracks in the channel, the fast chain on the lower one. Column order is S1 F1,
 slow load, trim bank, S2 F2, sampler, so s_mid and f_mid span the same length, and a
 stage's s_in plus s_out equals its f_in plus f_out. The trim bits sit in two rows that

@@ -3,11 +3,12 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 all: build/gds/vernier_stage.gds
 
-# Magic writes into its working folder, so it runs in build/layout.
+# Magic writes into its working folder, so it runs in build/layout, emptied first
+# because the generator would otherwise load the last run's cells.
 # A Tcl error in batch mode still exits 0, so the script is sourced under catch.
 build/gds/vernier_stage.gds: layout/vernier_stage.tcl layout/batch.tcl design/tdc.params tool/lib/params.tcl
 	mkdir -p build/layout $(@D)
-	rm -f build/layout/vernier_stage.gds
+	rm -f build/layout/*.mag build/layout/vernier_stage.gds
 	cd build/layout && VERNIER_ROOT=$(CURDIR) VERNIER_OUT=$(CURDIR)/build/layout \
 	    VERNIER_GENERATOR=$(CURDIR)/layout/vernier_stage.tcl \
 	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/batch.tcl \

@@ -70,19 +70,28 @@ proc polycontact {x y} {
     rect metal1 [expr {$x - $half - 0.05}] [expr {$y - $half}] [expr {$x + $half + 0.05}] [expr {$y + $half}]
 }
 
-# Multi-finger transistor. x0 is the left edge of its diffusion, y0 the bottom, w the
-# finger width. Returns the contact centres and gate centres from left to right.
+# Multi-finger transistor from the kit's device generator, placed so that its
+# diffusion has its lower left corner at x0 y0. w is the finger width. Gate contacts
+# and vias are left out, since the stage routes its own. Returns the contact centres
+# and gate centres from left to right, which follow the generator's pitch.
+set devices 0
 proc fet {type x0 y0 w fingers {length 0.13}} {
     switch $type {
-        n {set diff ndiff; set channel nmos; set cut ndiffc}
-        p {set diff pdiff; set channel pmos; set cut pdiffc}
+        n {set device sg13_lv_nmos; set left 0.0; set below $::rule_endcap}
+        p {set device sg13_lv_pmos; set left 0.31; set below 0.31}
     }
+    set name ${type}fet[incr ::devices]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device $name w $w l $length nf $fingers guard 0 \
+        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0
+    select cell $name
+    move to [um [expr {$x0 - $left}]] [um [expr {$y0 - $below}]]
+    select clear
+
     set pitch [expr {$::rule_cut + 2 * $::rule_cut_gate + $length}]
     set end [expr {$::rule_cut_end + $::rule_cut + $::rule_cut_gate}]
     set x1 [expr {$x0 + 2 * $end + $fingers * $length + ($fingers - 1) * ($::rule_cut + 2 * $::rule_cut_gate)}]
     set y1 [expr {$y0 + $w}]
-    rect $diff $x0 $y0 $x1 $y1
-
     set contacts {}
     set gates {}
     set x [expr {$x0 + $::rule_cut_end + $::rule_cut / 2}]
@@ -93,19 +102,8 @@ proc fet {type x0 y0 w fingers {length 0.13}} {
         }
         set x [expr {$x + $pitch}]
     }
-    set half [expr {$length / 2}]
-    foreach gate $gates {
-        rect $channel [expr {$gate - $half}] $y0 [expr {$gate + $half}] $y1
-        rect poly [expr {$gate - $half}] [expr {$y0 - $::rule_endcap}] [expr {$gate + $half}] $y0
-        rect poly [expr {$gate - $half}] $y1 [expr {$gate + $half}] [expr {$y1 + $::rule_endcap}]
-    }
     set cy0 [expr {$y0 + $::rule_cut_end}]
     set cy1 [expr {$y1 - $::rule_cut_end}]
-    set chalf [expr {$::rule_cut / 2}]
-    foreach x $contacts {
-        rect $cut [expr {$x - $chalf}] $cy0 [expr {$x + $chalf}] $cy1
-        rect metal1 [expr {$x - $::rule_strip / 2}] $cy0 [expr {$x + $::rule_strip / 2}] $cy1
-    }
     return [dict create contacts $contacts gates $gates x0 $x0 x1 $x1 y0 $y0 y1 $y1 cy0 $cy0 cy1 $cy1]
 }
 
@@ -166,11 +164,11 @@ proc inner_label {name layer x0 y0 x1 y1} {
     label $name center $layer
 }
 
+if {[file exists vernier_stage.mag]} {
+    error "layout: [pwd] holds an earlier vernier_stage.mag; start from an empty folder"
+}
 load vernier_stage -silent
 snap internal
-tech unlock *
-select top cell
-erase *
 
 # VERTICAL PLAN
 set n_top 3.5                               ;# top of every nmos diffusion
@@ -192,7 +190,7 @@ proc inverter {x0 wn wp track_y output} {
     set n [fet n $x0 [expr {$::n_top - $wn}] $wn 1]
     set p [fet p $x0 $::p_bottom $wp 1]
     set gate [lindex [dict get $n gates] 0]
-    gate_poly $gate [expr {$::n_top - $wn - $::rule_endcap}] [expr {$::p_bottom + $wp + $::rule_endcap}]
+    gate_poly $gate $::n_top $::p_bottom
     set pad [gate_pad $gate $track_y -1]
     via1 $pad $track_y
     set source [lindex [dict get $n contacts] 0]
@@ -372,7 +370,7 @@ set q_n [fet n $x [expr {$n_top - $out_wn}] $out_wn 1]
 set q_p [fet p $x $p_bottom $out_wp 1]
 set col0 [lindex [dict get $q_n gates] 0]
 lassign [dict get $q_n contacts] q_drain q_source
-gate_poly $col0 [expr {$n_top - $out_wn - $rule_endcap}] [expr {$p_bottom + $out_wp + $rule_endcap}]
+gate_poly $col0 $n_top $p_bottom
 strip_to $q_source $rule_rail [dict get $q_n cy1]
 strip_to $q_source [dict get $q_p cy0] $vdd_rail
 strip_to $q_drain [dict get $q_n cy0] [dict get $q_p cy1]
@@ -387,11 +385,6 @@ set xa $x
 set a_n [fet n $xa [expr {$n_top - $nand_wn}] $nand_wn 2]
 lassign [dict get $a_n gates] col1 col2
 lassign [dict get $a_n contacts] a_vss a_na nx2
-# the stack node carries no contact
-box values [um [expr {$a_na - 0.13}]] [um [dict get $a_n cy0]] [um [expr {$a_na + 0.13}]] [um [dict get $a_n cy1]]
-erase metal1
-erase ndiffc
-paint ndiff
 strip_to $a_vss $rule_rail [dict get $a_n cy1]
 
 # NAND B nmos: yb | ya | nb | b | vss, far enough right for the poly bridges
@@ -399,31 +392,20 @@ set xb [expr {[dict get $a_n x1] + 0.6}]
 set b_n [fet n $xb [expr {$n_top - $nand_wn}] $nand_wn 2]
 lassign [dict get $b_n gates] col3 col4
 lassign [dict get $b_n contacts] nx3 b_nb b_vss
-box values [um [expr {$b_nb - 0.13}]] [um [dict get $b_n cy0]] [um [expr {$b_nb + 0.13}]] [um [dict get $b_n cy1]]
-erase metal1
-erase ndiffc
-paint ndiff
 strip_to $b_vss $rule_rail [dict get $b_n cy1]
 
-# Shared pmos: vdd | a | ya | yb | vdd | ya | yb | b | vdd
-set p_y1 [expr {$p_bottom + $nand_wp}]
-rect pdiff $xa $p_bottom [dict get $b_n x1] $p_y1
-set half [expr {[param nand_l] / 2}]
+# pmos of each NAND: vdd | a | ya | yb | vdd and vdd | ya | yb | b | vdd
+set a_p [fet p $xa $p_bottom $nand_wp 2]
+set b_p [fet p $xb $p_bottom $nand_wp 2]
 foreach gate [list $col1 $col2 $col3 $col4] {
-    rect pmos [expr {$gate - $half}] $p_bottom [expr {$gate + $half}] $p_y1
-    gate_poly $gate [expr {$n_top - $nand_wn - $rule_endcap}] $p_bottom
-    gate_poly $gate $p_y1 [expr {$p_y1 + $rule_endcap}]
+    gate_poly $gate $n_top $p_bottom
 }
-set p_cy0 [expr {$p_bottom + $rule_cut_end}]
-set p_cy1 [expr {$p_y1 - $rule_cut_end}]
+set half [expr {[param nand_l] / 2}]
+set p_cy0 [dict get $a_p cy0]
+set p_cy1 [dict get $a_p cy1]
 set px1 $a_na
 set px3 $b_nb
-set p_middle [expr {($col2 + $col3) / 2}]
-foreach contact [list $a_vss $px1 $p_middle $px3 $b_vss] {
-    rect pdiffc [expr {$contact - 0.08}] $p_cy0 [expr {$contact + 0.08}] $p_cy1
-    strip_to $contact $p_cy0 $p_cy1
-}
-foreach contact [list $a_vss $p_middle $b_vss] {
+foreach contact [list $a_vss $nx2 $nx3 $b_vss] {
     strip_to $contact $p_cy0 $vdd_rail
 }
 
@@ -460,7 +442,7 @@ set qb_n [fet n $x [expr {$n_top - $out_wn}] $out_wn 1]
 set qb_p [fet p $x $p_bottom $out_wp 1]
 set col5 [lindex [dict get $qb_n gates] 0]
 lassign [dict get $qb_n contacts] qb_source qb_drain
-gate_poly $col5 [expr {$n_top - $out_wn - $rule_endcap}] [expr {$p_bottom + $out_wp + $rule_endcap}]
+gate_poly $col5 $n_top $p_bottom
 strip_to $qb_source $rule_rail [dict get $qb_n cy1]
 strip_to $qb_source [dict get $qb_p cy0] $vdd_rail
 strip_to $qb_drain [dict get $qb_n cy0] [dict get $qb_p cy1]
