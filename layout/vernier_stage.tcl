@@ -358,27 +358,39 @@ set x [expr {$x + $chain_pitch - 0.21 + 0.3}]
 # SAMPLER
 # Cross-coupled NAND pair between an output inverter on each side:
 #   q inverter (drain left) | NAND A: a, yb | NAND B: ya, b | qb inverter (drain right)
-# The pmos of both NANDs share one diffusion with vdd in the middle. ya and yb reach the
-# opposite gates through short poly bridges under each other's metal1.
-set out_wn [param out_wn]
-set out_wp [param out_wp]
+# Each NAND has its own pmos with vdd on both ends. ya and yb reach the opposite gates
+# through short poly bridges under each other's metal1.
 set nand_wn [param nand_wn]
 set nand_wp [param nand_wp]
 set spacing 0.3
 
-set q_n [fet n $x [expr {$n_top - $out_wn}] $out_wn 1]
-set q_p [fet p $x $p_bottom $out_wp 1]
-set col0 [lindex [dict get $q_n gates] 0]
-lassign [dict get $q_n contacts] q_drain q_source
-gate_poly $col0 $n_top $p_bottom
-strip_to $q_source $rule_rail [dict get $q_n cy1]
-strip_to $q_source [dict get $q_p cy0] $vdd_rail
-strip_to $q_drain [dict get $q_n cy0] [dict get $q_p cy1]
+# Output inverter with its drain on the given side; the source goes to both rails.
+proc output_inverter {x drain_side} {
+    set wn [param out_wn]
+    set wp [param out_wp]
+    set n [fet n $x [expr {$::n_top - $wn}] $wn 1]
+    set p [fet p $x $::p_bottom $wp 1]
+    set gate [lindex [dict get $n gates] 0]
+    if {$drain_side eq "left"} {
+        lassign [dict get $n contacts] drain source
+    } else {
+        lassign [dict get $n contacts] source drain
+    }
+    gate_poly $gate $::n_top $::p_bottom
+    strip_to $source $::rule_rail [dict get $n cy1]
+    strip_to $source [dict get $p cy0] $::vdd_rail
+    strip_to $drain [dict get $n cy0] [dict get $p cy1]
+    return [dict create gate $gate drain $drain x1 [dict get $n x1]]
+}
+
+set q_inverter [output_inverter $x left]
+set col0 [dict get $q_inverter gate]
+set q_drain [dict get $q_inverter drain]
 set q_via [expr {$p_bottom + 0.3}]
 via1 $q_drain $q_via
 rect metal2 [expr {$q_drain - 0.14}] [expr {$q_via - 0.145}] [expr {$q_drain + 0.14}] $height
 set col0_pad [gate_pad $col0 $y_line 1]
-set x [expr {[dict get $q_n x1] + $spacing}]
+set x [expr {[dict get $q_inverter x1] + $spacing}]
 
 # NAND A nmos: vss | a | na | yb | ya
 set xa $x
@@ -438,17 +450,11 @@ via1 $col4_pad $y_b
 
 # qb inverter: source left, drain right
 set x [expr {[dict get $b_n x1] + $spacing}]
-set qb_n [fet n $x [expr {$n_top - $out_wn}] $out_wn 1]
-set qb_p [fet p $x $p_bottom $out_wp 1]
-set col5 [lindex [dict get $qb_n gates] 0]
-lassign [dict get $qb_n contacts] qb_source qb_drain
-gate_poly $col5 $n_top $p_bottom
-strip_to $qb_source $rule_rail [dict get $qb_n cy1]
-strip_to $qb_source [dict get $qb_p cy0] $vdd_rail
-strip_to $qb_drain [dict get $qb_n cy0] [dict get $qb_p cy1]
+set qb_inverter [output_inverter $x right]
+set col5 [dict get $qb_inverter gate]
 set col5_pad [gate_pad $col5 $y_line -1]
 rect metal1 [expr {$nx3 - 0.13}] $line0 [expr {$col5_pad + 0.13}] $line1
-set width [on_grid [expr {[dict get $qb_n x1] + $margin}]]
+set width [on_grid [expr {[dict get $qb_inverter x1] + $margin}]]
 
 # CHAIN TRACKS
 set drain_via [dict create]
