@@ -7,8 +7,9 @@ foreach library {params spice corners characterise model} {
 }
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 
-# HELD-OUT POINTS
-# Stages that tool/vernier characterise never runs. It runs single inverters into
+# POINTS LEFT OUT OF THE FIT
+# Stages that tool/vernier characterise never runs. The design point's figures for an
+# earlier design were looked at while the model form was chosen. It runs single inverters into
 # linear capacitors, and gate loads of 0.5/1, 2/1, 4/4 and 16/8 um (W/fingers) at
 # L 0.13, 0.22 and 0.35, never a stage and none of the loads below. Each point
 # overrides values of design/tdc.params. "design" is the stage of
@@ -154,7 +155,7 @@ foreach cornerName {typical slow fast} {
             lassign [fo4_run $cornerName $wn $wp] simulatedFall simulatedRise
             set fallError [expr {100.0 * ($fall - $simulatedFall) / $simulatedFall}]
             set riseError [expr {100.0 * ($rise - $simulatedRise) / $simulatedRise}]
-            puts [format "FO4 %s %s/%s  fall %.1f ps by hand, %.1f simulated (%+.1f%%)  rise %.1f, %.1f (%+.1f%%)" \
+            puts [format "FO4 %s %s/%s  fall %.1f ps from the fitted terms, %.1f simulated (%+.1f%%)  rise %.1f, %.1f (%+.1f%%)" \
                 $cornerName $wn $wp $fall $simulatedFall $fallError $rise $simulatedRise $riseError]
             list [expr {abs($fallError) <= 10}] [expr {abs($riseError) <= 10}]
         } -result {1 1}

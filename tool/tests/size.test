@@ -106,7 +106,7 @@ test size-wires-garbled {a wire report line that is no number fails} -body {
     ::vernier::size::wire_caps [file join $cases wires_garbled.txt] $rules
 } -returnCodes error -match glob -result {size: *: cannot read 'f_mid  metal2   ten  0.280'}
 
-test size-wire-estimate-by-hand {one metal2 wire against area and edge capacitance by hand} -body {
+test size-wire-estimate-worked {one metal2 wire against area and edge capacitance worked out below} -body {
     # 10 um x 0.28 um: 2.8 um2 x 18.18 aF + 20.56 um x 34.8 aF = 766.4 aF
     set rules [dict create metal2 {area 18.18 perimeter 34.8}]
     set path [file join $root build tests size_wires.txt]
@@ -128,7 +128,7 @@ test size-params-garbled-value {a params file with a garbled value fails} -body 
 } -returnCodes error -match glob -result {params: *garbled_unit.params:10: trim_unit_w has no numeric value ('0.3x')}
 
 # CHECK AGAINST THE STAGE BENCH
-test size-compare-by-hand {errors of LSB and unit against a bench line, by hand} -body {
+test size-compare-worked {errors of LSB and unit against a bench line, worked out below} -body {
     # lsb 40 against 32: +25%; unit 0.9 against (0.5 + 1.0) / 3 = 0.5: +80%
     set rows [::vernier::size::compare [file join $cases report.txt] [list [file join $cases stage_typical.txt]]]
     lmap row $rows {list [lindex $row 0] [lindex $row 1] [format %.1f [lindex $row 4]]}
