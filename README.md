@@ -16,6 +16,19 @@ Tcl, and signed off after extraction at the three corners of the specification
 The build needs ngspice, xschem, Magic, netgen and KLayout on PATH, the IHP SG13G2 kit
 in $PDK_ROOT (default /opt/pdk), and tcllib. xschem needs a folder $HOME/.xschem.
 
+## Sizing
+
+The stage sizes in design/tdc.params and the device sizes in the xschem schematics
+are written by the sizing tool and are not edited directly:
+
+    tool/vernier characterise --devices extracted --build build/characterise_extracted
+    tool/vernier fit --build build/characterise_extracted --model model/extracted
+    tool/vernier size tdc        # needs the extracted stage: make, then signoff extract
+    tool/vernier schematics
+
+`tool/vernier characterise` and `fit` without options refit model/*.tcl, the models
+of schematic devices that `make test` checks. doc/tdc.rst gives the equations.
+
 ## Sign-off
 
 The project is signed off by the `signoff` command, which must be installed on the
