@@ -1,16 +1,21 @@
-* Inverter delay and output slew against load, input slew and P/N ratio
+* Inverter delay and output slew against load, input edge and P/N ratio
 .lib cornerMOSlv.lib {{SECTION}}
-.param vdd={{VDD}} wn=1 wp=2 load=1 shape=0
+.param vdd={{VDD}} wn=1 wp=2 load=1 first=0 second=0
 .temp {{TEMP}}
 
 vsupply vdd 0 {vdd}
 vlaunch launch 0 pulse(0 {vdd} 100p 30p 30p 1.1n 2.2n)
 
 * SHAPER
-* The capacitor on its output sets the input slew of the inverter under test.
-XSP in launch vdd vdd sg13_lv_pmos w=2.0u l={{LENGTH}}u ng=1
-XSN in launch 0 0 sg13_lv_nmos w=1.0u l={{LENGTH}}u ng=1
-cshape in 0 {shape*1e-15}
+* Two inverters of the tested nmos width with a 1:2 ratio. The capacitor on the
+* first sets how slowly the second switches, the one on the second how heavily
+* it is loaded, so that both kinds of edge found in a chain reach the input.
+XS1P mid launch vdd vdd sg13_lv_pmos w={2*wn*1e-6} l={{LENGTH}}u ng=1
+XS1N mid launch 0 0 sg13_lv_nmos w={wn*1e-6} l={{LENGTH}}u ng=1
+cfirst mid 0 {first*1e-15}
+XS2P in mid vdd vdd sg13_lv_pmos w={2*wn*1e-6} l={{LENGTH}}u ng=1
+XS2N in mid 0 0 sg13_lv_nmos w={wn*1e-6} l={{LENGTH}}u ng=1
+csecond in 0 {second*1e-15}
 
 * INVERTER UNDER TEST
 XP out in vdd vdd sg13_lv_pmos w={wp*1e-6} l={{LENGTH}}u ng=1

@@ -7,7 +7,9 @@ namespace eval ::vernier::characterise {
     variable widths {0.5 1.0 2.0}        ;# nmos W, um
     variable ratios {1 2 3}              ;# pmos W / nmos W
     variable fanouts {1 3 8 20}          ;# load in units of the inverter's own gate
-    variable shapes {0 15 40 80}         ;# fF on the shaper output
+    # Shaper loads {first second} in fF per um of the tested nmos: a heavy second
+    # load gives a long tail, a heavy first load a slow edge with a short tail
+    variable shapes {{0 0} {0 15} {0 40} {0 80} {40 0} {120 0} {60 10}}
     variable gateCap 1.5                 ;# fF/um, only to space the loads
 
     # CAPACITANCE LOADS
@@ -151,27 +153,29 @@ proc ::vernier::characterise::inverter_job {corner length wn folder} {
         foreach fanout $fanouts {
             set load [number [expr {$fanout * ($wn + $wp) * $gateCap}]]
             foreach shape $shapes {
+                lassign $shape first second
+                set first [number [expr {$first * $wn}]]
+                set second [number [expr {$second * $wn}]]
                 # alterparam takes one assignment a line
-                lappend lines "alterparam wn=$wn" "alterparam wp=$wp" \
-                    "alterparam load=$load" "alterparam shape=$shape" reset "tran 0.5p 2.4n"
+                lappend lines "alterparam wn=$wn" "alterparam wp=$wp" "alterparam load=$load" \
+                    "alterparam first=$first" "alterparam second=$second" reset "tran 0.5p 2.4n"
                 # the input falls for a rising output
                 foreach edge {rise fall} input {fall rise} {
                     set tag p${index}_$edge
-                    set first [expr {$input eq "fall" ? $high : $low}]
-                    set second [expr {$input eq "fall" ? $low : $high}]
-                    set outFirst [expr {$edge eq "fall" ? $high : $low}]
-                    set outSecond [expr {$edge eq "fall" ? $low : $high}]
+                    # a slew is twice the time from 50% to 80% of the swing
+                    set inEnd [expr {$input eq "fall" ? $low : $high}]
+                    set outEnd [expr {$edge eq "fall" ? $low : $high}]
                     lappend lines \
                         "meas tran ${tag}_d trig v(in) val=$half $input=1 targ v(out) val=$half $edge=1" \
-                        "meas tran ${tag}_i trig v(in) val=$first $input=1 targ v(in) val=$second $input=1" \
-                        "meas tran ${tag}_o trig v(out) val=$outFirst $edge=1 targ v(out) val=$outSecond $edge=1"
-                    foreach figure {delay slew_in slew_out} vector {d i o} {
-                        lappend lines "let ${tag}_$figure = ${tag}_$vector*1e12" \
+                        "meas tran ${tag}_i trig v(in) val=$half $input=1 targ v(in) val=$inEnd $input=1" \
+                        "meas tran ${tag}_o trig v(out) val=$half $edge=1 targ v(out) val=$outEnd $edge=1"
+                    foreach figure {delay slew_in slew_out} vector {d i o} scale {1e12 2e12 2e12} {
+                        lappend lines "let ${tag}_$figure = ${tag}_$vector*$scale" \
                             "echo \"${tag}_$figure = \$&${tag}_$figure\""
                         lappend names ${tag}_$figure
                     }
                 }
-                lappend points [list $index $wn $wp $load $shape]
+                lappend points [list $index $wn $wp $load $first/$second]
                 incr index
             }
         }
@@ -252,14 +256,14 @@ proc ::vernier::characterise::capacitance_job {corner length folder} {
 
     # WINDOWS
     # The delay window runs from the start of the ramp to 50%, the slew window
-    # from 20% to 80%.
+    # from 50% to 80%.
     set lines {}
     set names {}
     foreach ramp $ramps {
         lappend lines "alterparam ramp=$ramp" reset "tran 0.2p 1.4n"
         for {set index 0} {$index < [llength $items]} {incr index} {
             foreach edge {rise fall} start {100 1000} sign {- {}} {
-                foreach window {delay slew} from {0 0.2} to {0.5 0.8} {
+                foreach window {delay slew} from {0 0.5} to {0.5 0.8} {
                     set tag c${index}_${window}_${edge}_$ramp
                     set begin [number [expr {$start + $from * $ramp}]]
                     set end [number [expr {$start + $to * $ramp}]]
@@ -295,7 +299,7 @@ proc ::vernier::characterise::capacitance_records {items figures} {
                         error "characterise: $kind $first $second drew no charge\
                             ($window window, $edge, ramp $ramp ps)"
                     }
-                    # the ramp's own 20% to 80% time is its slew
+                    # twice the ramp's own 50% to 80% time is its slew
                     lappend records [list capacitance $kind $first $second $itemLength $window $edge \
                         [number [expr {0.6 * $ramp}]] $value]
                 }

@@ -18,13 +18,23 @@ namespace eval ::vernier::model {
 
 # MODEL FORM
 # For an output edge driven by a device of width W against one of width Wo,
-# with load C (fF) and input slew s (20% to 80%, ps):
-#   t0    = tau * C/W + parasitic + opposite * Wo/W
+# with load C (fF) and input slew s (ps):
+#   D     = W * (W / Wb)^exponent
+#   t0    = tau * C/D + parasitic + opposite * Wo/D
 #   delay = sqrt(t0^2 + slew * t0 * s + slew2 * s^2)
-#   slew  = slew_tau * C/W + slew_parasitic + slew_opposite * Wo/W + slew_input * s
-# t0 is the logical-effort delay of a step input, with C/W the electrical effort
-# in fF per um of the driving device. The loads use the capacitance of the delay
-# window (start to 50%) for the delay and of the slew window (20% to 80%) for the slew.
+#   slew  = slew_tau * C/D + slew_parasitic + slew_opposite * Wo/D + slew_input * s
+# t0 is the logical-effort delay of a step input, with C/D the electrical effort
+# in fF per um of the driving device. A 2 um nmos pulls about 5% harder per um
+# than a 1 um one at the same C/W, so D scales W around the width Wb of the same
+# device in the basis inverter.
+#
+# An edge from an inverter with a slow input has a shorter tail than one from a
+# heavily loaded inverter with the same 20% to 80% time, and the stage it drives
+# is 4 to 8% faster. Both kinds meet in a chain, so the slew of an edge is taken
+# as twice its time from 50% to 80% of the swing. That is the 20% to 80% time of
+# a linear ramp, and it sets the next delay to within about 2% for both kinds.
+# The loads use the capacitance of the delay window (start to 50%) for the delay
+# and of the slew window (50% to 80%) for the slew.
 
 proc ::vernier::model::names {} {
     variable edges
@@ -35,6 +45,7 @@ proc ::vernier::model::names {} {
         foreach term {tau parasitic opposite slew slew2} {
             lappend names delay_${edge}_$term
         }
+        lappend names drive_${edge}_exponent
         foreach term {tau parasitic opposite input} {
             lappend names slew_${edge}_$term
         }
@@ -231,7 +242,7 @@ proc ::vernier::model::FitInverter {records} {
                 continue
             }
             lassign [Drive $wn $wp $edge] width opposite
-            lappend rows [list [expr {$load / $width}] [expr {$opposite / $width}] $slewIn]
+            lappend rows [list $load $width $opposite $slewIn]
             lappend delays $delay
             lappend slews $slewOut
             set slewMax [expr {max($slewMax, $slewIn)}]
@@ -239,33 +250,33 @@ proc ::vernier::model::FitInverter {records} {
         if {[llength $rows] < 10} {
             error "model: only [llength $rows] inverter records for $edge"
         }
+        if {[llength [lsort -unique -real [lmap row $rows {lindex $row 1}]]] < 2} {
+            error "model: the $edge records have one driving width, and the drive exponent needs two"
+        }
         incr count [llength $rows]
 
-        # Delay: a linear fit starts the least-squares search
-        set linear {}
-        foreach row $rows {
-            lassign $row effort ratio slew
-            lappend linear [list $effort 1.0 $ratio $slew]
-        }
+        # Delay: a linear fit at constant drive per um starts the search
+        set linear [lmap row $rows {LinearRow $row $edge 0.0}]
         lassign [Linear $linear $delays] tau parasitic opposite slope
-        set start [list $tau $parasitic $opposite [expr {2.0 * $slope}] 0.0]
-        set terms [Search $rows $delays $start]
+        set start [list $tau $parasitic $opposite [expr {2.0 * $slope}] 0.0 0.0]
+        set terms [Search $rows $delays $start $edge]
         foreach term {tau parasitic opposite slew slew2} value $terms {
             dict set model delay_${edge}_$term $value
         }
-        lassign [Errors $delays [lmap row $rows {DelayOf $terms {*}$row}]] rms worst
+        set exponent [lindex $terms 5]
+        dict set model drive_${edge}_exponent $exponent
+        set predicted [lmap row $rows {DelayOf [lrange $terms 0 4] {*}[lrange [Efforts $row $edge $exponent] 0 2]}]
+        lassign [Errors $delays $predicted] rms worst
         dict set model fit_delay_${edge}_rms_pct $rms
         dict set model fit_delay_${edge}_max_pct $worst
 
-        # Slew
+        # Slew, with the drive of the delay fit
+        set linear [lmap row $rows {LinearRow $row $edge $exponent}]
         set slewTerms [Linear $linear $slews]
         foreach term {tau parasitic opposite input} value $slewTerms {
             dict set model slew_${edge}_$term $value
         }
-        set predicted {}
-        foreach row $linear {
-            lappend predicted [Dot $slewTerms $row]
-        }
+        set predicted [lmap row $linear {Dot $slewTerms $row}]
         lassign [Errors $slews $predicted] rms worst
         dict set model fit_slew_${edge}_rms_pct $rms
         dict set model fit_slew_${edge}_max_pct $worst
@@ -273,6 +284,31 @@ proc ::vernier::model::FitInverter {records} {
     dict set model fit_points $count
     dict set model slew_max_ps $slewMax
     return $model
+}
+
+# Effort C/D, ratio Wo/D and input slew of a fit row {C W Wo s}, and ln(W/Wb)
+# for the derivative in the exponent.
+proc ::vernier::model::Efforts {row edge exponent} {
+    lassign $row load width opposite slew
+    set logarithm [expr {log($width / [BasisWidth $edge])}]
+    set drive [expr {$width * exp($exponent * $logarithm)}]
+    return [list [expr {$load / $drive}] [expr {$opposite / $drive}] $slew $logarithm]
+}
+
+proc ::vernier::model::LinearRow {row edge exponent} {
+    lassign [Efforts $row $edge $exponent] effort ratio slew
+    return [list $effort 1.0 $ratio $slew]
+}
+
+proc ::vernier::model::BasisWidth {edge} {
+    variable basis
+    return [lindex $basis [expr {$edge eq "fall" ? 0 : 1}]]
+}
+
+# Width the device that drives an edge counts as, for its load and its opposite device.
+proc ::vernier::model::drive_width {model width edge} {
+    set exponent [dict get $model drive_${edge}_exponent]
+    return [expr {$width * pow($width / [BasisWidth $edge], $exponent)}]
 }
 
 # Width of the device that drives an output edge, and of the one against it.
@@ -293,32 +329,35 @@ proc ::vernier::model::DelayOf {terms effort ratio slew} {
     return [expr {sqrt($argument)}]
 }
 
-# Levenberg-Marquardt on the relative delay error.
-proc ::vernier::model::Search {rows targets start} {
+# Levenberg-Marquardt on the relative delay error, over the five delay terms
+# and the drive exponent.
+proc ::vernier::model::Search {rows targets start edge} {
     variable iterations
+    set size [llength $start]
     set terms $start
-    set cost [Cost $rows $targets $terms]
+    set cost [Cost $rows $targets $terms $edge]
     if {$cost eq ""} {
         error "model: the linear start of the delay fit is outside its own range"
     }
     set damping 1e-3
     for {set iteration 0} {$iteration < $iterations} {incr iteration} {
-        set normal [lrepeat 5 [lrepeat 5 0.0]]
-        set gradient [lrepeat 5 0.0]
+        set normal [lrepeat $size [lrepeat $size 0.0]]
+        set gradient [lrepeat $size 0.0]
+        lassign $terms tau parasitic opposite linear square exponent
         foreach row $rows target $targets {
-            lassign $row effort ratio slew
-            lassign $terms tau parasitic opposite linear square
+            lassign [Efforts $row $edge $exponent] effort ratio slew logarithm
             set step [expr {$tau * $effort + $parasitic + $opposite * $ratio}]
-            set delay [DelayOf $terms $effort $ratio $slew]
+            set delay [DelayOf [lrange $terms 0 4] $effort $ratio $slew]
             set residual [expr {($delay - $target) / $target}]
             set common [expr {(2.0 * $step + $linear * $slew) / (2.0 * $delay * $target)}]
             set jacobian [list [expr {$common * $effort}] $common [expr {$common * $ratio}] \
                 [expr {$step * $slew / (2.0 * $delay * $target)}] \
-                [expr {$slew * $slew / (2.0 * $delay * $target)}]]
-            for {set i 0} {$i < 5} {incr i} {
+                [expr {$slew * $slew / (2.0 * $delay * $target)}] \
+                [expr {-$common * ($tau * $effort + $opposite * $ratio) * $logarithm}]]
+            for {set i 0} {$i < $size} {incr i} {
                 set ji [lindex $jacobian $i]
                 lset gradient $i [expr {[lindex $gradient $i] + $ji * $residual}]
-                for {set j 0} {$j < 5} {incr j} {
+                for {set j 0} {$j < $size} {incr j} {
                     lset normal $i $j [expr {[lindex $normal $i $j] + $ji * [lindex $jacobian $j]}]
                 }
             }
@@ -326,13 +365,13 @@ proc ::vernier::model::Search {rows targets start} {
         set improved 0
         while {$damping < 1e12} {
             set damped $normal
-            for {set i 0} {$i < 5} {incr i} {
+            for {set i 0} {$i < $size} {incr i} {
                 lset damped $i $i [expr {[lindex $normal $i $i] * (1.0 + $damping)}]
             }
             set change [::math::linearalgebra::solveGauss $damped \
                 [lmap value $gradient {expr {-$value}}]]
             set trial [lmap term $terms delta $change {expr {$term + $delta}}]
-            set trialCost [Cost $rows $targets $trial]
+            set trialCost [Cost $rows $targets $trial $edge]
             if {$trialCost ne "" && $trialCost < $cost} {
                 set improved [expr {($cost - $trialCost) / $cost}]
                 set terms $trial
@@ -349,10 +388,13 @@ proc ::vernier::model::Search {rows targets start} {
     return $terms
 }
 
-proc ::vernier::model::Cost {rows targets terms} {
+proc ::vernier::model::Cost {rows targets terms edge} {
     set cost 0.0
+    set delayTerms [lrange $terms 0 4]
+    set exponent [lindex $terms 5]
     foreach row $rows target $targets {
-        if {[catch {DelayOf $terms {*}$row} delay]} {
+        lassign [Efforts $row $edge $exponent] effort ratio slew
+        if {[catch {DelayOf $delayTerms $effort $ratio $slew} delay]} {
             return ""
         }
         set cost [expr {$cost + (($delay - $target) / $target) ** 2}]
@@ -589,6 +631,7 @@ proc ::vernier::model::inverter {model wn wp loads edge slew} {
     if {$width <= 0 || $opposite <= 0} {
         error "model: inverter widths must be positive, got $wn and $wp"
     }
+    set width [drive_width $model $width $edge]
     set ratio [expr {double($opposite) / $width}]
     set slewTerms [lmap term {tau parasitic opposite input} {dict get $model slew_${edge}_$term}]
     set delayTerms [lmap term {tau parasitic opposite slew slew2} {dict get $model delay_${edge}_$term}]
@@ -693,9 +736,10 @@ proc ::vernier::model::summary {model} {
         [dict get $model process] [dict get $model vdd] [dict get $model temp] \
         [dict get $model fit_points]]
     foreach edge {rise fall} {
-        lappend lines [format "  %s  delay fit rms %.1f%% max %.1f%%, slew fit rms %.1f%% max %.1f%%" \
+        lappend lines [format "  %s  delay fit rms %.1f%% max %.1f%%, slew fit rms %.1f%% max %.1f%%, drive exponent %.3f" \
             $edge [dict get $model fit_delay_${edge}_rms_pct] [dict get $model fit_delay_${edge}_max_pct] \
-            [dict get $model fit_slew_${edge}_rms_pct] [dict get $model fit_slew_${edge}_max_pct]]
+            [dict get $model fit_slew_${edge}_rms_pct] [dict get $model fit_slew_${edge}_max_pct] \
+            [dict get $model drive_${edge}_exponent]]
     }
     lassign [fo4 $model] fall rise
     lappend lines [format "  FO4 fall %.1f ps, rise %.1f ps" $fall $rise]

@@ -97,6 +97,34 @@ test characterise-jobs {every corner gets its inverter, capacitance, step and mi
     lmap job $jobs {lindex [dict get $job label] 0}
 } -result {inverter inverter inverter capacitance switched sigma sigma sigma sigma}
 
+test characterise-inverter-slews {inverter slews are twice the time from 50% to 80% of the swing} -body {
+    set text [dict get [::vernier::characterise::inverter_job $typical 0.13 2.0 \
+        [file join $root build tests inverter_deck]] text]
+    list [regexp {meas tran p0_rise_i trig v\(in\) val=0.6 fall=1 targ v\(in\) val=0.24 fall=1} $text] \
+        [regexp {meas tran p0_fall_o trig v\(out\) val=0.6 fall=1 targ v\(out\) val=0.24 fall=1} $text] \
+        [regexp {let p0_fall_slew_out = p0_fall_o\*2e12} $text] \
+        [regexp {let p0_fall_delay = p0_fall_d\*1e12} $text]
+} -result {1 1 1 1}
+
+test characterise-inverter-shapers {the shaper loads scale with the tested nmos width} -body {
+    lmap wn {0.5 2.0} {
+        set text [dict get [::vernier::characterise::inverter_job $typical 0.13 $wn \
+            [file join $root build tests inverter_deck]] text]
+        lmap name {first second} {
+            lsort -unique -real [lmap {- value} [regexp -all -inline -line "^alterparam $name=(\\S+)\$" $text] {
+                set value
+            }]
+        }
+    }
+} -result {{{0 20 30 60} {0 5 7.5 20 40}} {{0 80 120 240} {0 20 30 80 160}}}
+
+test characterise-slew-window {gate loads are charged from 50% to 80% for the slew} -body {
+    set text [dict get [::vernier::characterise::capacitance_job $typical 0.13 \
+        [file join $root build tests capacitance_deck]] text]
+    list [regexp {meas tran c0_slew_fall_50_q integ i\(vramp0\) from=1025p to=1040p} $text] \
+        [regexp {meas tran c0_delay_rise_50_q integ i\(vramp0\) from=100p to=125p} $text]
+} -result {1 1}
+
 test characterise-stage-netlist {the stage netlist carries every trim bit at its finger count} -body {
     set params [::vernier::params::read [file join $root design tdc.params]]
     dict set params trim_bits 3

@@ -106,9 +106,9 @@ test model-fit-recovers-terms {the delay fit recovers the terms it was made from
             set wp [expr {$wn * $ratio}]
             foreach load {2 6 15 35} {
                 foreach slew {10 40 90} {
-                    set delay [::vernier::model::DelayOf $terms [expr {$load / $wn}] $ratio $slew]
+                    set delay [::vernier::model::DelayOf $terms [expr {double($load) / $wn}] $ratio $slew]
                     lappend records [list inverter $wn $wp $load 0 fall $delay $slew 20]
-                    set delay [::vernier::model::DelayOf $terms [expr {$load / $wp}] [expr {1.0 / $ratio}] $slew]
+                    set delay [::vernier::model::DelayOf $terms [expr {double($load) / $wp}] [expr {1.0 / $ratio}] $slew]
                     lappend records [list inverter $wn $wp $load 0 rise $delay $slew 20]
                 }
             }
@@ -119,6 +119,69 @@ test model-fit-recovers-terms {the delay fit recovers the terms it was made from
         expr {abs([dict get $model delay_fall_$term] - $value) < 1e-4}
     }
 } -result {1 1 1 1 1}
+
+# An inverter grid whose nmos drive per um grows as W^exponent around the
+# 0.5 um basis nmos, with a constant drive per um on the rising edge.
+proc grid_records {terms exponent widths} {
+    set records {}
+    foreach wn $widths {
+        set drive [expr {$wn * pow($wn / 0.5, $exponent)}]
+        foreach ratio {1 2 3} {
+            set wp [expr {$wn * $ratio}]
+            foreach load {2 6 15 35} {
+                foreach slew {10 40 90} {
+                    set delay [::vernier::model::DelayOf $terms [expr {$load / $drive}] \
+                        [expr {$wp / $drive}] $slew]
+                    lappend records [list inverter $wn $wp $load 0/0 fall $delay $slew 20]
+                    set delay [::vernier::model::DelayOf $terms [expr {double($load) / $wp}] \
+                        [expr {double($wn) / $wp}] $slew]
+                    lappend records [list inverter $wn $wp $load 0/0 rise $delay $slew 20]
+                }
+            }
+        }
+    }
+    return $records
+}
+
+test model-fit-recovers-exponent {the delay fit recovers a drive exponent and the terms made with it} -body {
+    set terms {1.6 3.0 2.0 1.8 -0.02}
+    set model [::vernier::model::FitInverter [grid_records $terms 0.1 {0.5 1 2}]]
+    concat [expr {abs([dict get $model drive_fall_exponent] - 0.1) < 1e-4}] \
+        [lmap term {tau parasitic opposite slew slew2} value $terms {
+            expr {abs([dict get $model delay_fall_$term] - $value) < 1e-3}
+        }]
+} -result {1 1 1 1 1 1}
+
+test model-fit-two-widths {two driving widths are enough for the drive exponent} -body {
+    set model [::vernier::model::FitInverter [grid_records {1.6 3.0 2.0 1.8 -0.02} -0.05 {0.5 2}]]
+    expr {abs([dict get $model drive_fall_exponent] + 0.05) < 1e-4}
+} -result 1
+
+test model-fit-one-width {records of one driving width fail the fit} -body {
+    ::vernier::model::FitInverter [grid_records {1.6 3.0 2.0 1.8 -0.02} 0.1 {1}]
+} -returnCodes error -result {model: the fall records have one driving width, and the drive exponent needs two}
+
+test model-drive-width {the drive exponent scales widths around the basis device of each edge} -body {
+    set model [dict create drive_fall_exponent 0.1 drive_rise_exponent -0.02]
+    list [::vernier::model::drive_width $model 0.5 fall] [::vernier::model::drive_width $model 1.0 rise] \
+        [expr {[::vernier::model::drive_width $model 2.0 fall] > 2.0}] \
+        [expr {[::vernier::model::drive_width $model 0.25 fall] < 0.25}] \
+        [expr {[::vernier::model::drive_width $model 2.0 rise] < 2.0}] \
+        [expr {[::vernier::model::drive_width $model 0.5 rise] > 0.5}]
+} -result {0.5 1.0 1 1 1 1}
+
+test model-missing-exponent {a model file without a drive exponent fails} -body {
+    set model [::vernier::model::read [file join $root model typical.tcl]]
+    set path [file join [scratch no_exponent] typical.tcl]
+    ::vernier::model::write $path $model
+    set channel [open $path]
+    set lines [lsearch -all -inline -not [split [read $channel] \n] drive_fall_exponent*]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    ::vernier::model::read $path
+} -returnCodes error -match glob -result {model: *typical.tcl has no drive_fall_exponent}
 
 # PREDICTION
 test model-rise-slower-at-one-to-one {a 1:1 inverter rises slower than it falls} -body {

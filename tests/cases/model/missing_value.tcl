@@ -8,6 +8,7 @@ delay_rise_parasitic             5.73335
 delay_rise_opposite              5.14028
 delay_rise_slew                  1.68666
 delay_rise_slew2                 -0.0310463
+drive_rise_exponent              -0.0109
 slew_rise_tau                    4.31067
 slew_rise_parasitic              5.85632
 slew_rise_opposite               1.55311
@@ -17,6 +18,7 @@ delay_fall_parasitic             4.16551
 delay_fall_opposite              2.58759
 delay_fall_slew                  1.82052
 delay_fall_slew2                 -0.0244466
+drive_fall_exponent              0.101
 slew_fall_tau                    2.07203
 slew_fall_parasitic              2.8425
 slew_fall_opposite               1.84146
