@@ -46,8 +46,8 @@ $(addprefix stage-bench-,$(STAGE_CORNERS)): stage-bench-%: build/xschem/vernier_
 	@grep '^stage $*:' build/stage-$*.txt
 
 # The sizing report's raw LSB and mean trim unit against the extracted stage bench.
-# The limit catches a factor of 2 or a swapped edge; the errors seen are in doc/tdc.rst.
-SIZE_CHECK_LIMIT := 50
+# The errors seen are in doc/tdc.rst.
+SIZE_CHECK_LIMIT := 15
 .PHONY: size-check
 size-check: build/rebuilt/design/tdc.params stage-bench
 	tclsh tool/check_stage.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \

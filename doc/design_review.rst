@@ -85,7 +85,7 @@ First review
      - medium
      - The mean unit at slow is kept between 1.1 and 1.35 ps and no step exceeds
        1.6 ps, and `size tdc` prints the largest step with bit 0 removed beside the
-       2 ps limit. On the extracted stage the unit is 1.107 ps at slow.
+       2 ps limit. On the extracted stage the unit is 1.308 ps at slow.
      - The tool tests size-unit-examples (units of 0.9 and 1.4 ps fail) and
        size-bound-* (each bound just inside and just past). The trim_lsb_removed fault
        entry is not built yet (unbuilt:fault_trim_lsb).
@@ -95,14 +95,15 @@ First review
      - medium
      - Mismatch, range and step are sized together. The first cut has 6 trim bits.
      - `tool/vernier characterise` measures the sigma of ts, tf and ts - tf over 30
-       fixed seeds of the kit's mismatch models. For the stage of the params file at
-       the time (1.0/2.0 um chains, 29.4 um slow load, 6-bit bank of 0.3 um x 0.22 um
-       units, schematic netlist) sigma(ts - tf) was 4.95 ps at typical, 8.83 ps at
-       slow and 2.98 ps at fast, larger than the plan's figures because the loads are
-       larger. The model files record it, and `size tdc` prints the sigma it used at
-       each corner, scaled to the sizes it tries, and sizes the chain inverters, the
-       bit count and the range against it (tool test size-bound-range). The dnl_mc row
-       needs the calibration (tdc:spec:dnl_mc in signoff/pending).
+       fixed seeds of the kit's mismatch models, for the stage of the params file and
+       for its slow chain scaled to 1, 1.5, 2 and 2.5 times a 1.0/2.0 um inverter.
+       With extracted devices and no wiring, sigma(ts - tf) of the stage with a
+       1.5/3.0 um slow inverter was 3.07 ps at typical, 5.40 ps at slow and 1.90 ps at
+       fast, and with a 1.0/2.0 um one 3.62, 6.43 and 2.20 ps. `size tdc` prints the
+       sigma it used at each corner, scaled to the sizes and wiring it tries, and sizes
+       the chain inverters, the bit count and the range against it (tool tests
+       size-bound-range and size-sigma-nearest-sample). The dnl_mc row needs the
+       calibration (tdc:spec:dnl_mc in signoff/pending).
 
 Two lower findings were noted. At ss, 1.08 V and -40 C the trim range needs about 12%
 more codes than at the locked slow corner, which the first-cut bank allows for. The

@@ -56,16 +56,21 @@ Delay model
 ~~~~~~~~~~~
 
 `tool/vernier characterise` runs short ngspice decks at each corner of the
-specification, and `fit` writes one model per corner. An inverter output edge has the
-step delay
+specification, and `fit` writes one model per corner. An inverter output edge driven
+by a device of width W against one of width Wo has the step delay
 
-    t0 = tau * C/W + p + q * Wo/W,   t = sqrt(t0^2 + k1 * t0 * s + k2 * s^2)
+    D = W (W/Wb)^e,   t0 = tau * C/D + p + q * Wo/D,   t = sqrt(t0^2 + k1 * t0 * s + k2 * s^2)
 
-where C is the load in fF, W the width of the driving device, Wo that of the opposite
-one and s the input slew. Loads are capacitances measured by charge over the delay
-window (start to 50%), separately for each edge. An nmos gate load is fitted as
-a * W * L + b * W + c * W/NG with its channel at vss (switched in) or at vdd
-(switched out).
+where C is the load in fF, s the input slew and Wb the width of the same device in
+the basis inverter (0.5/1.0 um). The exponent e (about 0.1 for the nmos, near zero for
+the pmos) is there because a wide nmos pulls harder per um than a narrow one. The
+slew is taken as twice the time from 50% to 80%, which equals the 20% to 80% time of
+a ramp but follows the part of the edge that sets the next delay. The inputs in the
+characterisation come from two inverters sized to the device under test, so that
+they have the shape of a real edge. Loads are capacitances measured by charge over
+the delay window (start to 50%), separately for each edge. An nmos gate load is
+fitted as a * W * L + b * W + c * W/NG with its channel at vss (switched in) or at
+vdd (switched out).
 
 Two model sets are kept. model/*.tcl is fitted on devices as the schematic netlist
 gives them, and `make test` checks it against stage decks at tt, ss and ff.
@@ -75,11 +80,13 @@ channel and 9 nm of overlap from the gate charge. `size tdc` uses the extracted 
 because the stage is judged after extraction.
 
 The chain wiring is read per net from Magic's extracted netlist of the drawn stage
-(build/extracted/vernier_stage.spice, from `signoff extract`). An estimate from the
-wire report alone (`size tdc --wires`) counts area and edge capacitance to substrate
-and reached only about half of Magic's figure (4.1 against 7.7 fF on s_mid, 7.1
-against 14.1 fF on f_mid, first layout), because it leaves out coupling to the
-neighbouring trim strips and the overlaps, so it serves only before a layout exists.
+(build/extracted/vernier_stage.spice, from `signoff extract`). A capacitor between
+two chain nets counts half on each, because both edges fall together in the bench
+and pass each other during a conversion. An estimate from the wire report alone
+(`size tdc --wires`) counts area and edge capacitance to substrate and reached only
+about half of Magic's figure (4.1 against 7.7 fF on s_mid, 7.1 against 14.1 fF on
+f_mid, first layout), because it leaves out coupling to the neighbouring trim strips
+and the overlaps, so it serves only before a layout exists.
 
 Stage figures
 ~~~~~~~~~~~~~
@@ -90,9 +97,13 @@ stage bench. The raw LSB is ts - tf with every trim bit out. The mean trim unit 
     u = (tf(all bits in) - tf(all out)) / (2^B - 1)
 
 and the largest step is the largest change of tf between adjacent codes, built from
-the step of each bit. The sigma of ts - tf comes from the fixed-seed mismatch runs in
-the model file, scaled to the sizes being tried: each chain's sigma in proportion to
-its delay and to 1/sqrt of its inverter width, the two chains independent.
+the step of each bit. The stage before the measured one keeps every bit out, as in the
+bench. The sigma of ts - tf comes from the fixed-seed mismatch runs in the model file:
+the stage of the params file and the same stage with its slow chain at 1, 1.5, 2 and
+2.5 times a 1.0/2.0 um inverter (slow load scaled with it) are each sampled over 30
+seeds. For the sizes being tried, the sample with the nearest inverter widths is
+scaled, each chain's sigma in proportion to its delay and to 1/sqrt of its inverter
+width, the two chains independent.
 
 Bounds
 ~~~~~~
@@ -103,13 +114,12 @@ one is missed.
 
 - Raw LSB at the fastest corner at least 11 ps + 4 sigma, so that raw codes are
   monotonic in every sample and trim only ever reduces the LSB. The slow load is
-  bisected for 11 ps + 4 sigma + 8% of ts. The 8% covers the slow chain's model error,
-  which reached +9.4% at ss in the model check.
+  bisected for 11 ps + 4 sigma + 5% of ts. The 5% covers the model error, which is
+  within 4% on every stage delay of the model check.
 - Mean unit at the slowest corner between 1.1 and 1.35 ps, and no single step above
   1.6 ps, which leaves the 2 ps trim_step limit for mismatch and gives the largest
-  range for the bit count. The trim length is bisected for a unit of 1.3 ps, above the
-  middle of the window, because the extracted stage's unit came out 10% under the
-  model's in the first layout.
+  range for the bit count. The trim length is bisected for a unit of 1.225 ps, the
+  middle of the window.
 - Range at the slowest corner at least 1.12 (LSB - 11 + 4 sigma). The factor 1.12 is
   the extra codes that the cold slow crossing (ss, 1.08 V, -40 C) needed in the design
   review; the crossing has no model of its own yet.
@@ -126,11 +136,13 @@ Results
 -------
 
 The committed sizes are a 1.5/3.0 um slow inverter and a 1.0/2.0 um fast inverter, a
-50.3 um slow load in 19 fingers and a 6-bit bank of 0.3 um x 0.21 um fingers. The
-table compares the sizing report (model/extracted, chain wiring from the extracted
-stage) with the stage bench on the extracted layout (`make -j3 stage-bench`), both run
-on 2026-12-22. The mean unit is the sum of the six bit steps for a falling trim node
-divided by 63.
+52.4 um slow load in 20 fingers and a 6-bit bank of 0.3 um x 0.23 um fingers. The
+1.0/2.0 um slow inverter missed the range bound at slow with either bit count.
+
+The table compares the sizing report (build/rebuilt/size_tdc.txt) with the stage bench
+on the extracted layout (`make -j3 size-check`, run on 2026-12-22 on the committed
+sizes). The mean unit is the sum of the six bit steps for a falling trim node divided
+by 63.
 
 .. list-table::
    :header-rows: 1
@@ -143,41 +155,43 @@ divided by 63.
      - Mean unit extracted
      - Error
    * - typical
-     - 39.7 ps
-     - 29.3 ps
-     - +35%
-     - 0.896 ps
-     - 0.772 ps
-     - +16%
+     - 33.7 ps
+     - 31.5 ps
+     - +6.8%
+     - 0.869 ps
+     - 0.905 ps
+     - -3.9%
    * - slow
-     - 57.1 ps
-     - 39.9 ps
-     - +43%
-     - 1.334 ps
-     - 1.107 ps
-     - +21%
+     - 46.0 ps
+     - 43.4 ps
+     - +6.1%
+     - 1.292 ps
+     - 1.308 ps
+     - -1.2%
    * - fast
-     - 29.4 ps
-     - 23.2 ps
-     - +27%
-     - 0.647 ps
-     - 0.573 ps
-     - +13%
+     - 26.7 ps
+     - 24.8 ps
+     - +7.6%
+     - 0.635 ps
+     - 0.665 ps
+     - -4.5%
 
-The model over-predicts both figures. The slow stage delay is 7 to 10% high, which the
-raw LSB, a difference of two delays, turns into 27 to 43%. The unit is 13 to 21% high.
-The extracted stage still meets every bound with the sigma measured on it (30 seeds,
-extracted-device decks: 5.40 ps at slow, 1.90 ps at fast): raw LSB 23.2 ps at fast
-against 18.6 ps, mean unit 1.107 ps at slow against 1.1 ps, range 69.8 ps against
-56.6 ps. The unit has almost no margin, and the trim_lsb_removed fault raises the
-largest step to about 2.2 ps, just over the 2 ps limit. Both depend on the model's
-unit error, which is the first thing to improve. `make size-check` fails when either
-figure is off by more than 50% at any corner.
+`make size-check` fails when either figure is off by more than 15% at any corner.
+The model still reads both stage delays 2 to 4% low, and the fast one more, which
+the raw LSB (a difference of two delays) turns into +6 to +8%. Known causes: the
+stage after a node loaded by switched-in trim fingers is read too fast, and the
+sampler is counted as an inverter input, which reads the output slews 9 to 16% low.
 
-The mismatch runs in the committed model files were sampled on the previous sizes
-(1.0/2.0 um slow inverter, 31 um load), and `size tdc` scales them to the committed
-sizes. Sampled on those previous sizes, the 1.0/2.0 um slow inverter missed the range
-bound by 0.1%. Sampled on the committed sizes, the scaled estimate let it pass. The
-sizing therefore alternates between the two scales as the models are re-run, and the
-committed pair (models sampled at 1.0/2.0, sizes at 1.5/3.0) is the one that
-reproduces itself.
+Against the bounds, the extracted stage gives a raw LSB of 24.8 ps at fast against
+11 + 4 x 2.45 = 20.8 ps, a mean unit of 1.308 ps at slow, a largest step of 1.32 ps
+at slow, and a range of 82.4 ps at slow against 67.6 ps. With bit 0 removed the
+largest step would be about 2.6 ps, over the 2 ps of trim_step, so the fault is
+caught. The sigma used (2.45 ps at fast, 6.99 ps at slow) is scaled from the
+1.5/3.0 um sample of the extracted-device model files, which gave 1.90 ps and 5.40 ps
+without wiring.
+
+Against the plan's sizing basis, the raw LSB grows 1.75 times from fast to slow
+(basis 2.4), the unit 1.97 times (basis 2.9), and at slow a switched load slows a
+falling trim node 1.68 times as much as a rising one (basis 3). The basis figures
+came from single loads on minimum inverters, while here the idle bank and the wiring
+add a large part of the load that scales less with the corner.

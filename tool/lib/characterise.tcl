@@ -122,8 +122,19 @@ proc ::vernier::characterise::jobs {corner params folder} {
     lassign $minimum wn wp
     foreach name {slow_wn fast_wn} {dict set minimumParams $name $wn}
     foreach name {slow_wp fast_wp} {dict set minimumParams $name $wp}
+    set stages [dict create design $params minimum $minimumParams]
+    set get ::vernier::params::get
+    foreach stage [lrange $::vernier::model::sigmaStages 2 end] {
+        set scale [expr {[string range $stage 4 end] / 10.0}]
+        set scaled $params
+        dict set scaled slow_wn [expr {1.0 * $scale}]
+        dict set scaled slow_wp [expr {2.0 * $scale}]
+        dict set scaled slow_load_w [number [expr {[{*}$get $params slow_load_w] * $scale
+            / [{*}$get $params slow_wn]}]]
+        dict set stages $stage $scaled
+    }
     set size [expr {$seeds / $seedGroups}]
-    foreach stage {design minimum} stageParams [list $params $minimumParams] {
+    dict for {stage stageParams} $stages {
         for {set group 0} {$group < $seedGroups} {incr group} {
             set first [expr {$group * $size + 1}]
             set last [expr {$group == $seedGroups - 1 ? $seeds : $first + $size - 1}]

@@ -14,6 +14,10 @@ namespace eval ::vernier::model {
     # stage sizes recorded with the mismatch samples
     variable sizeNames {slow_wn slow_wp fast_wn fast_wp slow_load_w slow_load_ng slow_load_l
         trim_bits trim_unit_w trim_l}
+    # Mismatch samples: the stage of the params file, the same with minimum inverters,
+    # and the stage with its slow chain scaled to 1, 1.5, 2 and 2.5 times a 1.0/2.0 um
+    # inverter, the slow load with it
+    variable sigmaStages {design minimum slow10 slow15 slow20 slow25}
 }
 
 # MODEL FORM
@@ -73,7 +77,7 @@ proc ::vernier::model::names {} {
         }
     }
     lappend names sigma_samples
-    foreach stage {design minimum} {
+    foreach stage $::vernier::model::sigmaStages {
         foreach size $::vernier::model::sizeNames {
             lappend names ${stage}_$size
         }
@@ -548,7 +552,7 @@ proc ::vernier::model::Sigma {records} {
         dict lappend samples $stage,lsb [expr {$ts - $tf}]
     }
     set count ""
-    foreach stage {design minimum} {
+    foreach stage $::vernier::model::sigmaStages {
         foreach figure {ts tf lsb} {
             if {![dict exists $samples $stage,$figure]} {
                 error "model: no mismatch samples of the $stage stage"
@@ -665,8 +669,15 @@ proc ::vernier::model::launch_slew {} {
 
 # Slow and fast stage delays of the middle stage of three, as in the stage
 # bench: a rising launch edge through two driver inverters of the slow chain's
-# size, every trim bit out.
-proc ::vernier::model::stage {model params} {
+# size. Options:
+#   wires    dict of chain-wire capacitance (fF) by net: s_mid f_mid s_out f_out,
+#            where s_out and f_out include the next stage's s_in and f_in
+#   code     trim code of the measured stage; bit b set switches bit b in, and the
+#            stage before it keeps every bit out, as in the bench
+#   fingers  "schematic" gives each gate load as one device of ng fingers,
+#            "extracted" as single-finger devices, as Magic extracts them
+proc ::vernier::model::stage {model params args} {
+    set options [dict merge {wires {} code 0 fingers schematic} $args]
     set get ::vernier::params::get
     foreach name {chain_l nand_l} {
         if {abs([{*}$get $params $name] - [dict get $model length]) > 1e-9} {
@@ -678,29 +689,42 @@ proc ::vernier::model::stage {model params} {
                   trim_bits trim_unit_w trim_l nand_wn nand_wp} {
         set $name [{*}$get $params $name]
     }
+    set wires [dict merge {s_mid 0 f_mid 0 s_out 0 f_out 0} [dict get $options wires]]
+    switch -- [dict get $options fingers] {
+        schematic {set single 0}
+        extracted {set single 1}
+        default {error "model: fingers is schematic or extracted"}
+    }
+
     # The sampler input is counted as an inverter input, which the NAND arbiter
     # presents until it decides
     set sampler [list inverter $nand_wn $nand_wp]
-    set slowLoad [list [list inverter $slow_wn $slow_wp] \
-        [list gate_low $slow_load_w $slow_load_ng $slow_load_l]]
-    set fastLoad [list [list inverter $fast_wn $fast_wp]]
-    for {set bit 0} {$bit < $trim_bits} {incr bit} {
-        set fingers [expr {1 << $bit}]
-        lappend fastLoad [list gate_high [expr {$trim_unit_w * $fingers}] $fingers $trim_l]
+    set inner(slow) [list [list inverter $slow_wn $slow_wp] \
+        [list gate_low $slow_load_w [expr {$single ? 1 : $slow_load_ng}] $slow_load_l] \
+        [list linear [dict get $wires s_mid]]]
+    foreach code [list 0 [dict get $options code]] name {before measured} {
+        set inner(fast,$name) [list [list inverter $fast_wn $fast_wp] [list linear [dict get $wires f_mid]]]
+        for {set bit 0} {$bit < $trim_bits} {incr bit} {
+            set fingers [expr {1 << $bit}]
+            set kind [expr {($code >> $bit) & 1 ? "gate_low" : "gate_high"}]
+            lappend inner(fast,$name) [list $kind [expr {$trim_unit_w * $fingers}] \
+                [expr {$single ? 1 : $fingers}] $trim_l]
+        }
     }
+    set inner(slow,before) $inner(slow)
+    set inner(slow,measured) $inner(slow)
     set drivers [list \
         [list $slow_wn $slow_wp [list [list inverter $slow_wn $slow_wp]]] \
         [list $slow_wn $slow_wp [list [list inverter $slow_wn $slow_wp] [list inverter $fast_wn $fast_wp]]]]
 
     set result [dict create]
-    foreach chain {slow fast} {
+    foreach chain {slow fast} net {s_out f_out} {
         set wn [set ${chain}_wn]
         set wp [set ${chain}_wp]
-        set inner [set ${chain}Load]
-        set outer [list [list inverter $wn $wp] $sampler]
+        set outer [list [list inverter $wn $wp] $sampler [list linear [dict get $wires $net]]]
         set stages [concat $drivers [list \
-            [list $wn $wp $inner] [list $wn $wp $outer] \
-            [list $wn $wp $inner] [list $wn $wp $outer]]]
+            [list $wn $wp $inner($chain,before)] [list $wn $wp $outer] \
+            [list $wn $wp $inner($chain,measured)] [list $wn $wp $outer]]]
         set delays [path $model rise [launch_slew] $stages]
         dict set result $chain [expr {[lindex $delays 4 0] + [lindex $delays 5 0]}]
     }
@@ -747,7 +771,7 @@ proc ::vernier::model::summary {model} {
         [dict get $model step_unit_w] [dict get $model step_unit_l] \
         [dict get $model step_driver_wn] [dict get $model step_driver_wp] \
         [dict get $model step_unit_fall_ps] [dict get $model step_unit_rise_ps]]
-    foreach stage {design minimum} {
+    foreach stage $::vernier::model::sigmaStages {
         lappend lines [format "  %s stage over %d samples: ts %.1f +- %.2f, tf %.1f +- %.2f, ts - tf %.1f +- %.2f ps (sigma)" \
             $stage [dict get $model sigma_samples] \
             [dict get $model ${stage}_ts_mean_ps] [dict get $model ${stage}_ts_sigma_ps] \

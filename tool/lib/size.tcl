@@ -12,8 +12,8 @@ namespace eval ::vernier::size {
     variable crossing 1.12           ;# range margin for ss, 1.08 V, -40 C
 
     # TARGETS
-    variable unit_target 1.3         ;# the extracted stage's unit came out 10% under the model's
-    variable model_margin 0.08       ;# of the slow stage delay, for the slow-chain model error
+    variable unit_target 1.225       ;# middle of the window
+    variable model_margin 0.05       ;# of the slow stage delay, for the model error
 
     # DRAWING LIMITS (um)
     variable unit_w_min 0.3          ;# narrowest trim finger with a contact
@@ -86,8 +86,10 @@ proc ::vernier::size::wire_caps {report rules} {
 }
 
 # Chain-wire capacitance (fF) of each net from Magic's extracted netlist of the stage:
-# every capacitor on a piece of a chain net (NET or NET__*) counts in full, coupling
-# to another chain net included. s_in is added to s_out as above.
+# every capacitor on a piece of a chain net (NET or NET__*) counts. One between two
+# chain nets counts half on each, since both edges fall together in the bench and
+# pass each other during a conversion, where it counts somewhere between nothing and
+# in full. s_in is added to s_out as above.
 proc ::vernier::size::extracted_caps {netlist} {
     if {![file readable $netlist]} {
         error "size: cannot read the extracted netlist $netlist (run signoff extract)"
@@ -106,13 +108,18 @@ proc ::vernier::size::extracted_caps {netlist} {
         if {![string is double -strict $value]} {
             error "size: $netlist: capacitor $name has value '$value'"
         }
+        set nets {}
         foreach node [list $first $second] {
             set net ""
             regexp {^([a-z]+_[a-z]+)(__.*)?$} $node -> net
             if {[dict exists $caps $net]} {
-                dict set caps $net [expr {[dict get $caps $net] + $value * 1e15}]
-                dict set found $net 1
+                lappend nets $net
             }
+        }
+        set share [expr {[llength $nets] == 2 && [lindex $nets 0] ne [lindex $nets 1] ? 0.5 : 1.0}]
+        foreach net $nets {
+            dict set caps $net [expr {[dict get $caps $net] + $share * $value * 1e15}]
+            dict set found $net 1
         }
     }
     foreach net {s_mid f_mid s_out f_out} {
@@ -127,59 +134,41 @@ proc ::vernier::size::extracted_caps {netlist} {
 }
 
 # STAGE
-# Slow and fast delays (ps) of the middle stage of three, as in the stage bench,
-# with the chain wiring and a trim code (bit b set switches bit b in). Every gate
-# load is given as single fingers, as Magic extracts it.
+# Slow and fast delays (ps) of the measured stage of the bench, with the chain
+# wiring and a trim code, every gate load as single fingers.
 proc ::vernier::size::stage {model params wires {code 0}} {
-    set get ::vernier::params::get
-    foreach name {slow_wn slow_wp fast_wn fast_wp slow_load_w slow_load_l
-                  trim_bits trim_unit_w trim_l nand_wn nand_wp} {
-        set $name [{*}$get $params $name]
-    }
-    set sampler [list inverter $nand_wn $nand_wp]
-    set inner(slow) [list [list inverter $slow_wn $slow_wp] \
-        [list gate_low $slow_load_w 1 $slow_load_l] [list linear [dict get $wires s_mid]]]
-    set inner(fast) [list [list inverter $fast_wn $fast_wp] [list linear [dict get $wires f_mid]]]
-    for {set bit 0} {$bit < $trim_bits} {incr bit} {
-        set kind [expr {($code >> $bit) & 1 ? "gate_low" : "gate_high"}]
-        lappend inner(fast) [list $kind [expr {$trim_unit_w * (1 << $bit)}] 1 $trim_l]
-    }
-    set outer(slow) [list [list inverter $slow_wn $slow_wp] $sampler [list linear [dict get $wires s_out]]]
-    set outer(fast) [list [list inverter $fast_wn $fast_wp] $sampler [list linear [dict get $wires f_out]]]
-    set drivers [list \
-        [list $slow_wn $slow_wp [list [list inverter $slow_wn $slow_wp]]] \
-        [list $slow_wn $slow_wp [list [list inverter $slow_wn $slow_wp] [list inverter $fast_wn $fast_wp]]]]
-    set result [dict create]
-    foreach chain {slow fast} {
-        set wn [set ${chain}_wn]
-        set wp [set ${chain}_wp]
-        set stages [concat $drivers [list \
-            [list $wn $wp $inner($chain)] [list $wn $wp $outer($chain)] \
-            [list $wn $wp $inner($chain)] [list $wn $wp $outer($chain)]]]
-        set delays [::vernier::model::path $model rise [::vernier::model::launch_slew] $stages]
-        dict set result $chain [expr {[lindex $delays 4 0] + [lindex $delays 5 0]}]
-    }
-    return $result
+    return [::vernier::model::stage $model $params wires $wires code $code fingers extracted]
 }
 
-# Sigma of ts - tf at a corner for the given sizes, scaled from the mismatch runs
-# of the model file. Each chain's sigma is taken proportional to its delay and to
-# 1/sqrt of its inverter width (Pelgrom), and the two chains are independent.
-proc ::vernier::size::sigma {model params} {
+# Sigma of ts - tf at a corner for the given sizes, from the mismatch runs of the
+# model file whose chain inverters are nearest in width (the stage of the params
+# file, or one of its slow-chain scalings). The runs have no wiring. Each chain's
+# sigma is then taken proportional to its delay, wiring included, and to 1/sqrt of
+# its inverter width (Pelgrom), and the two chains are independent.
+proc ::vernier::size::sigma {model params {wires {}}} {
+    set get ::vernier::params::get
+    set best ""
+    foreach stage $::vernier::model::sigmaStages {
+        if {$stage eq "minimum"} continue
+        set distance [expr {abs(log([dict get $model ${stage}_slow_wn] / [{*}$get $params slow_wn]))
+            + abs(log([dict get $model ${stage}_fast_wn] / [{*}$get $params fast_wn]))}]
+        if {$best eq "" || $distance < $bestDistance - 1e-9} {
+            set best $stage
+            set bestDistance $distance
+        }
+    }
     set sampled [dict create]
-    foreach name {slow_wn slow_wp fast_wn fast_wp slow_load_w slow_load_ng slow_load_l
-                  trim_bits trim_unit_w trim_l} {
-        dict set sampled $name [dict get $model design_$name]
+    foreach name $::vernier::model::sizeNames {
+        dict set sampled $name [dict get $model ${best}_$name]
     }
     set sampled [dict merge $params $sampled]
-    set none [dict create s_in 0 s_mid 0 s_out 0 f_in 0 f_mid 0 f_out 0]
-    set then [stage $model $sampled $none]
-    set now [stage $model $params $none]
+    set then [stage $model $sampled {}]
+    set now [stage $model $params $wires]
     set total 0.0
     foreach chain {slow fast} figure {ts tf} {
         set scale [expr {[dict get $now $chain] / [dict get $then $chain]
-            * sqrt([dict get $sampled ${chain}_wn] / [::vernier::params::get $params ${chain}_wn])}]
-        set total [expr {$total + ([dict get $model design_${figure}_sigma_ps] * $scale) ** 2}]
+            * sqrt([dict get $sampled ${chain}_wn] / [{*}$get $params ${chain}_wn])}]
+        set total [expr {$total + ([dict get $model ${best}_${figure}_sigma_ps] * $scale) ** 2}]
     }
     return [expr {sqrt($total)}]
 }
@@ -200,7 +189,7 @@ proc ::vernier::size::figures {model params wires} {
     return [dict create \
         ts [dict get $base slow] tf [dict get $base fast] \
         lsb [expr {[dict get $base slow] - [dict get $base fast]}] \
-        sigma [sigma $model $params] \
+        sigma [sigma $model $params $wires] \
         steps $steps \
         unit [expr {([dict get $all fast] - [dict get $base fast]) / $codes}] \
         range [expr {[dict get $all fast] - [dict get $base fast]}] \
@@ -275,7 +264,8 @@ proc ::vernier::size::missed {rows} {
 
 # SIZING
 # Sizes for one chain scale and bit count: the sampler and inverters follow the
-# scale, the trim length is bisected for the unit target at the slowest corner, and
+# scale, the trim length is bisected on a 10 nm grid (so that the gate centres stay on
+# the 5 nm drawing grid) for the unit target at the slowest corner, and
 # the slow load for the raw LSB target at the fastest, three times over because the
 # sigma and the idle bank move with both.
 proc ::vernier::size::candidate {models wires fastest slowest scale bits} {
@@ -301,7 +291,7 @@ proc ::vernier::size::candidate {models wires fastest slowest scale bits} {
     set lmin [dict get $slowModel gate_length_min]
     set lmax [dict get $slowModel gate_length_max]
     for {set pass 0} {$pass < 3} {incr pass} {
-        set trim_l [Bisect $lmin $lmax 0.005 {
+        set trim_l [Bisect $lmin $lmax 0.01 {
             dict set params trim_l $x
             dict get [figures $slowModel $params $wires] unit
         } $unit_target]
@@ -434,7 +424,7 @@ fast_wp [format_value [dict get $params fast_wp]]
 chain_l [format_value [dict get $params chain_l]]
 
 # SLOW LOAD
-# Sets the raw LSB at $fastest to 11 ps + 4 x [format %.2f [dict get $fast sigma]] ps sigma + 8% of the slow stage:
+# Sets the raw LSB at $fastest to 11 ps + 4 x [format %.2f [dict get $fast sigma]] ps sigma + [format %.0f [expr {100 * $::vernier::size::model_margin}]]% of the slow stage:
 # [format %.1f [dict get $fast lsb]] ps predicted.
 slow_load_w [format_value [dict get $params slow_load_w]]
 slow_load_ng [format_value [dict get $params slow_load_ng]]

@@ -95,7 +95,23 @@ test characterise-jobs {every corner gets its inverter, capacitance, step and mi
     set params [::vernier::params::read [file join $root design tdc.params]]
     set jobs [::vernier::characterise::jobs $typical $params [file join $root build tests jobs]]
     lmap job $jobs {lindex [dict get $job label] 0}
-} -result {inverter inverter inverter capacitance switched sigma sigma sigma sigma}
+} -result {inverter inverter inverter capacitance switched sigma sigma sigma sigma sigma sigma sigma sigma sigma sigma sigma sigma}
+
+test characterise-sigma-scales {the slow-chain samples scale the inverter and the slow load together} -body {
+    set params [dict merge [::vernier::params::read [file join $root design tdc.params]] \
+        {slow_wn 1.0 slow_wp 2.0 slow_load_w 30}]
+    set jobs [::vernier::characterise::jobs $typical $params [file join $root build tests jobs]]
+    set sizes {}
+    foreach job $jobs {
+        lassign [dict get $job label] kind stage seeds
+        if {$kind eq "sigma" && $seeds eq "1-15"} {
+            set setup [lindex [dict get $job records] 1]
+            lassign [lindex $setup 3] slow_wn slow_wp fast_wn fast_wp slow_load_w
+            lappend sizes $stage $slow_wn $slow_load_w
+        }
+    }
+    set sizes
+} -result {design 1.0 30 minimum 0.5 30 slow10 1.0 30 slow15 1.5 45 slow20 2.0 60 slow25 2.5 75}
 
 test characterise-inverter-slews {inverter slews are twice the time from 50% to 80% of the swing} -body {
     set text [dict get [::vernier::characterise::inverter_job $typical 0.13 2.0 \

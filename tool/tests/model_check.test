@@ -106,7 +106,10 @@ proc fo4_by_hand {model wn wp} {
     set slews [dict create rise $input fall $input]
     for {set step 0} {$step < 20} {incr step} {
         foreach edge {fall rise} other {rise fall} {
-            set drive [expr {$edge eq "fall" ? $wn : $wp}]
+            # D = W (W / Wb)^exponent, Wb the basis inverter's 0.5 um nmos or 1.0 um pmos
+            set width [expr {$edge eq "fall" ? $wn : $wp}]
+            set basis [expr {$edge eq "fall" ? 0.5 : 1.0}]
+            set drive [expr {$width * ($width / $basis) ** [dict get $model drive_${edge}_exponent]}]
             set against [expr {$edge eq "fall" ? $wp : $wn}]
             set s [dict get $slews $other]
             set node [dict get $slews $edge]

@@ -83,11 +83,27 @@ test size-bound-garbled {a figure that is no number fails} -body {
     ::vernier::size::check [dict create fast [size_figures lsb nan?] slow [size_figures]] fast slow
 } -returnCodes error -match glob -result {size: 'raw LSB at fast*' has no numeric value*}
 
+# SIGMA SAMPLE PICK
+# The sample nearest in inverter widths is scaled, whichever way the sizes lie.
+test size-sigma-nearest-sample {a 1.0 um slow chain takes slow10, a 2.0 um one slow20} -body {
+    set model [::vernier::model::read [file join $root model extracted typical.tcl]]
+    foreach stage {design slow15 slow25} {
+        dict set model ${stage}_ts_sigma_ps 50.0
+    }
+    dict set model slow10_ts_sigma_ps 100.0
+    dict set model slow20_ts_sigma_ps 1.0
+    set params [::vernier::params::read [file join $root design tdc.params]]
+    set narrow [::vernier::size::sigma $model [dict merge $params {slow_wn 1.0 slow_wp 2.0}]]
+    set wide [::vernier::size::sigma $model [dict merge $params {slow_wn 2.0 slow_wp 4.0}]]
+    list [expr {$narrow > 60}] [expr {$wide < 20}]
+} -result {1 1}
+
 # WIRING INPUT
 test size-extracted-caps {capacitors on every piece of a chain net add up, s_in joins s_out} -body {
+    # s_mid 2 + 1/2 of the 1 fF to f_mid; f_mid 3 + 1/2; s_out 1.5 + 0.5 of s_in
     set caps [::vernier::size::extracted_caps [file join $cases extracted_good.spice]]
     lmap net {s_mid f_mid s_out f_out} {format %.2f [dict get $caps $net]}
-} -result {3.00 4.00 2.00 1.25}
+} -result {2.50 3.50 2.00 1.25}
 
 test size-extracted-missing-net {a chain net without capacitance fails} -body {
     ::vernier::size::extracted_caps [file join $cases extracted_no_fmid.spice]
