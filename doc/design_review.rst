@@ -98,17 +98,21 @@ First review
        fixed seeds of the kit's mismatch models, for the stage of the params file and
        for its slow chain scaled to 1, 1.5, 2 and 2.5 times a 1.0/2.0 um inverter.
        With extracted devices and no wiring, sigma(ts - tf) of the stage with a
-       1.5/3.0 um slow inverter was 3.07 ps at typical, 5.40 ps at slow and 1.90 ps at
-       fast, and with a 1.0/2.0 um one 3.62, 6.43 and 2.20 ps. `size tdc` prints the
+       1.5/3.0 um slow inverter was 3.36 ps at typical, 5.90 ps at slow, 2.06 ps at
+       fast and 7.01 ps at slow and cold, and with a 1.0/2.0 um one 3.99, 7.06, 2.42
+       and 8.48 ps. `size tdc` prints the
        sigma it used at each corner, scaled to the sizes and wiring it tries, and sizes
        the chain inverters, the bit count and the range against it (tool tests
        size-bound-range and size-sigma-nearest-sample). The dnl_mc row needs the
        calibration (tdc:spec:dnl_mc in signoff/pending).
 
 Two lower findings were noted. At ss, 1.08 V and -40 C the trim range needs about 12%
-more codes than at the locked slow corner, which the first-cut bank allows for. The
-bracket-based DNL is about 0.35 LSB at slow by construction, so the full
-characterisation run will report the exact DNL beside it. Neither has a run yet.
+more codes than at the locked slow corner. The sizing tool now fits that crossing and
+holds the range there (tool test size-worst-range-both-orders), and it was the bound
+that ruled out the 1.0/2.0 um slow inverter, but no bench has run at the crossing yet.
+The bracket-based DNL is about 0.35 LSB at slow by construction, so the full
+characterisation run will report the exact DNL beside it. That run does not exist
+yet.
 
 Second review
 -------------

@@ -108,21 +108,25 @@ width, the two chains independent.
 Bounds
 ~~~~~~
 
-The slowest and fastest corners are picked from the fitted fanout-of-four delay. Every
-bound is checked on the predicted figures, and `size tdc` fails without writing when
-one is missed.
+The models cover the three locked corners and two crossings (tool/crossings.toml):
+slow and cold (ss, 1.08 V, -40 C) and fast and hot at low supply (ff, 1.08 V,
+125 C). The slowest and fastest corners are picked among the locked ones from the
+fitted fanout-of-four delay. Every bound is checked on the predicted figures, and
+`size tdc` fails without writing when one is missed.
 
-- Raw LSB at the fastest corner at least 11 ps + 4 sigma, so that raw codes are
-  monotonic in every sample and trim only ever reduces the LSB. The slow load is
-  bisected for 11 ps + 4 sigma + 5% of ts. The 5% covers the model error, which is
-  within 4% on every stage delay of the model check.
+- Raw LSB at least 11 ps + 4 sigma at every locked corner, so that raw codes are
+  monotonic in every sample and every stage can be trimmed down to the calibrated
+  LSB. The plan names only the fast corner, but at slow the 4 sigma term grows
+  faster than the LSB and is the one that binds. The slow load is bisected for 10%
+  over the bound at the corner with the least margin. The 10% covers the model
+  error on the raw LSB, which was +5 to +8% against the extracted stage bench.
 - Mean unit at the slowest corner between 1.1 and 1.35 ps, and no single step above
   1.6 ps, which leaves the 2 ps trim_step limit for mismatch and gives the largest
   range for the bit count. The trim length is bisected for a unit of 1.225 ps, the
   middle of the window.
-- Range at the slowest corner at least 1.12 (LSB - 11 + 4 sigma). The factor 1.12 is
-  the extra codes that the cold slow crossing (ss, 1.08 V, -40 C) needed in the design
-  review; the crossing has no model of its own yet.
+- Range at least LSB - 11 + 4 sigma at every corner, the crossings included, where
+  the cold slow crossing needed about 12% more codes than the slow corner in the
+  design review.
 - The trim_lsb_removed fault must be caught: with bit 0's load removed, the largest
   step at the slowest corner (two units) must exceed the 2 ps limit of trim_step.
 
@@ -136,8 +140,10 @@ Results
 -------
 
 The committed sizes are a 1.5/3.0 um slow inverter and a 1.0/2.0 um fast inverter, a
-52.4 um slow load in 20 fingers and a 6-bit bank of 0.3 um x 0.23 um fingers. The
-1.0/2.0 um slow inverter missed the range bound at slow with either bit count.
+52.1 um slow load in 20 fingers and a 6-bit bank of 0.3 um x 0.23 um fingers. The
+1.0/2.0 um slow inverter missed the range bound at the cold slow crossing with either
+bit count. The sizing report puts the least margins on the raw LSB at slow (45.1
+against 41.0 ps) and on the range at slow and cold (77.0 against 67.2 ps).
 
 The table compares the sizing report (build/rebuilt/size_tdc.txt) with the stage bench
 on the extracted layout (`make -j3 size-check`, run on 2026-12-22 on the committed
@@ -155,42 +161,43 @@ by 63.
      - Mean unit extracted
      - Error
    * - typical
-     - 33.7 ps
-     - 31.5 ps
-     - +6.8%
+     - 33.2 ps
+     - 31.2 ps
+     - +6.5%
      - 0.869 ps
-     - 0.905 ps
+     - 0.904 ps
      - -3.9%
    * - slow
-     - 46.0 ps
-     - 43.4 ps
-     - +6.1%
+     - 45.1 ps
+     - 42.8 ps
+     - +5.4%
      - 1.292 ps
-     - 1.308 ps
+     - 1.307 ps
      - -1.2%
    * - fast
-     - 26.7 ps
-     - 24.8 ps
-     - +7.6%
+     - 26.3 ps
+     - 24.6 ps
+     - +7.1%
      - 0.635 ps
      - 0.665 ps
      - -4.5%
 
 `make size-check` fails when either figure is off by more than 15% at any corner.
-The model still reads both stage delays 2 to 4% low, and the fast one more, which
-the raw LSB (a difference of two delays) turns into +6 to +8%. Known causes: the
-stage after a node loaded by switched-in trim fingers is read too fast, and the
-sampler is counted as an inverter input, which reads the output slews 9 to 16% low.
+The model reads both stage delays 2 to 4% low, and the fast one more, which the raw
+LSB (a difference of two delays) turns into +5 to +7%. Known causes: the stage after
+a node loaded by switched-in trim fingers is read too fast, and the sampler is
+counted as an inverter input, which reads the output slews 9 to 16% low.
 
-Against the bounds, the extracted stage gives a raw LSB of 24.8 ps at fast against
-11 + 4 x 2.45 = 20.8 ps, a mean unit of 1.308 ps at slow, a largest step of 1.32 ps
-at slow, and a range of 82.4 ps at slow against 67.6 ps. With bit 0 removed the
-largest step would be about 2.6 ps, over the 2 ps of trim_step, so the fault is
-caught. The sigma used (2.45 ps at fast, 6.99 ps at slow) is scaled from the
-1.5/3.0 um sample of the extracted-device model files, which gave 1.90 ps and 5.40 ps
-without wiring.
+Against the bounds, the extracted stage gives a raw LSB of 24.6 ps at fast against
+11 + 4 x 2.63 = 21.5 ps, and 42.8 ps at slow against 11 + 4 x 7.44 = 40.8 ps, a
+mean unit of 1.307 ps at slow, a largest step of 1.32 ps at slow, and a range of
+82.3 ps at slow against 60.5 ps. With bit 0 removed the largest step would be about
+2.6 ps, over the 2 ps of trim_step, so the fault is caught. The stage has not been
+simulated at the crossings. The sigma used is scaled from the 1.5/3.0 um sample of
+the extracted-device model files, which gave 2.06 ps at fast, 5.90 ps at slow and
+7.01 ps at slow and cold without wiring.
 
-Against the plan's sizing basis, the raw LSB grows 1.75 times from fast to slow
+Against the plan's sizing basis, the raw LSB grows 1.74 times from fast to slow
 (basis 2.4), the unit 1.97 times (basis 2.9), and at slow a switched load slows a
 falling trim node 1.68 times as much as a rising one (basis 3). The basis figures
 came from single loads on minimum inverters, while here the idle bank and the wiring

@@ -80,7 +80,7 @@ C {lab_pin.sym} 200 50 3 1 {name=l2 lab=s_mid}
 C {lab_pin.sym} 360 50 0 1 {name=l3 lab=s_out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 50 0 0 {name=MSL
 l=0.13u
-w=52.4u
+w=52.1u
 ng=20
 m=1
 model=sg13_lv_nmos

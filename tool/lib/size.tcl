@@ -9,11 +9,10 @@ namespace eval ::vernier::size {
     variable unit_max 1.35
     variable step_max 1.6            ;# largest single trim step at the slowest corner
     variable trim_step_limit 2.0     ;# the specification's trim_step row
-    variable crossing 1.12           ;# range margin for ss, 1.08 V, -40 C
 
     # TARGETS
     variable unit_target 1.225       ;# middle of the window
-    variable model_margin 0.05       ;# of the slow stage delay, for the model error
+    variable model_margin 0.1        ;# on the raw LSB bound, for the model error
 
     # DRAWING LIMITS (um)
     variable unit_w_min 0.3          ;# narrowest trim finger with a contact
@@ -218,34 +217,67 @@ proc ::vernier::size::largest_step {steps} {
 }
 
 # BOUNDS
-# corners is a dict of corner name to figures; fastest and slowest name the picks.
-# Returns a list of {bound value limit verdict} rows, verdict "ok" or "missed".
-proc ::vernier::size::check {corners fastest slowest} {
+# corners is a dict of corner name to figures, the crossings included; fastest and
+# slowest name the picks among the locked corners, which locked lists. The raw LSB
+# is held at every locked corner, where the specification is judged, and the range
+# at every corner, crossings included; each is reported at the corner with the least
+# margin. The unit, the step and the fault are held at the slowest corner. Returns a
+# list of {bound value limit verdict} rows, verdict "ok" or "missed".
+proc ::vernier::size::check {corners fastest slowest {locked {}}} {
     variable lsb_floor
     variable sigmas
     variable unit_min
     variable unit_max
     variable step_max
     variable trim_step_limit
-    variable crossing
     foreach name [list $fastest $slowest] {
         if {![dict exists $corners $name]} {
             error "size: no figures for corner '$name'"
         }
     }
-    set fast [dict get $corners $fastest]
     set slow [dict get $corners $slowest]
+    if {[llength $locked] == 0} {
+        set locked [dict keys $corners]
+    }
+    set lockedCorners [dict filter $corners script {name figures} {expr {$name in $locked}}]
     set rows {}
-    set need [expr {$lsb_floor + $sigmas * [dict get $fast sigma]}]
-    lappend rows [Row "raw LSB at $fastest >= 11 + 4 sigma" [dict get $fast lsb] $need >=]
+    lassign [Worst $lockedCorners {
+        list [dict get $figures lsb] [expr {$lsb_floor + $sigmas * [dict get $figures sigma]}]
+    }] name value need
+    lappend rows [Row "raw LSB at $name >= 11 + 4 sigma" $value $need >=]
     lappend rows [Row "mean trim unit at $slowest >= $unit_min" [dict get $slow unit] $unit_min >=]
     lappend rows [Row "mean trim unit at $slowest <= $unit_max" [dict get $slow unit] $unit_max <=]
     lappend rows [Row "largest trim step at $slowest <= $step_max" [dict get $slow step_max] $step_max <=]
-    set need [expr {$crossing * ([dict get $slow lsb] - $lsb_floor + $sigmas * [dict get $slow sigma])}]
-    lappend rows [Row "trim range at $slowest >= $crossing x (LSB - 11 + 4 sigma)" [dict get $slow range] $need >=]
+    lassign [Worst $corners {
+        list [dict get $figures range] \
+            [expr {[dict get $figures lsb] - $lsb_floor + $sigmas * [dict get $figures sigma]}]
+    }] name value need
+    lappend rows [Row "trim range at $name >= LSB - 11 + 4 sigma" $value $need >=]
     lappend rows [Row "trim_lsb_removed fault: largest step at $slowest > $trim_step_limit" \
         [dict get $slow fault_step_max] $trim_step_limit >]
     return $rows
+}
+
+# The corner whose {value need} from the script has the least value - need, as
+# {corner value need}. The script sees figures and the caller's variables.
+proc ::vernier::size::Worst {corners script} {
+    set worst ""
+    dict for {name figures} $corners {
+        lassign [uplevel 1 [list set figures $figures] \; $script] value need
+        foreach number [list $value $need] {
+            if {![string is double -strict $number]} {
+                error "size: corner $name has no numeric value ('$number')"
+            }
+        }
+        if {$worst eq "" || $value - $need < $margin} {
+            set worst [list $name $value $need]
+            set margin [expr {$value - $need}]
+        }
+    }
+    if {$worst eq ""} {
+        error "size: no corner figures"
+    }
+    return $worst
 }
 
 proc ::vernier::size::Row {bound value limit sense} {
@@ -266,18 +298,15 @@ proc ::vernier::size::missed {rows} {
 # Sizes for one chain scale and bit count: the sampler and inverters follow the
 # scale, the trim length is bisected on a 10 nm grid (so that the gate centres stay on
 # the 5 nm drawing grid) for the unit target at the slowest corner, and
-# the slow load for the raw LSB target at the fastest, three times over because the
+# the slow load for the raw LSB target at every locked corner, three times over because the
 # sigma and the idle bank move with both.
-proc ::vernier::size::candidate {models wires fastest slowest scale bits} {
+proc ::vernier::size::candidate {models wires slowest locked scale bits} {
     variable unit_w_min
     variable load_finger_max
     variable out_wn
     variable out_wp
     variable length
-    variable lsb_floor
-    variable sigmas
     variable unit_target
-    variable model_margin
     lassign $scale slow_scale fast_scale
     set params [dict create \
         slow_wn [expr {1.0 * $slow_scale}] slow_wp [expr {2.0 * $slow_scale}] \
@@ -287,7 +316,6 @@ proc ::vernier::size::candidate {models wires fastest slowest scale bits} {
         nand_wn [Round [expr {$fast_scale}] 0.01] nand_wp [Round [expr {0.5 * $fast_scale}] 0.01] nand_l $length \
         out_wn $out_wn out_wp $out_wp out_l $length]
     set slowModel [dict get $models $slowest]
-    set fastModel [dict get $models $fastest]
     set lmin [dict get $slowModel gate_length_min]
     set lmax [dict get $slowModel gate_length_max]
     for {set pass 0} {$pass < 3} {incr pass} {
@@ -296,17 +324,32 @@ proc ::vernier::size::candidate {models wires fastest slowest scale bits} {
             dict get [figures $slowModel $params $wires] unit
         } $unit_target]
         dict set params trim_l $trim_l
-        set figures [figures $fastModel $params $wires]
-        set target [expr {$lsb_floor + $sigmas * [dict get $figures sigma]
-            + $model_margin * [dict get $figures ts]}]
         set load [Bisect 1.0 [expr {40.0 * $slow_scale}] 0.1 {
             dict set params slow_load_w $x
-            dict get [figures $fastModel $params $wires] lsb
-        } $target]
+            LsbMargin $models $params $wires $locked
+        } 0.0]
         dict set params slow_load_w $load
         dict set params slow_load_ng [expr {int(ceil($load / $load_finger_max))}]
     }
     return $params
+}
+
+# Least margin over the locked corners of the raw LSB above (11 ps + 4 sigma) times
+# one plus the model margin.
+proc ::vernier::size::LsbMargin {models params wires locked} {
+    variable lsb_floor
+    variable sigmas
+    variable model_margin
+    set least ""
+    dict for {name model} [dict filter $models script {name model} {expr {$name in $locked}}] {
+        set figures [figures $model $params $wires]
+        set margin [expr {[dict get $figures lsb]
+            - (1.0 + $model_margin) * ($lsb_floor + $sigmas * [dict get $figures sigma])}]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
 }
 
 # Smallest x on a grid in [low, high] at which the script's value reaches target,
@@ -343,24 +386,28 @@ proc ::vernier::size::Round {value grid} {
 }
 
 # Try each chain scale and bit count, cheapest first, and return the first sizes
-# that meet every bound, or the last tried with its misses.
-proc ::vernier::size::tdc {models wires} {
+# that meet every bound, or the last tried with its misses. The picks are made among
+# the locked corners; the crossings count only where a bound is held at every corner.
+proc ::vernier::size::tdc {models wires locked} {
     variable scales
     set delays [dict create]
-    dict for {name model} $models {
-        dict set delays $name [::vernier::model::reference_delay $model]
+    foreach name $locked {
+        if {![dict exists $models $name]} {
+            error "size: no model of the locked corner $name"
+        }
+        dict set delays $name [::vernier::model::reference_delay [dict get $models $name]]
     }
     set fastest [::vernier::corners::fastest $delays]
     set slowest [::vernier::corners::slowest $delays]
     set tried {}
     foreach scale $scales {
         foreach bits {5 6} {
-            set params [candidate $models $wires $fastest $slowest $scale $bits]
+            set params [candidate $models $wires $slowest $locked $scale $bits]
             set corners [dict create]
             dict for {name model} $models {
                 dict set corners $name [figures $model $params $wires]
             }
-            set rows [check $corners $fastest $slowest]
+            set rows [check $corners $fastest $slowest $locked]
             lappend tried [list $scale $bits [missed $rows]]
             if {[llength [missed $rows]] == 0} {
                 return [dict create params $params corners $corners rows $rows \
@@ -424,8 +471,8 @@ fast_wp [format_value [dict get $params fast_wp]]
 chain_l [format_value [dict get $params chain_l]]
 
 # SLOW LOAD
-# Sets the raw LSB at $fastest to 11 ps + 4 x [format %.2f [dict get $fast sigma]] ps sigma + [format %.0f [expr {100 * $::vernier::size::model_margin}]]% of the slow stage:
-# [format %.1f [dict get $fast lsb]] ps predicted.
+# Holds the raw LSB [format %.0f [expr {100 * $::vernier::size::model_margin}]]% over 11 ps + 4 sigma at every locked corner:
+# [format %.1f [dict get $fast lsb]] ps predicted at $fastest, with [format %.2f [dict get $fast sigma]] ps sigma.
 slow_load_w [format_value [dict get $params slow_load_w]]
 slow_load_ng [format_value [dict get $params slow_load_ng]]
 slow_load_l [format_value [dict get $params slow_load_l]]

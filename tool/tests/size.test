@@ -55,9 +55,9 @@ test size-unit-examples {trim units of 0.9 and 1.4 ps at the slowest corner both
 } -result {{{mean trim unit at slow >= 1.1}} {{mean trim unit at slow <= 1.35}}}
 
 test size-bound-range {a range just short of the need fails, just over passes} -body {
-    # need = 1.12 x (25 - 11 + 8) = 24.64
-    set short [dict create fast [size_figures] slow [size_figures range 24.63]]
-    set enough [dict create fast [size_figures] slow [size_figures range 24.65]]
+    # need = 25 - 11 + 4 x 2 = 22, held at every corner
+    set short [dict create fast [size_figures] slow [size_figures range 21.99]]
+    set enough [dict create fast [size_figures] slow [size_figures range 22.01]]
     list [lindex [size_verdicts $short fast slow] 4] [lindex [size_verdicts $enough fast slow] 4]
 } -result {missed ok}
 
@@ -71,6 +71,20 @@ test size-picks-follow-names {the slow figures are judged where the slowest pick
         [::vernier::size::missed [::vernier::size::check [dict create a $bad b $good] b a]]
 } -result {{{mean trim unit at b >= 1.1}} {{mean trim unit at a >= 1.1}}}
 
+test size-worst-lsb-both-orders {the raw LSB is judged at the corner with least margin} -body {
+    set low [size_figures lsb 20.5]
+    set high [size_figures lsb 30.0]
+    list [lindex [::vernier::size::check [dict create a $high b $low] a a] 0 0] \
+        [lindex [::vernier::size::check [dict create a $low b $high] a a] 0 0]
+} -result {{raw LSB at b >= 11 + 4 sigma} {raw LSB at a >= 11 + 4 sigma}}
+
+test size-worst-range-both-orders {the range is judged at the corner with least margin, a crossing too} -body {
+    set short [size_figures range 22.5]
+    set ample [size_figures]
+    list [lindex [::vernier::size::check [dict create slow $ample slow_cold $short] slow slow] 4 0] \
+        [lindex [::vernier::size::check [dict create slow $short slow_cold $ample] slow slow] 4 0]
+} -result {{trim range at slow_cold >= LSB - 11 + 4 sigma} {trim range at slow >= LSB - 11 + 4 sigma}}
+
 test size-pick-unknown-corner {a pick with no figures fails} -body {
     ::vernier::size::check [dict create a [size_figures]] a nosuch
 } -returnCodes error -result {size: no figures for corner 'nosuch'}
@@ -81,7 +95,7 @@ test size-largest-step-both-orders {the largest code step from bit steps, in bot
 
 test size-bound-garbled {a figure that is no number fails} -body {
     ::vernier::size::check [dict create fast [size_figures lsb nan?] slow [size_figures]] fast slow
-} -returnCodes error -match glob -result {size: 'raw LSB at fast*' has no numeric value*}
+} -returnCodes error -match glob -result {size: corner fast has no numeric value ('nan?')}
 
 # SIGMA SAMPLE PICK
 # The sample nearest in inverter widths is scaled, whichever way the sizes lie.
