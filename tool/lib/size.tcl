@@ -408,6 +408,9 @@ proc ::vernier::size::tdc {models wires locked} {
                 dict set corners $name [figures $model $params $wires]
             }
             set rows [check $corners $fastest $slowest $locked]
+            # a slow load at the end of its range may leave the target unmet
+            lappend rows [Row "slow load meets the raw LSB target (margin, ps)" \
+                [LsbMargin $models $params $wires $locked] 0.0 >=]
             lappend tried [list $scale $bits [missed $rows]]
             if {[llength [missed $rows]] == 0} {
                 return [dict create params $params corners $corners rows $rows \

@@ -112,6 +112,18 @@ test size-sigma-nearest-sample {a 1.0 um slow chain takes slow10, a 2.0 um one s
     list [expr {$narrow > 60}] [expr {$wide < 20}]
 } -result {1 1}
 
+test size-lsb-target-margin {a slow load too small for the raw LSB target leaves a negative margin} -body {
+    set models [dict create]
+    foreach corner {typical slow fast} {
+        dict set models $corner [::vernier::model::read [file join $root model extracted $corner.tcl]]
+    }
+    set params [::vernier::params::read [file join $root design tdc.params]]
+    set wires [dict create s_mid 8.0 f_mid 14.0 s_out 3.0 f_out 3.0]
+    set small [::vernier::size::LsbMargin $models [dict merge $params {slow_load_w 5}] $wires {typical slow fast}]
+    set large [::vernier::size::LsbMargin $models [dict merge $params {slow_load_w 90}] $wires {typical slow fast}]
+    list [expr {$small < 0}] [expr {$large > 0}]
+} -result {1 1}
+
 # WIRING INPUT
 test size-extracted-caps {capacitors on every piece of a chain net add up, s_in joins s_out} -body {
     # s_mid 2 + 1/2 of the 1 fF to f_mid; f_mid 3 + 1/2; s_out 1.5 + 0.5 of s_in
