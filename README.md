@@ -11,7 +11,11 @@ Tcl, and signed off after extraction at the three corners of the specification
 ## Set-up
 
     make         # netlists every schematic and draws every layout into build/
-    make test    # runs the tool's tests
+    make test    # runs the tool's tests and the model check
+
+`make` also extracts the stage with `signoff extract` and rebuilds the generated
+params file and schematics into build/rebuilt/, which sign-off compares with the
+committed ones.
 
 The build needs ngspice, xschem, Magic, netgen and KLayout on PATH, the IHP SG13G2 kit
 in $PDK_ROOT (default /opt/pdk), and tcllib. xschem needs a folder $HOME/.xschem.
