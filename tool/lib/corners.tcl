@@ -199,3 +199,47 @@ proc ::vernier::corners::Value {text} {
     }
     return ""
 }
+
+# LIMITS
+# The bound `key` (min or max) of the [[spec]] table named `name` in a limits file.
+proc ::vernier::corners::spec_limit {path name key} {
+    if {![file readable $path]} {
+        error "corners: cannot read $path"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    set table ""
+    set rowName ""
+    set found ""
+    foreach line [concat [split $text \n] {{[[end]]}}] {
+        set body [string trim [Uncomment $line]]
+        if {$body eq ""} {
+            continue
+        }
+        if {[string index $body 0] eq "\["} {
+            if {$table eq "spec" && $rowName eq $name} {
+                break
+            }
+            set table [expr {$body eq {[[spec]]} ? "spec" : "other"}]
+            set rowName ""
+            set found ""
+            continue
+        }
+        if {$table ne "spec" || ![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $body -> field value]} {
+            continue
+        }
+        if {$field eq "name"} {
+            set rowName [lindex [Value $value] 0]
+        } elseif {$field eq $key} {
+            set found [lindex [Value $value] 0]
+        }
+    }
+    if {$table ne "spec" || $rowName ne $name} {
+        error "corners: $path has no \[\[spec\]\] row named $name"
+    }
+    if {![string is double -strict $found]} {
+        error "corners: the $name row of $path has no numeric $key"
+    }
+    return $found
+}

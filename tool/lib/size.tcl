@@ -8,7 +8,7 @@ namespace eval ::vernier::size {
     variable unit_min 1.1            ;# mean trim unit at the slowest corner
     variable unit_max 1.35
     variable step_max 1.6            ;# largest single trim step at the slowest corner
-    variable trim_step_limit 2.0     ;# the specification's trim_step row
+    variable trim_step_limit ""      ;# max of the specification's trim_step row, set by the caller
 
     # TARGETS
     variable unit_target 1.225       ;# middle of the window
@@ -234,6 +234,9 @@ proc ::vernier::size::check {corners fastest slowest {locked {}}} {
         if {![dict exists $corners $name]} {
             error "size: no figures for corner '$name'"
         }
+    }
+    if {![string is double -strict $trim_step_limit]} {
+        error "size: no trim_step limit from the specification"
     }
     set slow [dict get $corners $slowest]
     if {[llength $locked] == 0} {

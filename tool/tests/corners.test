@@ -119,3 +119,22 @@ test corners-pick-by-delay {picks follow the fitted delays when the names are sw
     }
     list [::vernier::corners::slowest $delays] [::vernier::corners::fastest $delays]
 } -result {fast slow}
+
+# SPECIFICATION LIMITS
+test corners-spec-limit {the bounds of named rows come from the limits file} -body {
+    set limits [file join $root signoff tdc.limits.toml]
+    list [::vernier::corners::spec_limit $limits trim_step max] \
+        [::vernier::corners::spec_limit $limits lsb min] [::vernier::corners::spec_limit $limits lsb max]
+} -result {2 8 12}
+
+test corners-spec-limit-missing-row {a row the file lacks fails} -body {
+    ::vernier::corners::spec_limit [file join $root signoff tdc.limits.toml] nosuch max
+} -returnCodes error -match glob -result {corners: * has no \[\[spec\]\] row named nosuch}
+
+test corners-spec-limit-missing-bound {a bound the row lacks fails} -body {
+    ::vernier::corners::spec_limit [file join $root signoff tdc.limits.toml] trim_step min
+} -returnCodes error -match glob -result {corners: the trim_step row of * has no numeric min}
+
+test corners-spec-limit-missing-file {a missing file fails} -body {
+    ::vernier::corners::spec_limit [file join $root tests cases corners nosuch.toml] trim_step max
+} -returnCodes error -match glob -result {corners: cannot read *nosuch.toml}

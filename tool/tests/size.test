@@ -6,6 +6,8 @@ foreach library {params spice corners characterise model size schematics} {
     source [file join $root tool lib $library.tcl]
 }
 set cases [file join $root tests cases size]
+set ::vernier::size::trim_step_limit \
+    [::vernier::corners::spec_limit [file join $root signoff tdc.limits.toml] trim_step max]
 
 # Figures of one corner that meet every bound when used for both picks.
 proc size_figures {args} {
@@ -123,6 +125,14 @@ test size-lsb-target-margin {a slow load too small for the raw LSB target leaves
     set large [::vernier::size::LsbMargin $models [dict merge $params {slow_load_w 90}] $wires {typical slow fast}]
     list [expr {$small < 0}] [expr {$large > 0}]
 } -result {1 1}
+
+test size-no-trim-step-limit {bounds without the specification's trim_step limit fail} -body {
+    set saved $::vernier::size::trim_step_limit
+    set ::vernier::size::trim_step_limit ""
+    set status [catch {::vernier::size::check [dict create fast [size_figures] slow [size_figures]] fast slow} message]
+    set ::vernier::size::trim_step_limit $saved
+    list $status $message
+} -result {1 {size: no trim_step limit from the specification}}
 
 # WIRING INPUT
 test size-extracted-caps {capacitors on every piece of a chain net add up, s_in joins s_out} -body {
