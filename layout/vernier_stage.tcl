@@ -186,19 +186,36 @@ set gap 0.5
 # CHAIN INVERTERS
 # Each inverter is one n and one p finger on a shared gate column, source on the left,
 # drain strip crossing the channel on the right.
-proc inverter {x0 wn wp track_y output} {
+# One n and one p finger on a shared gate column, with the source strips to both
+# rails and the drain strip across the channel on the given side. A chain inverter
+# names its output net, so that the drain strip goes into the wire report.
+proc column_inverter {x0 wn wp drain_side {net ""}} {
     set n [fet n $x0 [expr {$::n_top - $wn}] $wn 1]
     set p [fet p $x0 $::p_bottom $wp 1]
     set gate [lindex [dict get $n gates] 0]
+    if {$drain_side eq "left"} {
+        lassign [dict get $n contacts] drain source
+    } else {
+        lassign [dict get $n contacts] source drain
+    }
     gate_poly $gate $::n_top $::p_bottom
-    set pad [gate_pad $gate $track_y -1]
-    via1 $pad $track_y
-    set source [lindex [dict get $n contacts] 0]
-    set drain [lindex [dict get $n contacts] 1]
     strip_to $source $::rule_rail [dict get $n cy1]
     strip_to $source [dict get $p cy0] $::vdd_rail
-    wire $output metal1 [expr {$drain - $::rule_strip / 2}] [dict get $n cy0] [expr {$drain + $::rule_strip / 2}] [dict get $p cy1]
-    return [dict create pad $pad drain $drain]
+    if {$net eq ""} {
+        strip_to $drain [dict get $n cy0] [dict get $p cy1]
+    } else {
+        wire $net metal1 [expr {$drain - $::rule_strip / 2}] [dict get $n cy0] \
+            [expr {$drain + $::rule_strip / 2}] [dict get $p cy1]
+    }
+    return [dict create gate $gate drain $drain x1 [dict get $n x1]]
+}
+
+# Chain inverter: source on the left, gate pad on the chain's track.
+proc inverter {x0 wn wp track_y output} {
+    set inverter [column_inverter $x0 $wn $wp right $output]
+    set pad [gate_pad [dict get $inverter gate] $track_y -1]
+    via1 $pad $track_y
+    return [dict create pad $pad drain [dict get $inverter drain]]
 }
 
 set margin 0.35
@@ -364,26 +381,7 @@ set nand_wn [param nand_wn]
 set nand_wp [param nand_wp]
 set spacing 0.3
 
-# Output inverter with its drain on the given side; the source goes to both rails.
-proc output_inverter {x drain_side} {
-    set wn [param out_wn]
-    set wp [param out_wp]
-    set n [fet n $x [expr {$::n_top - $wn}] $wn 1]
-    set p [fet p $x $::p_bottom $wp 1]
-    set gate [lindex [dict get $n gates] 0]
-    if {$drain_side eq "left"} {
-        lassign [dict get $n contacts] drain source
-    } else {
-        lassign [dict get $n contacts] source drain
-    }
-    gate_poly $gate $::n_top $::p_bottom
-    strip_to $source $::rule_rail [dict get $n cy1]
-    strip_to $source [dict get $p cy0] $::vdd_rail
-    strip_to $drain [dict get $n cy0] [dict get $p cy1]
-    return [dict create gate $gate drain $drain x1 [dict get $n x1]]
-}
-
-set q_inverter [output_inverter $x left]
+set q_inverter [column_inverter $x [param out_wn] [param out_wp] left]
 set col0 [dict get $q_inverter gate]
 set q_drain [dict get $q_inverter drain]
 set q_via [expr {$p_bottom + 0.3}]
@@ -450,7 +448,7 @@ via1 $col4_pad $y_b
 
 # qb inverter: source left, drain right
 set x [expr {[dict get $b_n x1] + $spacing}]
-set qb_inverter [output_inverter $x right]
+set qb_inverter [column_inverter $x [param out_wn] [param out_wp] right]
 set col5 [dict get $qb_inverter gate]
 set col5_pad [gate_pad $col5 $y_line -1]
 rect metal1 [expr {$nx3 - 0.13}] $line0 [expr {$col5_pad + 0.13}] $line1
