@@ -18,18 +18,20 @@ clean:
 # design/tdc.params and the three schematics are generated and committed. They are
 # rebuilt here from the committed models and the extracted stage, and signoff's
 # [[rebuilt]] check compares them with the committed ones.
-EXTRACTED_MODELS := $(addprefix model/extracted/,typical.tcl slow.tcl fast.tcl)
+EXTRACTED_MODELS := $(wildcard model/extracted/*.tcl)
+TOOL_SOURCES := tool/vernier $(wildcard tool/lib/*.tcl)
 all: build/rebuilt/design/tdc.params build/rebuilt/xschem/vernier_stage.sch
 
 build/extracted/vernier_stage.spice: build/gds/vernier_stage.gds build/xschem/vernier_stage.spice
 	signoff extract signoff/tdc.toml vernier_stage
 
-build/rebuilt/design/tdc.params: build/extracted/vernier_stage.spice $(EXTRACTED_MODELS) tool/lib/size.tcl tool/vernier
+build/rebuilt/design/tdc.params: build/extracted/vernier_stage.spice $(EXTRACTED_MODELS) $(TOOL_SOURCES) \
+    signoff/tdc.limits.toml tool/crossings.toml
 	mkdir -p $(@D)
 	tool/vernier size tdc --extracted $< --out $@ > build/rebuilt/size_tdc.txt \
 	    || { cat build/rebuilt/size_tdc.txt >&2; exit 1; }
 
-build/rebuilt/xschem/vernier_stage.sch: design/tdc.params tool/lib/schematics.tcl tool/vernier
+build/rebuilt/xschem/vernier_stage.sch: design/tdc.params $(XSCHEM_SOURCES) $(TOOL_SOURCES)
 	tool/vernier schematics --out $(@D) > /dev/null
 
 # STAGE BENCH

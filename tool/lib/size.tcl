@@ -329,7 +329,7 @@ proc ::vernier::size::candidate {models wires slowest locked scale bits} {
         dict set params trim_l $trim_l
         set load [Bisect 1.0 [expr {40.0 * $slow_scale}] 0.1 {
             dict set params slow_load_w $x
-            LsbMargin $models $params $wires $locked
+            LsbMargin [LsbFigures $models $params $wires $locked] $locked
         } 0.0]
         dict set params slow_load_w $load
         dict set params slow_load_ng [expr {int(ceil($load / $load_finger_max))}]
@@ -338,14 +338,17 @@ proc ::vernier::size::candidate {models wires slowest locked scale bits} {
 }
 
 # Least margin over the locked corners of the raw LSB above (11 ps + 4 sigma) times
-# one plus the model margin.
-proc ::vernier::size::LsbMargin {models params wires locked} {
+# one plus the model margin. corners maps a corner to figures holding lsb and sigma.
+proc ::vernier::size::LsbMargin {corners locked} {
     variable lsb_floor
     variable sigmas
     variable model_margin
     set least ""
-    dict for {name model} [dict filter $models script {name model} {expr {$name in $locked}}] {
-        set figures [figures $model $params $wires]
+    foreach name $locked {
+        if {![dict exists $corners $name]} {
+            error "size: no figures for corner '$name'"
+        }
+        set figures [dict get $corners $name]
         set margin [expr {[dict get $figures lsb]
             - (1.0 + $model_margin) * ($lsb_floor + $sigmas * [dict get $figures sigma])}]
         if {$least eq "" || $margin < $least} {
@@ -353,6 +356,18 @@ proc ::vernier::size::LsbMargin {models params wires locked} {
         }
     }
     return $least
+}
+
+# Raw LSB and sigma alone at every locked corner, for the slow-load bisection.
+proc ::vernier::size::LsbFigures {models params wires locked} {
+    set corners [dict create]
+    foreach name $locked {
+        set model [dict get $models $name]
+        set base [stage $model $params $wires 0]
+        dict set corners $name [dict create lsb [expr {[dict get $base slow] - [dict get $base fast]}] \
+            sigma [sigma $model $params $wires]]
+    }
+    return $corners
 }
 
 # Smallest x on a grid in [low, high] at which the script's value reaches target,
@@ -413,7 +428,7 @@ proc ::vernier::size::tdc {models wires locked} {
             set rows [check $corners $fastest $slowest $locked]
             # a slow load at the end of its range may leave the target unmet
             lappend rows [Row "slow load meets the raw LSB target (margin, ps)" \
-                [LsbMargin $models $params $wires $locked] 0.0 >=]
+                [LsbMargin $corners $locked] 0.0 >=]
             lappend tried [list $scale $bits [missed $rows]]
             if {[llength [missed $rows]] == 0} {
                 return [dict create params $params corners $corners rows $rows \

@@ -121,8 +121,11 @@ test size-lsb-target-margin {a slow load too small for the raw LSB target leaves
     }
     set params [::vernier::params::read [file join $root design tdc.params]]
     set wires [dict create s_mid 8.0 f_mid 14.0 s_out 3.0 f_out 3.0]
-    set small [::vernier::size::LsbMargin $models [dict merge $params {slow_load_w 5}] $wires {typical slow fast}]
-    set large [::vernier::size::LsbMargin $models [dict merge $params {slow_load_w 90}] $wires {typical slow fast}]
+    set locked {typical slow fast}
+    set small [::vernier::size::LsbMargin \
+        [::vernier::size::LsbFigures $models [dict merge $params {slow_load_w 5}] $wires $locked] $locked]
+    set large [::vernier::size::LsbMargin \
+        [::vernier::size::LsbFigures $models [dict merge $params {slow_load_w 90}] $wires $locked] $locked]
     list [expr {$small < 0}] [expr {$large > 0}]
 } -result {1 1}
 
@@ -133,6 +136,14 @@ test size-no-trim-step-limit {bounds without the specification's trim_step limit
     set ::vernier::size::trim_step_limit $saved
     list $status $message
 } -result {1 {size: no trim_step limit from the specification}}
+
+test size-lsb-margin-worked {the margin is taken at the locked corner where it is least, either order} -body {
+    # a: 30 - 1.1 x (11 + 8) = 9.1; b: 25 - 1.1 x 19 = 4.1
+    set corners [dict create a {lsb 30.0 sigma 2.0} b {lsb 25.0 sigma 2.0}]
+    list [format %.2f [::vernier::size::LsbMargin $corners {a b}]] \
+        [format %.2f [::vernier::size::LsbMargin $corners {b a}]] \
+        [format %.2f [::vernier::size::LsbMargin $corners {a}]]
+} -result {4.10 4.10 9.10}
 
 # WIRING INPUT
 test size-extracted-caps {capacitors on every piece of a chain net add up, s_in joins s_out} -body {
