@@ -32,12 +32,7 @@ namespace eval ::vernier::characterise {
 proc ::vernier::characterise::template {name values} {
     variable decks
     set path [file join $decks $name]
-    if {![file readable $path]} {
-        error "characterise: no deck template $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::vernier::params::text $path "characterise: no deck template $path"]
     set pairs {}
     dict for {key value} $values {
         lappend pairs "{{$key}}" $value
@@ -467,12 +462,7 @@ proc ::vernier::characterise::write_results {path corner records} {
 }
 
 proc ::vernier::characterise::read_results {path} {
-    if {![file readable $path]} {
-        error "characterise: no results at $path; run tool/vernier characterise first"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::vernier::params::text $path "characterise: no results at $path; run tool/vernier characterise first"] \n]
     set records {}
     set ended 0
     set number 0

@@ -15,12 +15,7 @@ proc ::vernier::corners::read {args} {
     set corners {}
     set names {}
     foreach path $args {
-        if {![file readable $path]} {
-            error "corners: cannot read $path"
-        }
-        set channel [open $path]
-        set text [::read $channel]
-        close $channel
+        set text [::vernier::params::text $path "corners: cannot read $path"]
 
         set fileKit ""
         set table top
@@ -203,12 +198,7 @@ proc ::vernier::corners::Value {text} {
 # LIMITS
 # The bound `key` (min or max) of the [[spec]] table named `name` in a limits file.
 proc ::vernier::corners::spec_limit {path name key} {
-    if {![file readable $path]} {
-        error "corners: cannot read $path"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
+    set text [::vernier::params::text $path "corners: cannot read $path"]
     set table ""
     set rowName ""
     set found ""

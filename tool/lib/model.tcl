@@ -125,12 +125,7 @@ proc ::vernier::model::write {path model} {
 
 proc ::vernier::model::read {path} {
     variable header
-    if {![file readable $path]} {
-        error "model: no model file $path; run tool/vernier fit"
-    }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [split [::vernier::params::text $path "model: no model file $path; run tool/vernier fit"] \n]
     if {[lindex $lines 0] ne $header} {
         error "model: $path does not start with the generator line"
     }

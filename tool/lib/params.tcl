@@ -2,13 +2,19 @@
 
 namespace eval ::vernier::params {}
 
-proc ::vernier::params::read {path} {
+# The whole text of a file, or an error with the given message when it can't be read.
+proc ::vernier::params::text {path message} {
     if {![file readable $path]} {
-        error "params: cannot read $path"
+        error $message
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+proc ::vernier::params::read {path} {
+    set text [::vernier::params::text $path "params: cannot read $path"]
 
     set values [dict create]
     set number 0

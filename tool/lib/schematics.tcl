@@ -104,12 +104,7 @@ proc ::vernier::schematics::write {params folder out} {
     set texts {}
     foreach file $files {
         set path [file join $folder $file]
-        if {![file readable $path]} {
-            error "schematics: cannot read $path"
-        }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
+        set text [::vernier::params::text $path "schematics: cannot read $path"]
         dict set texts $file [rewrite $text $file $rows $params]
     }
     file mkdir $out

@@ -29,12 +29,7 @@ namespace eval ::vernier::size {
 # Capacitance to substrate per um2 and per um of edge, from the nominal section of
 # the kit's Magic extraction rules (aF), for each layer of the wire report.
 proc ::vernier::size::wire_rules {techfile} {
-    if {![file readable $techfile]} {
-        error "size: cannot read the kit's extraction rules $techfile"
-    }
-    set channel [open $techfile]
-    set text [read $channel]
-    close $channel
+    set text [::vernier::params::text $techfile "size: cannot read the kit's extraction rules $techfile"]
     set rules [dict create]
     foreach {layer type} {poly allpoly metal1 allm1 metal2 allm2} {
         foreach {kind key} {area defaultareacap perimeter defaultperimeter} {
@@ -51,12 +46,7 @@ proc ::vernier::size::wire_rules {techfile} {
 # Chain-wire capacitance (fF) of each net from the layout's wire report. A stage's
 # s_out and the next stage's s_in are one net, so s_in is added to s_out.
 proc ::vernier::size::wire_caps {report rules} {
-    if {![file readable $report]} {
-        error "size: cannot read the wire report $report (run make first)"
-    }
-    set channel [open $report]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::vernier::params::text $report "size: cannot read the wire report $report (run make first)"] \n]
     set caps [dict create s_in 0 s_mid 0 s_out 0 f_in 0 f_mid 0 f_out 0]
     set count 0
     foreach line $lines {
@@ -90,12 +80,7 @@ proc ::vernier::size::wire_caps {report rules} {
 # pass each other during a conversion, where it counts somewhere between nothing and
 # in full. s_in is added to s_out as above.
 proc ::vernier::size::extracted_caps {netlist} {
-    if {![file readable $netlist]} {
-        error "size: cannot read the extracted netlist $netlist (run signoff extract)"
-    }
-    set channel [open $netlist]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [::vernier::params::text $netlist "size: cannot read the extracted netlist $netlist (run signoff extract)"] \n]
     set caps [dict create s_in 0 s_mid 0 s_out 0 f_in 0 f_mid 0 f_out 0]
     set found [dict create]
     foreach line $lines {
@@ -521,12 +506,7 @@ out_l [format_value [dict get $params out_l]]
 # and returns {corner figure predicted simulated error_pct} rows for the raw LSB and
 # the mean trim unit (falling trim node).
 proc ::vernier::size::compare {report benches} {
-    if {![file readable $report]} {
-        error "size: cannot read the sizing report $report"
-    }
-    set channel [open $report]
-    set text [read $channel]
-    close $channel
+    set text [::vernier::params::text $report "size: cannot read the sizing report $report"]
     set predicted [dict create]
     foreach line [split $text \n] {
         if {[regexp {^(\w+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)$} \
@@ -536,12 +516,7 @@ proc ::vernier::size::compare {report benches} {
     }
     set rows {}
     foreach bench $benches {
-        if {![file readable $bench]} {
-            error "size: cannot read the stage bench output $bench"
-        }
-        set channel [open $bench]
-        set text [read $channel]
-        close $channel
+        set text [::vernier::params::text $bench "size: cannot read the stage bench output $bench"]
         if {![regexp -line {^stage (\w+): (.*)$} $text -> corner figures]} {
             error "size: $bench holds no stage bench line"
         }
