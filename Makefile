@@ -47,10 +47,34 @@ $(addprefix stage-bench-,$(STAGE_CORNERS)): stage-bench-%: build/xschem/vernier_
 	    || { cat build/stage-$*.txt >&2; exit 1; }
 	@grep '^stage $*:' build/stage-$*.txt
 
+# STRIP BENCH
+# Prints the energy of one conversion and reset with every bit out, at the calibrated
+# code and with every bit in, and the span of the 16 stages, at the three corners
+# (STRIP_VIEW=--schematic runs it on the schematic).
+STRIP_VIEW ?=
+.PHONY: strip-bench $(addprefix strip-bench-,$(STAGE_CORNERS))
+strip-bench: $(addprefix strip-bench-,$(STAGE_CORNERS))
+$(addprefix strip-bench-,$(STAGE_CORNERS)): strip-bench-%: build/xschem/vernier_stage.spice build/gds/vernier_stage.gds
+	signoff sim signoff/tdc.toml strip --corner $* $(STRIP_VIEW) --out build/strip/$* > build/strip-$*.txt 2>&1 \
+	    || { cat build/strip-$*.txt >&2; exit 1; }
+	@$(TCLSH) tool/check_strip.tcl --summary build/strip-$*.txt
+
+# BENCHMARK
+# CPU time of one 10 ns transient of the strip on the extracted stage at tt. Never fails
+# on time.
+.PHONY: bench
+bench: build/extracted/vernier_stage.spice
+	$(TCLSH) tool/check_strip.tcl --benchmark benches/strip.sp $< build/bench
+
 # The sizing report's raw LSB and mean trim unit against the extracted stage bench.
-# The errors seen are in doc/tdc.rst.
+# The errors seen are in doc/tdc.rst. Its strip energies and span are checked against
+# the strip bench with the same limit.
 SIZE_CHECK_LIMIT := 15
 .PHONY: size-check
-size-check: build/rebuilt/design/tdc.params stage-bench
+size-check: build/rebuilt/design/tdc.params stage-bench strip-bench
+	status=0; \
 	tclsh tool/check_stage.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
-	    $(foreach corner,$(STAGE_CORNERS),build/stage-$(corner).txt)
+	    $(foreach corner,$(STAGE_CORNERS),build/stage-$(corner).txt) || status=1; \
+	tclsh tool/check_strip.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
+	    $(foreach corner,$(STAGE_CORNERS),build/strip-$(corner).txt) || status=1; \
+	exit $$status

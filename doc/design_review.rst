@@ -57,8 +57,11 @@ First review
      - high
      - Budgets counted in conversions, a lean device count (one multi-finger device per
        trim bit), partial and pipelined transients, and `make bench`.
-     - The trim bits are single multi-finger devices in the stage. `make bench` is not
-       built yet. The CI time is recorded in each closing note.
+     - The extracted stage holds 32 devices (each trim bit as at most four fingers of
+       up to 2.4 um, `size tdc` holding 32 as a bound), against 103 in the first
+       drawn stage. `make bench` runs one 10 ns transient of the 16-stage strip on the
+       extracted stage at typical and prints its CPU time; the calibration it will
+       time is not built yet. The CI time is recorded in each closing note.
    * - 5
      - Under a layout fault only nets labelled in the top cell keep their names, so
        benches that probe inner nodes would lose their vectors and a fault would count
@@ -94,22 +97,19 @@ First review
        so the raw LSB at slow needs more trim range than 31 steps of 1.6 ps.
      - medium
      - Mismatch, range and step are sized together. The first cut has 6 trim bits.
-     - `tool/vernier characterise` measures the sigma of ts, tf and ts - tf over 30
-       fixed seeds of the kit's mismatch models, for the stage of the params file and
-       for its slow chain scaled to 1, 1.5, 2 and 2.5 times a 1.0/2.0 um inverter.
-       With extracted devices and no wiring, sigma(ts - tf) of the stage with a
-       1.5/3.0 um slow inverter was 3.36 ps at typical, 5.90 ps at slow, 2.06 ps at
-       fast and 7.01 ps at slow and cold, and with a 1.0/2.0 um one 3.99, 7.06, 2.42
-       and 8.48 ps. `size tdc` prints the
-       sigma it used at each corner, scaled to the sizes and wiring it tries, and sizes
-       the chain inverters, the bit count and the range against it (tool tests
-       size-bound-range and size-sigma-nearest-sample). The dnl_mc row needs the
-       calibration (tdc:spec:dnl_mc in signoff/pending).
+     - `tool/vernier characterise --devices extracted` measures the sigma of ts, tf
+       and ts - tf over 30 fixed seeds of the kit's mismatch models on the extracted
+       netlist of the drawn stage, with its wiring, at every fitted corner. `size tdc`
+       prints the sigma it used at each corner, scaled from that sample to the sizes
+       it tries, and sizes the chains, the bit count and the range against it (tool
+       tests size-bound-range and size-sigma-*). doc/tdc.rst gives the sample of the
+       committed stage. The dnl_mc row needs the calibration (tdc:spec:dnl_mc in
+       signoff/pending).
 
 Two lower findings were noted. At ss, 1.08 V and -40 C the trim range needs about 12%
-more codes than at the locked slow corner. The sizing tool now fits that crossing and
-holds the range there (tool test size-worst-range-both-orders), and it was the bound
-that ruled out the 1.0/2.0 um slow inverter, but no bench has run at the crossing yet.
+more codes than at the locked slow corner. The sizing tool fits that crossing and
+holds the range and the raw LSB there (tool tests size-worst-range-both-orders and
+size-worst-lsb-both-orders), but no bench has run at the crossing yet.
 The bracket-based DNL is about 0.35 LSB at slow by construction, so the full
 characterisation run will report the exact DNL beside it. That run does not exist
 yet.
@@ -153,3 +153,30 @@ Second review
      - Not built yet. The decoder's description must state the enable's polarity, its
        pin capacitance and the driver that the precharge bench uses.
      - Nothing yet. Open under unbuilt:decoder.
+
+Stage energy and simulation cost
+--------------------------------
+
+The first drawn stage was measured as a 16-stage strip outside the reviews, and the
+sizing basis of the plan was changed after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - The first stage (1.5/3.0 um slow and 1.0/2.0 um fast inverters, a 52.1 um slow
+       gate load, 103 extracted devices) took 4.98 to 5.82 pJ for the chain alone at
+       fast, against 5 pJ for the whole converter, spanned 4.59 ns at slow, and a
+       10 ns transient of the strip took about 400 s of one core.
+     - `size tdc` predicts the strip's energy from the switched capacitance of every
+       node and the inverters' own supply charge, and holds the calibrated energy at
+       3.5 pJ, the span at 3.5 ns and the stage at 32 devices, choosing among chain
+       sizes, bit counts and two ways of buying the slow delay. The stage was redrawn
+       to the result.
+     - The strip bench (benches/strip.sp) at the three corners, compared with the
+       sizing report in `make size-check`, and `make bench`. doc/tdc.rst gives the
+       figures.
+

@@ -5,9 +5,10 @@ The converter is a strip of 16 Vernier stages. Each stage delays the start edge
 through a slow pair of inverters and the stop edge through a fast pair, and a
 cross-coupled NAND sampler decides which edge arrived first at the stage output. The
 fast pair carries a 6-bit bank of switched nmos gate loads on its inner node, which
-falls during a conversion. Sizes come from `tool/vernier size tdc`, which writes
-design/tdc.params, and `tool/vernier schematics` writes them into the xschem
-schematics. The Magic generator reads the same params file.
+falls during a conversion, and the slow pair a fixed nmos gate load on its inner
+node. Sizes come from `tool/vernier size tdc`, which writes design/tdc.params, and
+`tool/vernier schematics` writes them into the xschem schematics. The Magic generator
+reads the same params file.
 
 Ports
 -----
@@ -38,16 +39,23 @@ Layout
 ------
 
 The stage is one n row and one p row between the vss rail (bottom) and the vdd rail
-(top), with a routing channel between them. Every transistor is placed from the kit's
-Magic device generator (sg13_lv_nmos and sg13_lv_pmos, without gate contacts or
-vias), and the generator draws the gate pads, straps and wiring around them. Both chains run left to right on two
-metal2 tracks in the channel, the fast chain on the lower one. Column order is S1 F1,
-slow load, trim bank, S2 F2, sampler, so s_mid and f_mid span the same length, and a
-stage's s_in plus s_out equals its f_in plus f_out. The trim bits sit in two rows that
-face each other across a shared poly gate bar, and each bit's drains and sources drop
-in metal2 to a pin on the bottom edge. q leaves on metal2 at the top edge. The
-generator writes the length and width of every chain wire to
-build/layout/vernier_stage.wires.
+(top), with a routing channel between them. The row heights follow the widest device
+of each kind. Every transistor is placed from the kit's Magic device generator
+(sg13_lv_nmos and sg13_lv_pmos, without gate contacts or vias), and the generator
+draws the gate pads, straps and wiring around them, for any channel length. Both
+chains run left to right on two metal2 tracks in the channel, the fast chain on the
+lower one. The column order is S1 F1, trim bank and slow load, S2 F2, sampler. Each
+chain's gate pad sits at a fixed distance from its drain, so a stage's s_in plus
+s_out equals its f_in plus f_out whatever the lengths.
+
+The trim fingers and the slow-load fingers stand on the floor above the vss rail in
+columns, each device's drains and sources joined on a metal1 bar at its foot and
+dropped in metal2 to its pin on the bottom edge (vss for the load). They may rise
+only 0.44 um above the n row, because the kit's deck keeps n diffusion 1 um from an
+nwell that holds a tap (NBL.e), which Magic's own rules do not check. q leaves on
+metal2 at the top edge. The generator writes the length and width of every chain
+wire to build/layout/vernier_stage.wires, and `make build/gds/vernier_strip.gds`
+draws 16 abutted copies as one cell for a DRC of the abutment.
 
 Sizing
 ------
@@ -72,21 +80,51 @@ the delay window (start to 50%), separately for each edge. An nmos gate load is
 fitted as a * W * L + b * W + c * W/NG with its channel at vss (switched in) or at
 vdd (switched out).
 
+Inverters are fitted separately at L 0.13, 0.2, 0.27 and 0.35 um. A longer inverter
+is run on a lighter grid (fanouts of 1, 3 and 8, five input shapes) with its launch
+spaced out by (L/0.13)^1.5. Between two fitted lengths the delay and slew are
+interpolated on logarithmic scales, since the delay goes roughly as a power of L,
+and the input capacitance linearly.
+
 Two model sets are kept. model/*.tcl is fitted on devices as the schematic netlist
-gives them, and `make test` checks it against stage decks at tt, ss and ff.
-model/extracted/*.tcl is fitted with the kit's post-layout switch (pre_layout=0),
-which Magic's extracted netlist sets on every device and which removes about 20 nm of
-channel and 9 nm of overlap from the gate charge. `size tdc` uses the extracted set,
-because the stage is judged after extraction.
+gives them, and `make test` checks it against stage decks at tt, ss and ff, one of
+them with a slow chain at L 0.23, between two fitted lengths. model/extracted/*.tcl
+is fitted with the kit's post-layout switch (pre_layout=0), which Magic's extracted
+netlist sets on every device and which removes about 20 nm of channel and 9 nm of
+overlap from the gate charge. `size tdc` uses the extracted set, because the stage
+is judged after extraction.
 
 The chain wiring is read per net from Magic's extracted netlist of the drawn stage
 (build/extracted/vernier_stage.spice, from `signoff extract`). A capacitor between
 two chain nets counts half on each, because both edges fall together in the bench
 and pass each other during a conversion. An estimate from the wire report alone
 (`size tdc --wires`) counts area and edge capacitance to substrate and reached only
-about half of Magic's figure (4.1 against 7.7 fF on s_mid, 7.1 against 14.1 fF on
-f_mid, first layout), because it leaves out coupling to the neighbouring trim strips
-and the overlaps, so it serves only before a layout exists.
+about half of Magic's figure on the first layout, because it leaves out coupling to
+the neighbouring trim strips and the overlaps, so it serves only before a layout
+exists.
+
+Energy model
+~~~~~~~~~~~~
+
+A conversion and its reset charge every chain node of a stage once from the supply.
+The charge of a node is its load's capacitance over the whole swing (a third window
+in the capacitance runs, from the start of the ramp to 150 ps past its end) times
+vdd, plus the charge its inverter draws for itself: its drain, its overlap and its
+short-circuit current. The inverter runs measure that share from the device's own
+supply over one rise and fall of its output, less the charge of its linear load, and
+fit it as
+
+    Q = Wn (n + n_s * s) + Wp (p + p_s * s)
+
+with s the mean of the two input slews, at each fitted length. Behind a heavy load
+this share is small, so its fit is judged against the whole charge, which it
+follows within 2 to 3% rms. The sampler adds one NAND output and the inverter after
+it. Where the edge that arrives first also falls first, the sampler flips during the
+reset (second review, case 2) and its NAND and output inverter switch a second time,
+which is counted too. On the 32-device stage with every bit out at typical, a stage
+near the end of the strip drew 0.167 pJ and one near its start 0.148 pJ, where the
+flip is not yet complete, and at code 20, where the stop edge no longer falls first,
+every stage drew 0.161 pJ. The strip's energy is 16 times the stage's, times vdd.
 
 Stage figures
 ~~~~~~~~~~~~~
@@ -98,12 +136,21 @@ stage bench. The raw LSB is ts - tf with every trim bit out. The mean trim unit 
 
 and the largest step is the largest change of tf between adjacent codes, built from
 the step of each bit. The stage before the measured one keeps every bit out, as in the
-bench. The sigma of ts - tf comes from the fixed-seed mismatch runs in the model file:
-the stage of the params file and the same stage with its slow chain at 1, 1.5, 2 and
-2.5 times a 1.0/2.0 um inverter (slow load scaled with it) are each sampled over 30
-seeds. For the sizes being tried, the sample with the nearest inverter widths is
-scaled, each chain's sigma in proportion to its delay and to 1/sqrt of its inverter
-width, the two chains independent.
+bench. The calibrated code of a corner is round((ts - tf - 11 ps) / u), the code that
+brings the raw LSB down to 11 ps, and the calibrated energy is the strip's at that
+code. The span is 16 times ts. The pulse loss of a stage at full trim is the trim's
+delay on the falling trim node (a rising launch) less its delay on the rising one.
+
+Trim bit b is as few fingers as keep each at most 2.4 um wide, the tallest the n
+area takes: one finger for bits 0 to 3, two for bit 4 and four for bit 5 with a
+0.3 um unit. Each finger's width is solved from the gate-load model for 2^b units of
+switched capacitance on a 10 nm grid. Every finger is a device of its own after
+extraction, so this keeps the stage at 32 devices or fewer.
+
+The sigma of ts - tf is scaled from a 30-seed mismatch sample of the drawn stage,
+run on its extracted netlist with wiring at every fitted corner. For the sizes being
+tried, each chain's sigma is scaled in proportion to its predicted delay and to
+1/sqrt(W L) of its inverter, the two chains independent.
 
 Bounds
 ~~~~~~
@@ -114,41 +161,65 @@ slow and cold (ss, 1.08 V, -40 C) and fast and hot at low supply (ff, 1.08 V,
 fitted fanout-of-four delay. Every bound is checked on the predicted figures, and
 `size tdc` fails without writing when one is missed.
 
-- Raw LSB at least 11 ps + 4 sigma at every locked corner, so that raw codes are
-  monotonic in every sample and every stage can be trimmed down to the calibrated
-  LSB. The plan names only the fast corner, but at slow the 4 sigma term grows
-  faster than the LSB and is the one that binds. The slow load is bisected for 10%
-  over the bound at the corner with the least margin. The 10% covers the model
-  error on the raw LSB, which was +5 to +8% against the extracted stage bench.
+- Raw LSB at least 11 ps + 4 sigma at every corner, the crossings included, so that
+  every stage can be trimmed down to the calibrated LSB over the whole supply and
+  temperature range. The slow chain's delay is bisected for 10% over the bound at
+  the corner with the least margin, which covers the model error on the raw LSB.
 - Mean unit at the slowest corner between 1.1 and 1.35 ps, and no single step above
   1.6 ps, which leaves the 2 ps trim_step limit for mismatch and gives the largest
   range for the bit count. The trim length is bisected for a unit of 1.225 ps, the
   middle of the window.
-- Range at least LSB - 11 + 4 sigma at every corner, the crossings included, where
-  the cold slow crossing needed about 12% more codes than the slow corner in the
-  design review.
+- Range at least LSB - 11 + 4 sigma at every corner, the crossings included.
 - The trim_lsb_removed fault must be caught: with bit 0's load removed, the largest
   step at the slowest corner (two units) must exceed the 2 ps limit of trim_step.
+- The calibrated energy of 16 stages at most 3.5 pJ at every corner.
+- The span of 16 slow stages at most 3.5 ns at the slowest corner.
+- At most 32 devices in the extracted stage.
 
-Chain inverters are tried as multiples of a 1.0/2.0 um inverter, the slow chain first
-(it carries most of the mismatch), and 5 bits before 6. The trim finger is 0.3 um, the
-narrowest that takes a contact, and the slow load is drawn in fingers of at most
-2.7 um to fit the n row. The sampler's NAND inputs are a third of a fast inverter's
-gate, with minimum output inverters.
+Candidates
+~~~~~~~~~~
+
+Chain inverters are tried as multiples of a 1.0/2.0 um inverter (slow 0.75 to 1.5,
+fast 1 to 2), with 5 and 6 bits, and with the slow chain's extra delay bought in two
+ways: by the slow chain's channel length, bisected on a 10 nm grid, or by a gate load
+on s_mid at L 0.35 with both chains at L 0.13. The candidate of least calibrated
+energy among those that meet every bound is written, and the report lists every
+candidate with its energy, span and the first bound it missed.
+
+A longer slow channel buys delay for less energy, but its delay falls faster than
+the fast chain's when cold. A first layout with a 1.0/2.0 um slow chain at L 0.23 and
+no load gave a mean ts - tf of -0.1 ps at slow and cold against 26 ps at slow, in the
+30-seed sample of its extracted netlist. With the raw LSB held at both crossings,
+every length candidate misses the range at fast and hot or the raw LSB at slow and
+cold, and the load is kept. At L 0.35 the load switches about 2.8 times the
+capacitance per um of one at L 0.13, so it takes two fingers.
+
+The schematic holds the slow load, so `tool/vernier schematics` refuses a params
+file without one. The layout draws either.
 
 Results
 -------
 
-The committed sizes are a 1.5/3.0 um slow inverter and a 1.0/2.0 um fast inverter, a
-52.1 um slow load in 20 fingers and a 6-bit bank of 0.3 um x 0.23 um fingers. The
-1.0/2.0 um slow inverter missed the range bound at the cold slow crossing with either
-bit count. The sizing report puts the least margins on the raw LSB at slow (45.1
-against 41.0 ps) and on the range at slow and cold (77.0 against 67.2 ps).
+The committed stage has a 0.75/1.5 um slow inverter and a 1.5/3.0 um fast inverter,
+both at L 0.13, a 4.3 um slow load in two fingers at L 0.35, and a 6-bit bank at
+L 0.29 of fingers 0.3, 0.6, 1.2 and 2.4 um (bits 0 to 3), two of 2.4 um (bit 4) and
+four of 2.4 um (bit 5). The cell is 20.53 x 8.28 um (170 um2), and the extracted
+stage holds 32 devices. Only the candidate with these chains and 6 bits met every
+bound; the report lists the others (build/rebuilt/size_tdc.txt). The least margins
+are on the calibrated energy at fast (3.47 against 3.5 pJ), the span at slow
+(3.34 against 3.5 ns) and the raw LSB at slow and cold (42.5 against 37.2 ps).
 
-The table compares the sizing report (build/rebuilt/size_tdc.txt) with the stage bench
-on the extracted layout (`make -j3 size-check`, run on 2026-12-22 on the committed
-sizes). The mean unit is the sum of the six bit steps for a falling trim node divided
-by 63.
+Sizing, drawing, extraction and a new mismatch sample were repeated until the
+params file reproduced itself (a slow load of 4.2, 4.3 and 4.3 um in the last three
+rounds). The sample of the committed stage (`tool/vernier characterise
+--devices extracted --only sigma`, 30 seeds) gave a sigma of ts - tf of 2.90 ps at
+typical, 5.21 ps at slow, 1.72 ps at fast, 6.13 ps at slow and cold and 3.02 ps at
+fast and hot. `size tdc` takes the two chains as independent and uses 3.00, 5.49,
+1.77, 6.54 and 3.17 ps, 3 to 7% more.
+
+The tables compare the sizing report with the stage bench and the strip bench on the
+extracted layout (`make -j6 size-check`, run on 2026-12-22 on the committed sizes).
+The mean unit is the sum of the six bit steps for a falling trim node divided by 63.
 
 .. list-table::
    :header-rows: 1
@@ -161,44 +232,70 @@ by 63.
      - Mean unit extracted
      - Error
    * - typical
-     - 33.2 ps
-     - 31.2 ps
-     - +6.5%
-     - 0.869 ps
-     - 0.904 ps
-     - -3.9%
+     - 32.7 ps
+     - 32.0 ps
+     - +2.1%
+     - 0.832 ps
+     - 0.862 ps
+     - -3.4%
    * - slow
-     - 45.1 ps
-     - 42.8 ps
-     - +5.4%
-     - 1.292 ps
-     - 1.307 ps
-     - -1.2%
+     - 47.6 ps
+     - 46.6 ps
+     - +2.1%
+     - 1.229 ps
+     - 1.271 ps
+     - -3.3%
    * - fast
-     - 26.3 ps
-     - 24.6 ps
-     - +7.1%
-     - 0.635 ps
-     - 0.665 ps
-     - -4.5%
+     - 23.8 ps
+     - 23.6 ps
+     - +0.7%
+     - 0.614 ps
+     - 0.638 ps
+     - -3.7%
 
-`make size-check` fails when either figure is off by more than 15% at any corner.
-The model reads both stage delays 2 to 4% low, and the fast one more, which the raw
-LSB (a difference of two delays) turns into +5 to +7%. Known causes: the stage after
-a node loaded by switched-in trim fingers is read too fast, and the sampler is
-counted as an inverter input, which reads the output slews 9 to 16% low.
+The strip bench (benches/strip.sp) strings 16 extracted stages behind the stage
+bench's driver on a supply of their own, and integrates its current over one
+conversion and its reset with every bit out, with every bit in, and at the code
+that brings its own middle stage's raw LSB down to 11 ps. Energies are in pJ, with
+the predicted figure first.
 
-Against the bounds, the extracted stage gives a raw LSB of 24.6 ps at fast against
-11 + 4 x 2.63 = 21.5 ps, and 42.8 ps at slow against 11 + 4 x 7.44 = 40.8 ps, a
-mean unit of 1.307 ps at slow, a largest step of 1.32 ps at slow, and a range of
-82.3 ps at slow against 60.5 ps. With bit 0 removed the largest step would be about
-2.6 ps, over the 2 ps of trim_step, so the fault is caught. The stage has not been
-simulated at the crossings. The sigma used is scaled from the 1.5/3.0 um sample of
-the extracted-device model files, which gave 2.06 ps at fast, 5.90 ps at slow and
-7.01 ps at slow and cold without wiring.
+.. list-table::
+   :header-rows: 1
 
-Against the plan's sizing basis, the raw LSB grows 1.74 times from fast to slow
-(basis 2.4), the unit 1.97 times (basis 2.9), and at slow a switched load slows a
-falling trim node 1.68 times as much as a rising one (basis 3). The basis figures
-came from single loads on minimum inverters, while here the idle bank and the wiring
-add a large part of the load that scales less with the corner.
+   * - Corner
+     - Bits out
+     - Calibrated (code)
+     - Bits in
+     - Span
+   * - typical
+     - 2.54 / 2.61
+     - 2.82 (26) / 2.65 (25)
+     - 3.21 / 3.24
+     - 2.11 / 2.19 ns
+   * - slow
+     - 2.02 / 2.06
+     - 2.25 (30) / 2.11 (29)
+     - 2.50 / 2.51
+     - 3.34 / 3.46 ns
+   * - fast
+     - 3.16 / 3.26
+     - 3.47 (21) / 3.37 (20)
+     - 4.10 / 4.14
+     - 1.43 / 1.49 ns
+
+Every figure is within 7% of the bench, and `make size-check` fails above 15%. The
+calibrated energy reads high because the sizing counts a sampler flip in every
+stage, while at the calibrated code the stop edge falls first by only 2 to 6 ps a
+stage (predicted), so that the first stages of the strip, whose falling edges are
+still close, do not finish it. The model reads both stage delays 2 to 4% low. Against the first drawn stage
+(3.11 to 5.82 pJ, 4.59 ns at slow, 103 devices) the strip now takes 3.37 pJ at fast
+in the calibrated state and spans 3.46 ns at slow. The span leaves 1% below 3.5 ns.
+
+`make bench` runs one 10 ns transient of the strip on the extracted stage at
+typical (512 devices and 6,944 parasitic elements): 29.7 s of one core on
+2026-12-22, against about 400 s for the first drawn stage. The pulse loss at full
+trim is 13.6 ps a stage at fast and 29.8 ps at slow, predicted, or 0.48 ns over 16
+stages at slow, which the calibration clock's high time must cover.
+
+The stage has not been simulated at the crossings outside the sizing runs and the
+mismatch samples.

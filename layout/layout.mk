@@ -1,12 +1,13 @@
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_SOURCES := layout/vernier_stage.tcl layout/batch.tcl design/tdc.params tool/lib/params.tcl
 
 all: build/gds/vernier_stage.gds
 
 # Magic writes into its working folder, so it runs in build/layout, emptied first
 # because the generator would otherwise load the last run's cells.
 # A Tcl error in batch mode still exits 0, so the script is sourced under catch.
-build/gds/vernier_stage.gds: layout/vernier_stage.tcl layout/batch.tcl design/tdc.params tool/lib/params.tcl
+build/gds/vernier_stage.gds: $(LAYOUT_SOURCES)
 	mkdir -p build/layout $(@D)
 	rm -f build/layout/*.mag build/layout/vernier_stage.gds
 	cd build/layout && VERNIER_ROOT=$(CURDIR) VERNIER_OUT=$(CURDIR)/build/layout \
@@ -17,3 +18,17 @@ build/gds/vernier_stage.gds: layout/vernier_stage.tcl layout/batch.tcl design/td
 	@grep -q '^magic drc: 0$$' build/layout/vernier_stage.log \
 	    || { cat build/layout/vernier_stage.log >&2; echo "$@: layout failed or Magic DRC not clean" >&2; exit 1; }
 	cp build/layout/vernier_stage.gds $@
+
+# 16 abutted stages, drawn apart from the stage's own build to check that copies abut.
+build/gds/vernier_strip.gds: $(LAYOUT_SOURCES)
+	mkdir -p build/layout-strip $(@D)
+	rm -f build/layout-strip/*.mag build/layout-strip/*.gds
+	cd build/layout-strip && VERNIER_ROOT=$(CURDIR) VERNIER_OUT=$(CURDIR)/build/layout-strip \
+	    VERNIER_GENERATOR=$(CURDIR)/layout/vernier_stage.tcl VERNIER_STRIP=16 \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/batch.tcl \
+	    > vernier_strip.log 2>&1 \
+	    || { cat vernier_strip.log >&2; exit 1; }
+	@grep -q '^magic drc: 0$$' build/layout-strip/vernier_strip.log \
+	    && grep -q '^magic drc strip: 0$$' build/layout-strip/vernier_strip.log \
+	    || { cat build/layout-strip/vernier_strip.log >&2; echo "$@: layout failed or Magic DRC not clean" >&2; exit 1; }
+	cp build/layout-strip/vernier_strip.gds $@

@@ -1,14 +1,3 @@
-# Magic layout generator of the Vernier stage, run in batch:
-#   magic -dnull -noconsole -rcfile <kit magicrc> layout/vernier_stage.tcl
-# Environment: VERNIER_ROOT (project root), VERNIER_OUT (folder for .mag, GDS and wire report).
-#
-# The stage is one n row and one p row between a vss rail (bottom) and a vdd rail (top),
-# with a routing channel between them. Both chains run left to right on two metal2
-# tracks in the channel (fast chain on the lower, slow chain on the upper), so 16 copies
-# abut with s_out meeting s_in and f_out meeting f_in. Column order:
-#   S1 F1 | slow load | trim bank | S2 F2 | sampler
-# which gives s_mid and f_mid the same span and both inner nodes the same wiring.
-
 set root $env(VERNIER_ROOT)
 set out $env(VERNIER_OUT)
 source [file join $root tool lib params.tcl]
@@ -17,11 +6,21 @@ proc param {name} {
     return [::vernier::params::get $::params $name]
 }
 
-# Only the trim bank may use longer devices, since the gate pads and the channel are
-# spaced for L 0.13
-foreach name {chain_l slow_load_l nand_l out_l} {
-    if {abs([param $name] - 0.13) > 1e-9} {
-        error "layout: $name is [param $name], but the stage is drawn for L 0.13 only"
+# Every diffusion takes a contact row along its width, and a trim device its foot bar
+set widths {slow_wn slow_wp fast_wn fast_wp nand_wn nand_wp out_wn out_wp}
+for {set bit 0} {$bit < [param trim_bits]} {incr bit} {
+    lappend widths trim_w$bit
+}
+foreach name $widths {
+    if {[param $name] < 0.3 - 1e-9} {
+        error "layout: $name is [param $name], but the stage draws no device narrower than 0.3 um"
+    }
+}
+set load_fingers [param slow_load_ng]
+if {$load_fingers > 0} {
+    set load_w [expr {double([param slow_load_w]) / $load_fingers}]
+    if {$load_w < 0.3 - 1e-9} {
+        error "layout: slow_load_w / slow_load_ng is $load_w, but the stage draws no device narrower than 0.3 um"
     }
 }
 
@@ -30,9 +29,12 @@ set grid 0.005
 set rule_cut 0.16           ;# cut of a diffusion or poly contact
 set rule_cut_end 0.07       ;# diffusion past an end contact
 set rule_cut_gate 0.11      ;# contact to gate
-set rule_strip 0.26       ;# metal1 over a contact column
-set rule_endcap 0.18      ;# poly past diffusion
-set rule_track 0.28       ;# metal2 track width
+set rule_strip 0.26         ;# metal1 over a contact column
+set rule_endcap 0.18        ;# poly past diffusion
+set rule_diffusion 0.21     ;# diffusion to diffusion
+set rule_well 0.31          ;# nwell past pmos diffusion, as the device generator draws it
+set rule_track 0.28         ;# metal2 track width
+set rule_drop 0.2           ;# metal2 trim drop width
 set rule_rail 0.5
 
 proc on_grid {value} {
@@ -75,10 +77,10 @@ proc polycontact {x y} {
 # and vias are left out, since the stage routes its own. Returns the contact centres
 # and gate centres from left to right, which follow the generator's pitch.
 set devices 0
-proc fet {type x0 y0 w fingers {length 0.13}} {
+proc fet {type x0 y0 w fingers length} {
     switch $type {
         n {set device sg13_lv_nmos; set left 0.0; set below $::rule_endcap}
-        p {set device sg13_lv_pmos; set left 0.31; set below 0.31}
+        p {set device sg13_lv_pmos; set left $::rule_well; set below $::rule_well}
     }
     set name ${type}fet[incr ::devices]
     box values 0 0 0 0
@@ -89,9 +91,6 @@ proc fet {type x0 y0 w fingers {length 0.13}} {
     select clear
 
     set pitch [expr {$::rule_cut + 2 * $::rule_cut_gate + $length}]
-    set end [expr {$::rule_cut_end + $::rule_cut + $::rule_cut_gate}]
-    set x1 [expr {$x0 + 2 * $end + $fingers * $length + ($fingers - 1) * ($::rule_cut + 2 * $::rule_cut_gate)}]
-    set y1 [expr {$y0 + $w}]
     set contacts {}
     set gates {}
     set x [expr {$x0 + $::rule_cut_end + $::rule_cut / 2}]
@@ -102,12 +101,12 @@ proc fet {type x0 y0 w fingers {length 0.13}} {
         }
         set x [expr {$x + $pitch}]
     }
-    set cy0 [expr {$y0 + $::rule_cut_end}]
-    set cy1 [expr {$y1 - $::rule_cut_end}]
-    return [dict create contacts $contacts gates $gates x0 $x0 x1 $x1 y0 $y0 y1 $y1 cy0 $cy0 cy1 $cy1]
+    set y1 [expr {$y0 + $w}]
+    return [dict create contacts $contacts gates $gates x0 $x0 x1 [expr {$x0 + [fet_width $fingers $length]}] \
+        y0 $y0 y1 $y1 cy0 [expr {$y0 + $::rule_cut_end}] cy1 [expr {$y1 - $::rule_cut_end}]]
 }
 
-proc fet_width {fingers {length 0.13}} {
+proc fet_width {fingers length} {
     set end [expr {$::rule_cut_end + $::rule_cut + $::rule_cut_gate}]
     return [expr {2 * $end + $fingers * $length + ($fingers - 1) * ($::rule_cut + 2 * $::rule_cut_gate)}]
 }
@@ -117,25 +116,24 @@ proc strip_to {x y0 y1} {
     rect metal1 [expr {$x - $::rule_strip / 2}] $y0 [expr {$x + $::rule_strip / 2}] $y1
 }
 
-# Gate column poly between two y, and a gate pad with contact beside it.
-proc gate_poly {x y0 y1} {
-    set half [expr {[param chain_l] / 2}]
+proc gate_poly {x length y0 y1} {
+    set half [expr {$length / 2}]
     rect poly [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
-# Gate pad at height y, offset to one side of the gate column (side -1 left, +1 right),
+# Gate pad with its contact centred at x y, joined in poly to the gate column at gate.
+proc gate_pad {gate length x y} {
+    set half [expr {$length / 2}]
+    rect poly [expr {min($x - 0.15, $gate - $half)}] [expr {$y - 0.15}] [expr {max($x + 0.15, $gate + $half)}] [expr {$y + 0.15}]
+    rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    return $x
+}
+
+# Gate pad beside the gate column (side -1 left, +1 right), over the source column,
 # so that its metal1 clears the drain strip on the other side.
-proc gate_pad {x y side} {
-    set half [expr {[param chain_l] / 2}]
-    set centre [expr {$x + $side * 0.28}]
-    if {$side < 0} {
-        rect poly [expr {$centre - 0.15}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
-    } else {
-        rect poly [expr {$x - $half}] [expr {$y - 0.15}] [expr {$centre + 0.15}] [expr {$y + 0.15}]
-    }
-    rect polycont [expr {$centre - 0.08}] [expr {$y - 0.08}] [expr {$centre + 0.08}] [expr {$y + 0.08}]
-    rect metal1 [expr {$centre - 0.13}] [expr {$y - 0.2}] [expr {$centre + 0.13}] [expr {$y + 0.2}]
-    return $centre
+proc side_pad {gate length y side} {
+    return [gate_pad $gate $length [expr {$gate + $side * ($length / 2 + 0.215)}] $y]
 }
 
 # A chain wire: painted, and its length and width kept for the wire report.
@@ -171,34 +169,76 @@ load vernier_stage -silent
 snap internal
 
 # VERTICAL PLAN
-set n_top 3.5                               ;# top of every nmos diffusion
+# Every nmos hangs from n_top except the trim bank and the slow load, which stand on
+# n_floor and may rise above n_top into the channel. They stay 1 um below the nwell,
+# because Magic writes nBuLay under every tapped nwell and the kit's deck then
+# applies NBL.e to n diffusion.
+set n_floor 0.7                             ;# lowest nmos diffusion
+set trim_rise 0.44
+set trim_l [param trim_l]
+set bits [param trim_bits]
+set trim [list]
+for {set bit 0} {$bit < $bits} {incr bit} {
+    lappend trim [list $bit [param trim_w$bit] [param trim_ng$bit]]
+}
+set trim_height [lindex [lsort -real -decreasing -index 1 $trim] 0 1]
+if {$load_fingers > 0} {
+    set trim_height [expr {max($trim_height, $load_w)}]
+}
+set chain_n [expr {max([param slow_wn], [param fast_wn], [param nand_wn], [param out_wn])}]
+set chain_p [expr {max([param slow_wp], [param fast_wp], [param nand_wp], [param out_wp])}]
+set n_top [on_grid [expr {max($n_floor + $chain_n, $n_floor + $trim_height - $trim_rise)}]]
+set trim_top [on_grid [expr {$n_floor + $trim_height}]]
 set y_b [expr {$n_top + 0.36}]              ;# fast chain track and its gate pads
 set y_line [expr {$n_top + 0.88}]           ;# sampler cross-coupling line
 set y_a [expr {$n_top + 1.38}]              ;# slow chain track and its gate pads
 set p_bottom [expr {$n_top + 1.75}]         ;# bottom of every pmos diffusion
-set chain_wp [param slow_wp]
-set height [on_grid [expr {$p_bottom + max($chain_wp, [param fast_wp]) + 0.21 + 0.85}]]
+set height [on_grid [expr {$p_bottom + $chain_p + 0.87}]]
 set vdd_rail [expr {$height - $rule_rail}]
 
-set chain_pitch 1.02
-set gap 0.5
+# TRIM COLUMNS
+# Bit b is one device of trim_ngb fingers, each trim_wb wide. Two devices of equal
+# finger count share a column and its gate line where both fit in the height of the
+# tallest, the narrower one below, and where the upper one's foot stays under the
+# fast track that its drop must not cross.
+set foot_limit [expr {$y_b - $rule_track / 2 - 0.21 - 0.1 - 0.15}]   ;# highest foot whose drop via clears the track
+set trim [lsort -real -decreasing -index 1 $trim]
+set trim [lsort -integer -decreasing -index 2 $trim]
+set columns [list]
+foreach device $trim {
+    lassign $device bit w fingers
+    set placed 0
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        set column [lindex $columns $i]
+        set upper_w [lindex $column 0 1]
+        set upper_fingers [lindex $column 0 2]
+        if {[llength $column] == 1 && $upper_fingers == $fingers
+            && $upper_w + $rule_diffusion + $w <= $trim_height + 1e-9
+            && $n_floor + $w + $rule_diffusion <= $foot_limit + 1e-9} {
+            lset columns $i [list {*}$column $device]
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {
+        lappend columns [list $device]
+    }
+}
 
 # CHAIN INVERTERS
-# Each inverter is one n and one p finger on a shared gate column, source on the left,
-# drain strip crossing the channel on the right.
 # One n and one p finger on a shared gate column, with the source strips to both
 # rails and the drain strip across the channel on the given side. A chain inverter
 # names its output net, so that the drain strip goes into the wire report.
-proc column_inverter {x0 wn wp drain_side {net ""}} {
-    set n [fet n $x0 [expr {$::n_top - $wn}] $wn 1]
-    set p [fet p $x0 $::p_bottom $wp 1]
+proc column_inverter {x0 wn wp length drain_side {net ""}} {
+    set n [fet n $x0 [expr {$::n_top - $wn}] $wn 1 $length]
+    set p [fet p $x0 $::p_bottom $wp 1 $length]
     set gate [lindex [dict get $n gates] 0]
     if {$drain_side eq "left"} {
         lassign [dict get $n contacts] drain source
     } else {
         lassign [dict get $n contacts] source drain
     }
-    gate_poly $gate $::n_top $::p_bottom
+    gate_poly $gate $length $::n_top $::p_bottom
     strip_to $source $::rule_rail [dict get $n cy1]
     strip_to $source [dict get $p cy0] $::vdd_rail
     if {$net eq ""} {
@@ -210,167 +250,127 @@ proc column_inverter {x0 wn wp drain_side {net ""}} {
     return [dict create gate $gate drain $drain x1 [dict get $n x1]]
 }
 
-# Chain inverter: source on the left, gate pad on the chain's track.
-proc inverter {x0 wn wp track_y output} {
-    set inverter [column_inverter $x0 $wn $wp right $output]
-    set pad [gate_pad [dict get $inverter gate] $track_y -1]
+# Chain inverter: source on the left, gate pad on the chain's track. The pad sits a
+# fixed distance left of the drain whatever the length, so that every chain track
+# between a drain and the next pad has the same length in both chains.
+set pad_to_drain 0.535
+proc inverter {x0 wn wp length track_y output} {
+    set inverter [column_inverter $x0 $wn $wp $length right $output]
+    set pad [gate_pad [dict get $inverter gate] $length \
+        [expr {[dict get $inverter drain] - $::pad_to_drain}] $track_y]
     via1 $pad $track_y
-    return [dict create pad $pad drain [dict get $inverter drain]]
+    return [dict create pad $pad drain [dict get $inverter drain] x1 [dict get $inverter x1]]
 }
 
-set margin 0.35
+# Both pairs keep the slow-to-fast pitch, so that s_in plus s_out equals f_in plus
+# f_out and s_mid equals f_mid.
+set slow_l [param slow_l]
+set fast_l [param fast_l]
+set margin $rule_well
+set chain_pitch [expr {[fet_width 1 $slow_l] + $rule_diffusion}]
 set x $margin
-set s1 [inverter $x [param slow_wn] [param slow_wp] $y_a s_mid]
-set x [expr {$x + $chain_pitch}]
-set f1 [inverter $x [param fast_wn] [param fast_wp] $y_b f_mid]
-set x [expr {$x + $chain_pitch - 0.21 + $gap}]
-
-# SLOW LOAD
-# Always-on gate load of s_mid. Drains and sources go to vss, gates join on a poly bar
-# strapped in metal1 at every other finger, and rise to the slow track in metal1.
-set load_fingers [param slow_load_ng]
-set load_w [expr {double([param slow_load_w]) / $load_fingers}]
-set load [fet n $x [expr {$n_top - $load_w}] $load_w $load_fingers]
-foreach contact [dict get $load contacts] {
-    strip_to $contact $rule_rail [dict get $load cy1]
-}
-set bar0 [expr {$n_top + $rule_endcap}]
-set bar1 [expr {$bar0 + 0.3}]
-set gates [dict get $load gates]
-wire s_mid poly [expr {[lindex $gates 0] - 0.15}] $bar0 [expr {[lindex $gates end] + 0.15}] $bar1
-set strap_y [expr {($bar0 + $bar1) / 2}]
-foreach gate $gates {
-    rect poly [expr {$gate - 0.065}] $n_top [expr {$gate + 0.065}] $bar0
-}
-for {set i 0} {$i < [llength $gates]} {incr i 2} {
-    set gate [lindex $gates $i]
-    rect polycont [expr {$gate - 0.08}] [expr {$strap_y - 0.08}] [expr {$gate + 0.08}] [expr {$strap_y + 0.08}]
-}
-wire s_mid metal1 [expr {[lindex $gates 0] - 0.13}] [expr {$strap_y - 0.13}] [expr {[lindex $gates end] + 0.13}] [expr {$strap_y + 0.13}]
-set riser [lindex $gates [expr {[llength $gates] / 2}]]
-wire s_mid metal1 [expr {$riser - 0.13}] $strap_y [expr {$riser + 0.13}] [expr {$y_a + 0.2}]
-via1 $riser $y_a
-set x [expr {[dict get $load x1] + $gap}]
+set s1 [inverter $x [param slow_wn] [param slow_wp] $slow_l $y_a s_mid]
+set f1 [inverter [expr {$x + $chain_pitch}] [param fast_wn] [param fast_wp] $fast_l $y_b f_mid]
+set x [expr {[dict get $f1 x1] + $rule_diffusion}]
 
 # TRIM BANK
-# Bit b is one device of 2^b fingers. The bits sit in two rows that face each other
-# across a shared poly gate bar (the trim node), with drains and sources of each bit
-# joined on a metal1 bar on the outer side and dropped in metal2 to the bottom edge.
-# The lower row takes the largest bit first and the upper row the smallest first, so
-# that small devices never sit above one another and every drop finds a free column.
-set unit_w [param trim_unit_w]
-set trim_l [param trim_l]
-set bits [param trim_bits]
-set rows {{} {}}
-set widths {0 0}
-for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-    set row [expr {[lindex $widths 0] <= [lindex $widths 1] ? 0 : 1}]
-    if {$row == 0} {
-        lset rows $row [linsert [lindex $rows $row] end $bit]
-    } else {
-        lset rows $row [linsert [lindex $rows $row] 0 $bit]
-    }
-    lset widths $row [expr {[lindex $widths $row] + [fet_width [expr {1 << $bit}] $trim_l] + $gap}]
-}
-set lower_bar [expr {$rule_rail + 0.25}]
-set lower_y0 [expr {$lower_bar + 0.26 + 0.2}]
-set gate_bar0 [expr {$lower_y0 + $unit_w + $rule_endcap}]
-set gate_bar1 [expr {$gate_bar0 + 0.3}]
-set upper_y0 [expr {$gate_bar1 + $rule_endcap}]
-set upper_bar [expr {$upper_y0 + $unit_w + 0.2}]
-set trim_x0 $x
+# The drains and sources of each device join on a metal1 bar across the foot of its
+# diffusion and drop in metal2 to the bottom edge, the lower device of a column at its
+# last contact and the upper one at its first. The gates rise to a poly bar above the
+# tallest column, strapped in metal1 to the drain of the first fast inverter.
+set trim_gates {}
 set drops {}
-set all_gates {}
-foreach row {0 1} {
-    set x $trim_x0
-    foreach bit [lindex $rows $row] {
-        set fingers [expr {1 << $bit}]
-        if {$row == 0} {
-            set device [fet n $x $lower_y0 $unit_w $fingers $trim_l]
-            set bar_y0 $lower_bar
-            foreach gate [dict get $device gates] {
-                rect poly [expr {$gate - $trim_l / 2}] [dict get $device y1] [expr {$gate + $trim_l / 2}] $gate_bar0
-            }
-            foreach contact [dict get $device contacts] {
-                strip_to $contact $bar_y0 [dict get $device cy1]
-            }
-        } else {
-            set device [fet n $x $upper_y0 $unit_w $fingers $trim_l]
-            set bar_y0 $upper_bar
-            foreach gate [dict get $device gates] {
-                rect poly [expr {$gate - $trim_l / 2}] $gate_bar1 [expr {$gate + $trim_l / 2}] [dict get $device y0]
-            }
-            foreach contact [dict get $device contacts] {
-                strip_to $contact [dict get $device cy0] [expr {$bar_y0 + 0.26}]
-            }
+foreach column $columns {
+    set y0 $n_floor
+    set below ""
+    foreach device [lreverse $column] {
+        lassign $device bit w fingers
+        set finger_row [fet n $x $y0 $w $fingers $trim_l]
+        set contacts [dict get $finger_row contacts]
+        foreach contact $contacts {
+            strip_to $contact [dict get $finger_row cy0] [dict get $finger_row cy1]
         }
-        set contacts [dict get $device contacts]
-        rect metal1 [expr {[lindex $contacts 0] - 0.13}] $bar_y0 [expr {[lindex $contacts end] + 0.13}] [expr {$bar_y0 + 0.26}]
-        lappend all_gates {*}[dict get $device gates]
-        dict set drops $bit [list $contacts [expr {$bar_y0 + 0.13}] $row]
-        set x [expr {[dict get $device x1] + $gap}]
+        set bar_y [expr {$y0 + 0.15}]
+        rect metal1 [expr {[lindex $contacts 0] - 0.13}] [expr {$bar_y - 0.13}] \
+            [expr {[lindex $contacts end] + 0.13}] [expr {$bar_y + 0.13}]
+        if {$below eq ""} {
+            dict set drops $bit [list [lindex $contacts end] $bar_y]
+        } else {
+            foreach gate [dict get $finger_row gates] {
+                gate_poly $gate $trim_l [expr {[dict get $below y1] - $rule_endcap}] [expr {$y0 + $rule_endcap}]
+            }
+            dict set drops $bit [list [lindex $contacts 0] $bar_y]
+        }
+        set below $finger_row
+        set y0 [expr {[dict get $finger_row y1] + $rule_diffusion}]
     }
+    foreach gate [dict get $below gates] {
+        gate_poly $gate $trim_l [dict get $below y1] [expr {$trim_top + $rule_endcap}]
+    }
+    lappend trim_gates {*}[dict get $below gates]
+    set x [expr {[dict get $below x1] + $rule_diffusion}]
 }
-set all_gates [lsort -real $all_gates]
-set trim_x1 [expr {max([lindex $widths 0], [lindex $widths 1]) + $trim_x0 - $gap}]
-wire f_mid poly [expr {[lindex $all_gates 0] - 0.1 - $trim_l / 2}] $gate_bar0 [expr {[lindex $all_gates end] + 0.1 + $trim_l / 2}] $gate_bar1
+dict for {bit drop} $drops {
+    lassign $drop drop_x bar_y
+    via1 $drop_x $bar_y h
+    set half [expr {$rule_drop / 2}]
+    rect metal2 [expr {$drop_x - $half}] 0 [expr {$drop_x + $half}] $bar_y
+    pin trimb$bit metal2 [expr {$drop_x - $half}] 0 [expr {$drop_x + $half}] 0.28
+}
+
+set trim_gates [lsort -real $trim_gates]
+set gate_bar0 [expr {$trim_top + $rule_endcap}]
+set gate_bar1 [expr {$gate_bar0 + 0.3}]
 set strap_y [expr {($gate_bar0 + $gate_bar1) / 2}]
+wire f_mid poly [expr {[lindex $trim_gates 0] - 0.1 - $trim_l / 2}] $gate_bar0 \
+    [expr {[lindex $trim_gates end] + 0.1 + $trim_l / 2}] $gate_bar1
 set last -1.0
-foreach gate $all_gates {
+foreach gate $trim_gates {
     if {$gate - $last >= 0.5} {
         rect polycont [expr {$gate - 0.08}] [expr {$strap_y - 0.08}] [expr {$gate + 0.08}] [expr {$strap_y + 0.08}]
         set last $gate
     }
 }
-wire f_mid metal1 [expr {[lindex $all_gates 0] - 0.13}] [expr {$strap_y - 0.13}] [expr {[lindex $all_gates end] + 0.13}] [expr {$strap_y + 0.13}]
-
-# Drops: the upper row first, each at its middle contact; then the lower row, each at the
-# contact farthest from every drop taken; the trim node rises where nothing drops.
-set taken {}
-proc farthest {candidates taken} {
-    set best ""
-    set best_distance -1
-    foreach x $candidates {
-        set distance 1e9
-        foreach other $taken {
-            set distance [expr {min($distance, abs($x - $other))}]
-        }
-        if {$distance > $best_distance} {
-            set best $x
-            set best_distance $distance
-        }
-    }
-    if {$best_distance < 0.6} {
-        error "layout: no free metal2 column for a trim drop"
-    }
-    return $best
-}
-foreach row {1 0} {
-    dict for {bit drop} $drops {
-        lassign $drop contacts bar_y drop_row
-        if {$drop_row != $row} continue
-        if {$row == 1} {
-            set dx [lindex $contacts [expr {[llength $contacts] / 2}]]
-        } else {
-            set dx [farthest $contacts $taken]
-        }
-        lappend taken $dx
-        via1 $dx $bar_y h
-        rect metal2 [expr {$dx - 0.14}] 0 [expr {$dx + 0.14}] [expr {$bar_y + 0.1}]
-        pin trimb$bit metal2 [expr {$dx - 0.14}] 0 [expr {$dx + 0.14}] 0.28
-    }
-}
-set trim_riser [farthest $all_gates $taken]
-via1 $trim_riser $strap_y h
-wire f_mid metal2 [expr {$trim_riser - 0.14}] $strap_y [expr {$trim_riser + 0.14}] $y_b
-set label_x [expr {[lindex $all_gates 0] - 0.05}]
+wire f_mid metal1 [dict get $f1 drain] [expr {$strap_y - 0.13}] \
+    [expr {[lindex $trim_gates end] + 0.13}] [expr {$strap_y + 0.13}]
+# The strap meets the drain strip near the drain's via: widen the strip between them
+# to the via's pad, so that no notch is left.
+rect metal1 [expr {[dict get $f1 drain] - 0.145}] $y_b [expr {[dict get $f1 drain] + 0.145}] $strap_y
+set label_x [expr {[lindex $trim_gates 0] - 0.05}]
 inner_label f_mid metal1 [expr {$label_x - 0.05}] [expr {$strap_y - 0.05}] [expr {$label_x + 0.05}] [expr {$strap_y + 0.05}]
-set x [expr {$trim_x1 + $gap + 0.21}]
 
-set s2 [inverter $x [param slow_wn] [param slow_wp] $y_a s_out]
-set x [expr {$x + $chain_pitch}]
-set f2 [inverter $x [param fast_wn] [param fast_wp] $y_b f_out]
-set x [expr {$x + $chain_pitch - 0.21 + 0.3}]
+# SLOW LOAD
+# slow_load_ng fingers, each slow_load_w / slow_load_ng wide, stand on n_floor like a
+# trim device, with every diffusion strapped to the vss rail. The gates rise to a
+# poly bar level with the trim bank's, strapped in metal1 to the gate pad of the
+# second slow inverter. The load sits between the pairs, so that it lengthens the
+# s_mid and f_mid tracks alike.
+if {$load_fingers > 0} {
+    set load_l [param slow_load_l]
+    set load [fet n $x $n_floor $load_w $load_fingers $load_l]
+    foreach contact [dict get $load contacts] {
+        strip_to $contact $rule_rail [dict get $load cy1]
+    }
+    set load_gates [dict get $load gates]
+    foreach gate $load_gates {
+        gate_poly $gate $load_l [dict get $load y1] $gate_bar0
+        rect polycont [expr {$gate - 0.08}] [expr {$strap_y - 0.08}] [expr {$gate + 0.08}] [expr {$strap_y + 0.08}]
+    }
+    wire s_mid poly [expr {[lindex $load_gates 0] - 0.1 - $load_l / 2}] $gate_bar0 \
+        [expr {[lindex $load_gates end] + 0.1 + $load_l / 2}] $gate_bar1
+    set x [expr {[dict get $load x1] + $rule_diffusion}]
+}
+
+set s2 [inverter $x [param slow_wn] [param slow_wp] $slow_l $y_a s_out]
+# Load strap and riser to the pad
+if {$load_fingers > 0} {
+    set s2_pad [dict get $s2 pad]
+    wire s_mid metal1 [expr {[lindex $load_gates 0] - 0.13}] [expr {$strap_y - 0.13}] \
+        [expr {$s2_pad + 0.13}] [expr {$strap_y + 0.13}]
+    wire s_mid metal1 [expr {$s2_pad - 0.13}] [expr {$strap_y + 0.13}] [expr {$s2_pad + 0.13}] [expr {$y_a - 0.2}]
+}
+set f2 [inverter [expr {$x + $chain_pitch}] [param fast_wn] [param fast_wp] $fast_l $y_b f_out]
+set x [expr {[dict get $f2 x1] + $rule_diffusion}]
 
 # SAMPLER
 # Cross-coupled NAND pair between an output inverter on each side:
@@ -379,38 +379,39 @@ set x [expr {$x + $chain_pitch - 0.21 + 0.3}]
 # through short poly bridges under each other's metal1.
 set nand_wn [param nand_wn]
 set nand_wp [param nand_wp]
-set spacing 0.3
+set nand_l [param nand_l]
+set out_l [param out_l]
 
-set q_inverter [column_inverter $x [param out_wn] [param out_wp] left]
+set q_inverter [column_inverter $x [param out_wn] [param out_wp] $out_l left]
 set col0 [dict get $q_inverter gate]
 set q_drain [dict get $q_inverter drain]
 set q_via [expr {$p_bottom + 0.3}]
 via1 $q_drain $q_via
 rect metal2 [expr {$q_drain - 0.14}] [expr {$q_via - 0.145}] [expr {$q_drain + 0.14}] $height
-set col0_pad [gate_pad $col0 $y_line 1]
-set x [expr {[dict get $q_inverter x1] + $spacing}]
+set col0_pad [side_pad $col0 $out_l $y_line 1]
+set x [expr {[dict get $q_inverter x1] + $rule_diffusion}]
 
 # NAND A nmos: vss | a | na | yb | ya
 set xa $x
-set a_n [fet n $xa [expr {$n_top - $nand_wn}] $nand_wn 2]
+set a_n [fet n $xa [expr {$n_top - $nand_wn}] $nand_wn 2 $nand_l]
 lassign [dict get $a_n gates] col1 col2
 lassign [dict get $a_n contacts] a_vss a_na nx2
 strip_to $a_vss $rule_rail [dict get $a_n cy1]
 
 # NAND B nmos: yb | ya | nb | b | vss, far enough right for the poly bridges
 set xb [expr {[dict get $a_n x1] + 0.6}]
-set b_n [fet n $xb [expr {$n_top - $nand_wn}] $nand_wn 2]
+set b_n [fet n $xb [expr {$n_top - $nand_wn}] $nand_wn 2 $nand_l]
 lassign [dict get $b_n gates] col3 col4
 lassign [dict get $b_n contacts] nx3 b_nb b_vss
 strip_to $b_vss $rule_rail [dict get $b_n cy1]
 
 # pmos of each NAND: vdd | a | ya | yb | vdd and vdd | ya | yb | b | vdd
-set a_p [fet p $xa $p_bottom $nand_wp 2]
-set b_p [fet p $xb $p_bottom $nand_wp 2]
+set a_p [fet p $xa $p_bottom $nand_wp 2 $nand_l]
+set b_p [fet p $xb $p_bottom $nand_wp 2 $nand_l]
 foreach gate [list $col1 $col2 $col3 $col4] {
-    gate_poly $gate $n_top $p_bottom
+    gate_poly $gate $nand_l $n_top $p_bottom
 }
-set half [expr {[param nand_l] / 2}]
+set half [expr {$nand_l / 2}]
 set p_cy0 [dict get $a_p cy0]
 set p_cy1 [dict get $a_p cy1]
 set px1 $a_na
@@ -441,22 +442,21 @@ polycontact $yb_bridge $bridge_high
 rect poly [expr {$col2 - $half}] [expr {$bridge_high - 0.1}] [expr {$yb_bridge + 0.15}] [expr {$bridge_high + 0.1}]
 
 # a and b from the chain tracks
-set col1_pad [gate_pad $col1 $y_a -1]
+set col1_pad [side_pad $col1 $nand_l $y_a -1]
 via1 $col1_pad $y_a
-set col4_pad [gate_pad $col4 $y_b 1]
+set col4_pad [side_pad $col4 $nand_l $y_b 1]
 via1 $col4_pad $y_b
 
 # qb inverter: source left, drain right
-set x [expr {[dict get $b_n x1] + $spacing}]
-set qb_inverter [column_inverter $x [param out_wn] [param out_wp] right]
+set x [expr {[dict get $b_n x1] + $rule_diffusion}]
+set qb_inverter [column_inverter $x [param out_wn] [param out_wp] $out_l right]
 set col5 [dict get $qb_inverter gate]
-set col5_pad [gate_pad $col5 $y_line -1]
+set col5_pad [side_pad $col5 $out_l $y_line -1]
 rect metal1 [expr {$nx3 - 0.13}] $line0 [expr {$col5_pad + 0.13}] $line1
 set width [on_grid [expr {[dict get $qb_inverter x1] + $margin}]]
 
 # CHAIN TRACKS
-set drain_via [dict create]
-foreach {name inv y} [list s1 $s1 $y_a f1 $f1 $y_b s2 $s2 $y_a f2 $f2 $y_b] {
+foreach {inv y} [list $s1 $y_a $f1 $y_b $s2 $y_a $f2 $y_b] {
     via1 [dict get $inv drain] $y h
 }
 set segments [list \
@@ -485,11 +485,11 @@ inner_label s_mid metal2 [expr {[dict get $s1 drain] + 0.3}] [expr {$y_a - 0.1}]
 # RAILS, WELL AND TAPS
 rect metal1 0 0 $width $rule_rail
 rect metal1 0 $vdd_rail $width $height
-rect nwell 0 [expr {$p_bottom - 0.31}] $width $height
-rect ptap 0.15 0.15 [expr {$width - 0.15}] 0.45
-rect ptapc 0.3 0.22 [expr {$width - 0.3}] 0.38
-rect ntap 0.3 [expr {$height - 0.55}] [expr {$width - 0.3}] [expr {$height - 0.25}]
-rect ntapc 0.45 [expr {$height - 0.48}] [expr {$width - 0.45}] [expr {$height - 0.32}]
+rect nwell 0 [expr {$p_bottom - $rule_well}] $width $height
+rect ptap 0.15 0.07 [expr {$width - 0.15}] 0.37
+rect ptapc 0.3 0.14 [expr {$width - 0.3}] 0.3
+rect ntap 0.3 [expr {$height - 0.54}] [expr {$width - 0.3}] [expr {$height - 0.24}]
+rect ntapc 0.45 [expr {$height - 0.47}] [expr {$width - 0.45}] [expr {$height - 0.31}]
 
 # PINS
 set tx [expr {$rule_track / 2}]
@@ -510,4 +510,22 @@ puts "magic drc: $errors"
 cd $out
 save vernier_stage
 gds write vernier_stage
+
+# STRIP
+# VERNIER_STRIP copies of the stage abutted left to right, checked as one cell.
+if {[info exists env(VERNIER_STRIP)]} {
+    load vernier_strip -silent
+    for {set copy 0} {$copy < $env(VERNIER_STRIP)} {incr copy} {
+        set x [um [expr {$copy * $width}]]
+        box values $x 0 $x 0
+        getcell vernier_stage
+    }
+    select top cell
+    puts [format "vernier_strip: %.3f x %.3f um" [expr {$env(VERNIER_STRIP) * $width}] $height]
+    drc catchup
+    drc check
+    puts "magic drc strip: [drc listall count total]"
+    save vernier_strip
+    gds write vernier_strip
+}
 quit -noprompt

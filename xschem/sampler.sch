@@ -12,7 +12,7 @@ C {iopin.sym} -220 -40 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -220 -20 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA1
 l=0.13u
-w=0.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -22,7 +22,7 @@ N -20 0 -40 0 {}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=a}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MPA2
 l=0.13u
-w=0.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -32,7 +32,7 @@ N 140 0 120 0 {}
 C {lab_pin.sym} 120 0 0 0 {name=l2 lab=yb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNA1
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -42,7 +42,7 @@ N -20 100 -40 100 {}
 C {lab_pin.sym} -40 100 0 0 {name=l3 lab=yb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MNA2
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -72,7 +72,7 @@ N 20 150 20 170 {}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=na}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPB1
 l=0.13u
-w=0.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -82,7 +82,7 @@ N 380 0 360 0 {}
 C {lab_pin.sym} 360 0 0 0 {name=l7 lab=b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MPB2
 l=0.13u
-w=0.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -92,7 +92,7 @@ N 540 0 520 0 {}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=ya}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MNB1
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -102,7 +102,7 @@ N 380 100 360 100 {}
 C {lab_pin.sym} 360 100 0 0 {name=l9 lab=ya}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MNB2
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -14,7 +14,7 @@ C {ipin.sym} -300 0 0 0 {name=p6 lab=trimb5}
 C {iopin.sym} -220 20 0 0 {name=p7 lab=node}
 C {iopin.sym} -220 40 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0
-l=0.23u
+l=0.29u
 w=0.3u
 ng=1
 m=1
@@ -29,9 +29,9 @@ N 20 0 70 0 {}
 N 70 0 70 -110 {}
 N -20 0 -20 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 0 {name=M1
-l=0.23u
+l=0.29u
 w=0.6u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -44,9 +44,9 @@ N 200 0 250 0 {}
 N 250 0 250 -110 {}
 N 160 0 160 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M2
-l=0.23u
+l=0.29u
 w=1.2u
-ng=4
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -59,9 +59,9 @@ N 380 0 430 0 {}
 N 430 0 430 -110 {}
 N 340 0 340 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 0 0 0 {name=M3
-l=0.23u
+l=0.29u
 w=2.4u
-ng=8
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -74,9 +74,9 @@ N 560 0 610 0 {}
 N 610 0 610 -110 {}
 N 520 0 520 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M4
-l=0.23u
+l=0.29u
 w=4.8u
-ng=16
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -89,9 +89,9 @@ N 740 0 790 0 {}
 N 790 0 790 -110 {}
 N 700 0 700 120 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M5
-l=0.23u
+l=0.29u
 w=9.6u
-ng=32
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

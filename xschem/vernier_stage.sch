@@ -21,7 +21,7 @@ C {iopin.sym} -320 160 0 0 {name=p13 lab=vss}
 T {SLOW CHAIN} 40 -130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MS1P
 l=0.13u
-w=3u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -29,7 +29,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MS1N
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -49,7 +49,7 @@ N 80 50 80 100 {}
 N 40 50 80 50 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MS2P
 l=0.13u
-w=3u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -57,7 +57,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 100 0 0 {name=MS2N
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -79,9 +79,9 @@ C {lab_pin.sym} 40 50 0 0 {name=l1 lab=s_in}
 C {lab_pin.sym} 200 50 3 1 {name=l2 lab=s_mid}
 C {lab_pin.sym} 360 50 0 1 {name=l3 lab=s_out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 50 0 0 {name=MSL
-l=0.13u
-w=52.1u
-ng=20
+l=0.35u
+w=4.3u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -97,7 +97,7 @@ T {slow load} 470 -40 0 0 0.3 0.3 {}
 T {FAST CHAIN} 40 190 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 320 0 0 {name=MF1P
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -105,7 +105,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 420 0 0 {name=MF1N
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -125,7 +125,7 @@ N 80 370 80 420 {}
 N 40 370 80 370 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 320 0 0 {name=MF2P
 l=0.13u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -133,7 +133,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 420 0 0 {name=MF2N
 l=0.13u
-w=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos

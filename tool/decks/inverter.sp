@@ -4,7 +4,8 @@
 .temp {{TEMP}}
 
 vsupply vdd 0 {vdd}
-vlaunch launch 0 pulse(0 {vdd} 100p 30p 30p 1.1n 2.2n)
+vdut dut 0 {vdd}
+vlaunch launch 0 pulse(0 {vdd} 100p 30p 30p {{HIGH}} {{PERIOD}})
 
 * SHAPER
 * Two inverters of the tested nmos width with a 1:2 ratio. The capacitor on the
@@ -18,7 +19,9 @@ XS2N in mid 0 0 sg13_lv_nmos w={wn*1e-6} l={{LENGTH}}u ng=1
 csecond in 0 {second*1e-15}
 
 * INVERTER UNDER TEST
-XP out in vdd vdd sg13_lv_pmos w={wp*1e-6} l={{LENGTH}}u ng=1
+* Its own supply gives the charge it draws for its load, its drain and its
+* short-circuit current.
+XP out in dut dut sg13_lv_pmos w={wp*1e-6} l={{LENGTH}}u ng=1
 XN out in 0 0 sg13_lv_nmos w={wn*1e-6} l={{LENGTH}}u ng=1
 cload out 0 {load*1e-15}
 

@@ -1,14 +1,14 @@
 * Vernier stage from a params file, in the form of the xschem netlist
 .subckt vernier_stage s_in f_in {{TRIM_PORTS}} s_out f_out q vdd vss
-XMS1P s_mid s_in vdd vdd sg13_lv_pmos w={{SLOW_WP}}u l={{CHAIN_L}}u ng=1 m=1
-XMS1N s_mid s_in vss vss sg13_lv_nmos w={{SLOW_WN}}u l={{CHAIN_L}}u ng=1 m=1
-XMS2P s_out s_mid vdd vdd sg13_lv_pmos w={{SLOW_WP}}u l={{CHAIN_L}}u ng=1 m=1
-XMS2N s_out s_mid vss vss sg13_lv_nmos w={{SLOW_WN}}u l={{CHAIN_L}}u ng=1 m=1
-XMSL vss s_mid vss vss sg13_lv_nmos w={{SLOW_LOAD_W}}u l={{SLOW_LOAD_L}}u ng={{SLOW_LOAD_NG}} m=1
-XMF1P f_mid f_in vdd vdd sg13_lv_pmos w={{FAST_WP}}u l={{CHAIN_L}}u ng=1 m=1
-XMF1N f_mid f_in vss vss sg13_lv_nmos w={{FAST_WN}}u l={{CHAIN_L}}u ng=1 m=1
-XMF2P f_out f_mid vdd vdd sg13_lv_pmos w={{FAST_WP}}u l={{CHAIN_L}}u ng=1 m=1
-XMF2N f_out f_mid vss vss sg13_lv_nmos w={{FAST_WN}}u l={{CHAIN_L}}u ng=1 m=1
+XMS1P s_mid s_in vdd vdd sg13_lv_pmos w={{SLOW_WP}}u l={{SLOW_L}}u ng=1 m=1
+XMS1N s_mid s_in vss vss sg13_lv_nmos w={{SLOW_WN}}u l={{SLOW_L}}u ng=1 m=1
+XMS2P s_out s_mid vdd vdd sg13_lv_pmos w={{SLOW_WP}}u l={{SLOW_L}}u ng=1 m=1
+XMS2N s_out s_mid vss vss sg13_lv_nmos w={{SLOW_WN}}u l={{SLOW_L}}u ng=1 m=1
+{{SLOW_LOAD}}
+XMF1P f_mid f_in vdd vdd sg13_lv_pmos w={{FAST_WP}}u l={{FAST_L}}u ng=1 m=1
+XMF1N f_mid f_in vss vss sg13_lv_nmos w={{FAST_WN}}u l={{FAST_L}}u ng=1 m=1
+XMF2P f_out f_mid vdd vdd sg13_lv_pmos w={{FAST_WP}}u l={{FAST_L}}u ng=1 m=1
+XMF2N f_out f_mid vss vss sg13_lv_nmos w={{FAST_WN}}u l={{FAST_L}}u ng=1 m=1
 xtrim f_mid {{TRIM_PORTS}} vss trim_bank
 xsamp s_out f_out q vdd vss sampler
 .ends

@@ -11,6 +11,10 @@ namespace eval ::vernier::characterise {
     # load gives a long tail, a heavy first load a slow edge with a short tail
     variable shapes {{0 0} {0 15} {0 40} {0 80} {40 0} {120 0} {60 10}}
     variable gateCap 1.5                 ;# fF/um, only to space the loads
+    # A longer inverter drives only the lighter loads of a slow chain, and its
+    # edges take longer, so its runs are spaced out by (L / L0)^1.5
+    variable longFanouts {1 3 8}
+    variable longShapes {{0 0} {0 15} {0 40} {40 0} {60 10}}
 
     # CAPACITANCE LOADS
     variable ramps {50 100 200}          ;# ps, full swing
@@ -22,7 +26,6 @@ namespace eval ::vernier::characterise {
     # MISMATCH
     variable seeds 30
     variable seedGroups 2
-    variable minimum {0.5 1.0}
 
     # 0 gives every device the kit's post-layout switch, as an extracted netlist has
     variable pre_layout 1
@@ -68,8 +71,9 @@ proc ::vernier::characterise::number {value} {
 }
 
 # STAGE NETLIST
-# The stage subcircuits for a params dict, with every trim bit as one device of
-# 2^b fingers.
+# The stage subcircuits for a params dict, in the form of the xschem netlist: trim
+# bit b is one device of trim_ngB fingers, and the slow load is left out where it
+# has no fingers.
 proc ::vernier::characterise::stage_netlist {params} {
     set get {::vernier::params::get}
     set bits [{*}$get $params trim_bits]
@@ -77,14 +81,19 @@ proc ::vernier::characterise::stage_netlist {params} {
     set devices {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend ports trimb$bit
-        set fingers [expr {1 << $bit}]
-        set width [number [expr {[{*}$get $params trim_unit_w] * $fingers}]]
+        set fingers [{*}$get $params trim_ng$bit]
+        set width [number [expr {[{*}$get $params trim_w$bit] * $fingers}]]
         lappend devices "XM$bit trimb$bit node trimb$bit vss sg13_lv_nmos w=${width}u\
             l=[{*}$get $params trim_l]u ng=$fingers m=1"
     }
-    set values [dict create TRIM_PORTS [join $ports] TRIM_DEVICES [join $devices \n]]
-    foreach name {slow_wn slow_wp fast_wn fast_wp chain_l slow_load_w slow_load_ng
-                  slow_load_l nand_wn nand_wp nand_l out_wn out_wp out_l} {
+    set load ""
+    if {[{*}$get $params slow_load_ng] > 0} {
+        set load "XMSL vss s_mid vss vss sg13_lv_nmos w=[{*}$get $params slow_load_w]u\
+            l=[{*}$get $params slow_load_l]u ng=[{*}$get $params slow_load_ng] m=1"
+    }
+    set values [dict create TRIM_PORTS [join $ports] TRIM_DEVICES [join $devices \n] SLOW_LOAD $load]
+    foreach name {slow_wn slow_wp slow_l fast_wn fast_wp fast_l nand_wn nand_wp nand_l
+                  out_wn out_wp out_l} {
         dict set values [string toupper $name] [{*}$get $params $name]
     }
     return [template stage_cell.sp $values]
@@ -100,51 +109,44 @@ proc ::vernier::characterise::trim_lines {params} {
 
 # JOBS
 # Each job is a dict: label, folder, deck, names (figures it must print) and
-# records, a command prefix that turns its figures into result records.
-proc ::vernier::characterise::jobs {corner params folder} {
-    set length [::vernier::params::get $params chain_l]
+# records, a command prefix that turns its figures into result records. stage is
+# the netlist of the stage whose mismatch is sampled.
+proc ::vernier::characterise::jobs {corner params folder stage} {
     set jobs {}
     variable widths
-    foreach wn $widths {
-        lappend jobs [inverter_job $corner $length $wn [file join $folder inverter_$wn]]
+    foreach length $::vernier::model::lengths {
+        foreach wn $widths {
+            lappend jobs [inverter_job $corner $length $wn [file join $folder inverter_${length}_$wn]]
+        }
     }
-    lappend jobs [capacitance_job $corner $length [file join $folder capacitance]]
+    lappend jobs [capacitance_job $corner [file join $folder capacitance]]
     lappend jobs [step_job $corner $params [file join $folder step]]
     variable seeds
     variable seedGroups
-    variable minimum
-    set minimumParams $params
-    lassign $minimum wn wp
-    foreach name {slow_wn fast_wn} {dict set minimumParams $name $wn}
-    foreach name {slow_wp fast_wp} {dict set minimumParams $name $wp}
-    set stages [dict create design $params minimum $minimumParams]
-    set get ::vernier::params::get
-    foreach stage [lrange $::vernier::model::sigmaStages 2 end] {
-        set scale [expr {[string range $stage 4 end] / 10.0}]
-        set scaled $params
-        dict set scaled slow_wn [expr {1.0 * $scale}]
-        dict set scaled slow_wp [expr {2.0 * $scale}]
-        dict set scaled slow_load_w [number [expr {[{*}$get $params slow_load_w] * $scale
-            / [{*}$get $params slow_wn]}]]
-        dict set stages $stage $scaled
-    }
     set size [expr {$seeds / $seedGroups}]
-    dict for {stage stageParams} $stages {
-        for {set group 0} {$group < $seedGroups} {incr group} {
-            set first [expr {$group * $size + 1}]
-            set last [expr {$group == $seedGroups - 1 ? $seeds : $first + $size - 1}]
-            lappend jobs [sigma_job $corner $params $stage $stageParams $first $last \
-                [file join $folder sigma_${stage}_$first]]
-        }
+    for {set group 0} {$group < $seedGroups} {incr group} {
+        set first [expr {$group * $size + 1}]
+        set last [expr {$group == $seedGroups - 1 ? $seeds : $first + $size - 1}]
+        lappend jobs [sigma_job $corner $params $stage $first $last \
+            [file join $folder sigma_$first]]
     }
     return $jobs
 }
 
 proc ::vernier::characterise::inverter_job {corner length wn folder} {
     variable ratios
-    variable fanouts
-    variable shapes
     variable gateCap
+    set base [lindex $::vernier::model::lengths 0]
+    set stretch [expr {max(1.0, ($length / $base) ** 1.5)}]
+    if {$length > $base + 1e-9} {
+        set fanouts $::vernier::characterise::longFanouts
+        set shapes $::vernier::characterise::longShapes
+    } else {
+        set fanouts $::vernier::characterise::fanouts
+        set shapes $::vernier::characterise::shapes
+    }
+    set pulse [number [expr {1.1 * $stretch}]]
+    set stop [number [expr {2.4 * $stretch}]]
     set vdd [dict get $corner vdd]
     set half [number [expr {$vdd / 2.0}]]
     set low [number [expr {$vdd * 0.2}]]
@@ -164,7 +166,11 @@ proc ::vernier::characterise::inverter_job {corner length wn folder} {
                 set second [number [expr {$second * $wn}]]
                 # alterparam takes one assignment a line
                 lappend lines "alterparam wn=$wn" "alterparam wp=$wp" "alterparam load=$load" \
-                    "alterparam first=$first" "alterparam second=$second" reset "tran 0.5p 2.4n"
+                    "alterparam first=$first" "alterparam second=$second" reset "tran 0.5p ${stop}n" \
+                    "meas tran p${index}_q integ i(vdut) from=0 to=${stop}n" \
+                    "let p${index}_supply = -p${index}_q*1e15" \
+                    "echo \"p${index}_supply = \$&p${index}_supply\""
+                lappend names p${index}_supply
                 # the input falls for a rising output
                 foreach edge {rise fall} input {fall rise} {
                     set tag p${index}_$edge
@@ -188,26 +194,34 @@ proc ::vernier::characterise::inverter_job {corner length wn folder} {
     }
     set values [corner_values $corner $length]
     dict set values POINTS [join $lines \n]
-    return [dict create label "inverter wn $wn" folder $folder deck inverter.sp \
+    dict set values HIGH ${pulse}n
+    # one launch only: the next rise falls after the end of the run
+    dict set values PERIOD [number [expr {2 * $stop}]]n
+    return [dict create label "inverter L $length wn $wn" folder $folder deck inverter.sp \
         text [template inverter.sp $values] names $names \
         records [list ::vernier::characterise::inverter_records $length $points]]
 }
 
+# Supply charge of the inverter under test over one rise and fall of its output, in
+# fC, with its input slews of both edges.
 proc ::vernier::characterise::inverter_records {length points figures} {
-    set records [list [list length $length]]
+    set records {}
     foreach point $points {
         lassign $point index wn wp load shape
         foreach edge {rise fall} {
             set tag p${index}_$edge
-            lappend records [list inverter $wn $wp $load $shape $edge \
+            lappend records [list inverter $length $wn $wp $load $shape $edge \
                 [dict get $figures ${tag}_delay] [dict get $figures ${tag}_slew_in] \
                 [dict get $figures ${tag}_slew_out]]
         }
+        lappend records [list supply $length $wn $wp $load $shape [dict get $figures p${index}_supply] \
+            [dict get $figures p${index}_rise_slew_in] [dict get $figures p${index}_fall_slew_in]]
     }
     return $records
 }
 
-proc ::vernier::characterise::capacitance_job {corner length folder} {
+proc ::vernier::characterise::capacitance_job {corner folder} {
+    set length [lindex $::vernier::model::lengths 0]
     variable ramps
     variable gates
     variable gateLengths
@@ -221,8 +235,10 @@ proc ::vernier::characterise::capacitance_job {corner length folder} {
             lappend items [list gate_low {*}$size $gateLength] [list gate_high {*}$size $gateLength]
         }
     }
-    foreach size $inverters {
-        lappend items [list inverter {*}$size $length]
+    foreach inverterLength $::vernier::model::lengths {
+        foreach size $inverters {
+            lappend items [list inverter {*}$size $inverterLength]
+        }
     }
     foreach width $diffusions {
         lappend items [list diffusion_n $width 1 $length] [list diffusion_p $width 1 $length]
@@ -246,8 +262,8 @@ proc ::vernier::characterise::capacitance_job {corner length folder} {
             inverter {
                 set load [number [expr {3 * ($first + $second)}]]
                 lappend loads \
-                    "XIP$index o$index $node vdd vdd sg13_lv_pmos w=${second}u l=${length}u ng=1" \
-                    "XIN$index o$index $node 0 0 sg13_lv_nmos w=${first}u l=${length}u ng=1" \
+                    "XIP$index o$index $node vdd vdd sg13_lv_pmos w=${second}u l=${itemLength}u ng=1" \
+                    "XIN$index o$index $node 0 0 sg13_lv_nmos w=${first}u l=${itemLength}u ng=1" \
                     "cinv$index o$index 0 ${load}f"
             }
             diffusion_n {
@@ -262,17 +278,18 @@ proc ::vernier::characterise::capacitance_job {corner length folder} {
 
     # WINDOWS
     # The delay window runs from the start of the ramp to 50%, the slew window
-    # from 50% to 80%.
+    # from 50% to 80%, and the full window over the whole swing and 150 ps after
+    # it, for the charge that a net's driver draws in a whole transition.
     set lines {}
     set names {}
     foreach ramp $ramps {
         lappend lines "alterparam ramp=$ramp" reset "tran 0.2p 1.4n"
         for {set index 0} {$index < [llength $items]} {incr index} {
             foreach edge {rise fall} start {100 1000} sign {- {}} {
-                foreach window {delay slew} from {0 0.5} to {0.5 0.8} {
+                foreach window {delay slew full} from {0 0.5 0} to {0.5 0.8 1} after {0 0 150} {
                     set tag c${index}_${window}_${edge}_$ramp
                     set begin [number [expr {$start + $from * $ramp}]]
-                    set end [number [expr {$start + $to * $ramp}]]
+                    set end [number [expr {$start + $to * $ramp + $after}]]
                     set swing [number [expr {($to - $from) * $vdd}]]
                     lappend lines \
                         "meas tran ${tag}_q integ i(vramp$index) from=${begin}p to=${end}p" \
@@ -299,7 +316,7 @@ proc ::vernier::characterise::capacitance_records {items figures} {
         lassign $item kind first second itemLength
         foreach ramp $ramps {
             foreach edge {rise fall} {
-                foreach window {delay slew} {
+                foreach window $::vernier::model::windows {
                     set value [dict get $figures c${index}_${window}_${edge}_$ramp]
                     if {$value <= 0} {
                         error "characterise: $kind $first $second drew no charge\
@@ -318,8 +335,8 @@ proc ::vernier::characterise::capacitance_records {items figures} {
 
 proc ::vernier::characterise::step_job {corner params folder} {
     set get ::vernier::params::get
-    set length [{*}$get $params chain_l]
-    set unit [{*}$get $params trim_unit_w]
+    set length [{*}$get $params fast_l]
+    set unit [{*}$get $params trim_w0]
     set values [corner_values $corner $length]
     dict set values WN [{*}$get $params fast_wn]
     dict set values WP [{*}$get $params fast_wp]
@@ -346,9 +363,8 @@ proc ::vernier::characterise::step_records {setup figures} {
     return $records
 }
 
-proc ::vernier::characterise::sigma_job {corner params stage stageParams first last folder} {
+proc ::vernier::characterise::sigma_job {corner params stage first last folder} {
     set get ::vernier::params::get
-    set length [{*}$get $params chain_l]
     set vdd [dict get $corner vdd]
     set half [number [expr {$vdd / 2.0}]]
     set lines {}
@@ -361,16 +377,16 @@ proc ::vernier::characterise::sigma_job {corner params stage stageParams first l
             "echo \"ts_$seed = \$&ts_$seed\"" "echo \"tf_$seed = \$&tf_$seed\""
         lappend names ts_$seed tf_$seed
     }
-    set values [corner_values $corner $length 1]
+    set values [corner_values $corner [{*}$get $params slow_l] 1]
     dict set values DRIVER_WN [{*}$get $params slow_wn]
     dict set values DRIVER_WP [{*}$get $params slow_wp]
-    dict set values TRIM_LINES [trim_lines $stageParams]
+    dict set values TRIM_LINES [trim_lines $params]
     dict set values SAMPLES [join $lines \n]
-    return [dict create label "sigma $stage $first-$last" folder $folder deck sigma.sp \
+    return [dict create label "sigma $first-$last" folder $folder deck sigma.sp \
         text [template sigma.sp $values] names $names \
-        files [dict create stage.spice [stage_netlist $stageParams]] \
+        files [dict create stage.spice $stage] \
         records [list ::vernier::characterise::sigma_records \
-            [list $stage $first $last [stage_sizes $stageParams]]]]
+            [list stage $first $last [stage_sizes $params]]]]
 }
 
 proc ::vernier::characterise::sigma_records {setup figures} {
@@ -386,12 +402,23 @@ proc ::vernier::characterise::sigma_records {setup figures} {
 # RUN
 # Write each job's folder and deck, run them all with up to `workers` ngspice
 # processes, and write results.txt of each corner once all of its runs have passed.
-# corners is a list of {corner folder jobs}.
-proc ::vernier::characterise::run {corners workers} {
+# corners is a list of {corner folder jobs}. Records of the kinds in keep are taken
+# over from each corner's earlier results, which must exist.
+proc ::vernier::characterise::run {corners workers {keep {}}} {
     set all {}
     set owners {}
+    set kept [dict create]
     foreach entry $corners {
         lassign $entry corner folder jobs
+        set earlier {}
+        if {[llength $keep] > 0} {
+            foreach record [read_results [file join $folder results.txt]] {
+                if {[lindex $record 0] in $keep} {
+                    lappend earlier $record
+                }
+            }
+        }
+        dict set kept [dict get $corner name] $earlier
         file delete -force $folder
         file mkdir $folder
         foreach job $jobs {
@@ -421,7 +448,7 @@ proc ::vernier::characterise::run {corners workers} {
     set written {}
     foreach entry $corners {
         lassign $entry corner folder jobs
-        set records {}
+        set records [dict get $kept [dict get $corner name]]
         foreach job $jobs {
             lappend records {*}[{*}[dict get $job records] [lindex $figures $index]]
             incr index

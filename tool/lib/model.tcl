@@ -8,16 +8,52 @@ namespace eval ::vernier::model {
     variable basis {0.5 1.0}             ;# nmos and pmos W of the basis inverter, um
     variable iterations 300
     variable edges {rise fall}
-    variable windows {delay slew}
+    variable windows {delay slew full}
     variable gates {gate_low gate_high}
 
-    # stage sizes recorded with the mismatch samples
-    variable sizeNames {slow_wn slow_wp fast_wn fast_wp slow_load_w slow_load_ng slow_load_l
-        trim_bits trim_unit_w trim_l}
-    # Mismatch samples: the stage of the params file, the same with minimum inverters,
-    # and the stage with its slow chain scaled to 1, 1.5, 2 and 2.5 times a 1.0/2.0 um
-    # inverter, the slow load with it
-    variable sigmaStages {design minimum slow10 slow15 slow20 slow25}
+    # Inverter channel lengths (um). The first is that of the fast chain, the
+    # sampler and the fits without a prefix; the others carry the slow chain.
+    variable lengths {0.13 0.2 0.27 0.35}
+
+    # sizes recorded with the mismatch sample
+    variable sizeNames {slow_wn slow_wp slow_l fast_wn fast_wp fast_l}
+    variable sigmaStages {stage}
+}
+
+# Prefix of the names fitted at an inverter length: none for the first.
+proc ::vernier::model::prefix {length} {
+    variable lengths
+    set index [lsearch -exact [lmap value $lengths {expr {abs($value - $length) < 1e-9}}] 1]
+    if {$index < 0} {
+        error "model: no inverters were characterised at L $length um"
+    }
+    if {$index == 0} {
+        return ""
+    }
+    return [format l%.0f_ [expr {100.0 * $length}]]
+}
+
+# The characterised lengths on both sides of a length, and where it lies between
+# them on a logarithmic scale: {short long fraction}.
+proc ::vernier::model::bracket {length} {
+    variable lengths
+    set sorted [lsort -real $lengths]
+    if {$length < [lindex $sorted 0] - 1e-9 || $length > [lindex $sorted end] + 1e-9} {
+        error "model: L $length um is outside the characterised [lindex $sorted 0] to\
+            [lindex $sorted end] um"
+    }
+    foreach short [lrange $sorted 0 end-1] long [lrange $sorted 1 end] {
+        if {abs($length - $short) < 1e-9} {
+            return [list $short $short 0.0]
+        }
+        if {abs($length - $long) < 1e-9} {
+            return [list $long $long 0.0]
+        }
+        if {$length > $short && $length < $long} {
+            return [list $short $long [expr {log($length / $short) / log($long / $short)}]]
+        }
+    }
+    return [list [lindex $sorted 0] [lindex $sorted 0] 0.0]
 }
 
 # MODEL FORM
@@ -44,15 +80,35 @@ proc ::vernier::model::names {} {
     variable edges
     variable windows
     variable gates
+    variable lengths
     set names {corner process vdd temp length}
-    foreach edge $edges {
-        foreach term {tau parasitic opposite slew slew2} {
-            lappend names delay_${edge}_$term
+    foreach length $lengths {
+        set tag [prefix $length]
+        foreach edge $edges {
+            foreach term {tau parasitic opposite slew slew2} {
+                lappend names ${tag}delay_${edge}_$term
+            }
+            lappend names ${tag}drive_${edge}_exponent
+            foreach term {tau parasitic opposite input} {
+                lappend names ${tag}slew_${edge}_$term
+            }
         }
-        lappend names drive_${edge}_exponent
-        foreach term {tau parasitic opposite input} {
-            lappend names slew_${edge}_$term
+        foreach window $windows {
+            foreach edge $edges {
+                foreach term {n p n_slew p_slew} {
+                    lappend names ${tag}inverter_${window}_${edge}_$term
+                }
+            }
         }
+        foreach term {n p n_slew p_slew} {
+            lappend names ${tag}supply_$term
+        }
+        foreach fit {delay slew} {
+            foreach edge $edges {
+                lappend names ${tag}fit_${fit}_${edge}_rms_pct ${tag}fit_${fit}_${edge}_max_pct
+            }
+        }
+        lappend names ${tag}fit_supply_rms_pct ${tag}fit_supply_max_pct
     }
     foreach window $windows {
         foreach edge $edges {
@@ -60,9 +116,6 @@ proc ::vernier::model::names {} {
                 foreach term {area width finger} {
                     lappend names ${gate}_${window}_${edge}_$term
                 }
-            }
-            foreach term {n p n_slew p_slew} {
-                lappend names inverter_${window}_${edge}_$term
             }
         }
     }
@@ -83,11 +136,6 @@ proc ::vernier::model::names {} {
         }
         foreach figure {ts tf lsb} {
             lappend names ${stage}_${figure}_mean_ps ${stage}_${figure}_sigma_ps
-        }
-    }
-    foreach fit {delay slew} {
-        foreach edge $edges {
-            lappend names fit_${fit}_${edge}_rms_pct fit_${fit}_${edge}_max_pct
         }
     }
     lappend names fit_points slew_max_ps
@@ -186,19 +234,41 @@ proc ::vernier::model::fit {corner records} {
     dict set model process $process
     dict set model vdd $vdd
     dict set model temp $temp
-    foreach kind {length inverter capacitance step sigma} {
+    foreach kind {inverter supply capacitance step sigma} {
         if {![dict exists $groups $kind]} {
             error "model: the results of $name hold no $kind records"
         }
     }
 
-    set lengths [lsort -unique [lmap record [dict get $groups length] {lindex $record 1}]]
-    if {[llength $lengths] != 1 || ![string is double -strict [lindex $lengths 0]]} {
-        error "model: the inverters of $name were not run at one length ($lengths)"
+    # INVERTERS AT EACH LENGTH
+    dict set model length [lindex $::vernier::model::lengths 0]
+    set points 0
+    set slewMax 0.0
+    foreach length $::vernier::model::lengths {
+        set tag [prefix $length]
+        foreach kind {inverter supply} {
+            set selected($kind) {}
+            foreach record [dict get $groups $kind] {
+                set recordLength [lindex $record 1]
+                if {![string is double -strict $recordLength]} {
+                    error "model: $kind record '$record' has no length"
+                }
+                if {abs($recordLength - $length) < 1e-9} {
+                    lappend selected($kind) $record
+                }
+            }
+            if {[llength $selected($kind)] == 0} {
+                error "model: the results of $name hold no $kind records at L $length um"
+            }
+        }
+        set fitted [FitInverter $selected(inverter) $tag]
+        incr points [dict get $fitted points]
+        set slewMax [expr {max($slewMax, [dict get $fitted slewMax])}]
+        set model [dict merge $model [dict remove $fitted points slewMax]]
+        set model [dict merge $model [FitSupply $selected(supply) $vdd $tag]]
     }
-    dict set model length [lindex $lengths 0]
-
-    set model [dict merge $model [FitInverter [dict get $groups inverter]]]
+    dict set model fit_points $points
+    dict set model slew_max_ps $slewMax
     set model [dict merge $model [FitCapacitance [dict get $groups capacitance]]]
     set model [dict merge $model [Steps [dict get $groups step]]]
     set model [dict merge $model [Sigma [dict get $groups sigma]]]
@@ -218,7 +288,9 @@ proc ::vernier::model::fit {corner records} {
     return $model
 }
 
-proc ::vernier::model::FitInverter {records} {
+# Delay and slew terms of the inverter records of one length, named with its
+# prefix tag, and the count of points and the largest input slew.
+proc ::vernier::model::FitInverter {records tag} {
     variable edges
     set model [dict create]
     set count 0
@@ -228,10 +300,10 @@ proc ::vernier::model::FitInverter {records} {
         set delays {}
         set slews {}
         foreach record $records {
-            if {[llength $record] != 9} {
-                error "model: inverter record '$record' has [llength $record] fields, not 9"
+            if {[llength $record] != 10} {
+                error "model: inverter record '$record' has [llength $record] fields, not 10"
             }
-            lassign $record - wn wp load shape recordEdge delay slewIn slewOut
+            lassign $record - - wn wp load shape recordEdge delay slewIn slewOut
             foreach value [list $wn $wp $load $delay $slewIn $slewOut] {
                 if {![string is double -strict $value] || $value <= 0} {
                     error "model: inverter record '$record' holds '$value'"
@@ -260,28 +332,79 @@ proc ::vernier::model::FitInverter {records} {
         set start [list $tau $parasitic $opposite [expr {2.0 * $slope}] 0.0 0.0]
         set terms [Search $rows $delays $start $edge]
         foreach term {tau parasitic opposite slew slew2} value $terms {
-            dict set model delay_${edge}_$term $value
+            dict set model ${tag}delay_${edge}_$term $value
         }
         set exponent [lindex $terms 5]
-        dict set model drive_${edge}_exponent $exponent
+        dict set model ${tag}drive_${edge}_exponent $exponent
         set predicted [lmap row $rows {DelayOf [lrange $terms 0 4] {*}[lrange [Efforts $row $edge $exponent] 0 2]}]
         lassign [Errors $delays $predicted] rms worst
-        dict set model fit_delay_${edge}_rms_pct $rms
-        dict set model fit_delay_${edge}_max_pct $worst
+        dict set model ${tag}fit_delay_${edge}_rms_pct $rms
+        dict set model ${tag}fit_delay_${edge}_max_pct $worst
 
         # Slew, with the drive of the delay fit
         set linear [lmap row $rows {LinearRow $row $edge $exponent}]
         set slewTerms [Linear $linear $slews]
         foreach term {tau parasitic opposite input} value $slewTerms {
-            dict set model slew_${edge}_$term $value
+            dict set model ${tag}slew_${edge}_$term $value
         }
         set predicted [lmap row $linear {Dot $slewTerms $row}]
         lassign [Errors $slews $predicted] rms worst
-        dict set model fit_slew_${edge}_rms_pct $rms
-        dict set model fit_slew_${edge}_max_pct $worst
+        dict set model ${tag}fit_slew_${edge}_rms_pct $rms
+        dict set model ${tag}fit_slew_${edge}_max_pct $worst
     }
-    dict set model fit_points $count
-    dict set model slew_max_ps $slewMax
+    dict set model points $count
+    dict set model slewMax $slewMax
+    return $model
+}
+
+# Charge an inverter draws from its supply over one rise and one fall of its
+# output, less the charge of its linear load: its drain, its overlap and its
+# short-circuit current. Fitted as Wn (n + n_slew s) + Wp (p + p_slew s), with s the
+# mean of the two input slews, in fC. Behind a heavy load this share is small and
+# may read slightly negative, so errors are taken relative to the whole charge. A
+# weak inverter behind the heaviest load at the slow corner may not finish its swing
+# within the run and draws less than its load's charge: such points are left out,
+# and more than a tenth of them fails the fit.
+proc ::vernier::model::FitSupply {records vdd tag} {
+    set rows {}
+    set values {}
+    set totals {}
+    set short 0
+    foreach record $records {
+        if {[llength $record] != 9} {
+            error "model: supply record '$record' has [llength $record] fields, not 9"
+        }
+        lassign $record - - wn wp load shape charge slewRise slewFall
+        foreach value [list $wn $wp $load $charge $slewRise $slewFall] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "model: supply record '$record' holds '$value'"
+            }
+        }
+        set own [expr {$charge - $load * $vdd}]
+        if {$own < -0.02 * $charge} {
+            incr short
+            continue
+        }
+        set slew [expr {($slewRise + $slewFall) / 2.0}]
+        lappend rows [list $wn $wp [expr {$wn * $slew}] [expr {$wp * $slew}]]
+        lappend values $own
+        lappend totals $charge
+    }
+    if {$short > 0.1 * [llength $records]} {
+        error "model: $short of [llength $records] supply records draw less than their load's charge"
+    }
+    if {[llength $rows] < 8} {
+        error "model: only [llength $rows] supply records"
+    }
+    set model [dict create]
+    set terms [Linear $rows $values $totals]
+    foreach term {n p n_slew p_slew} value $terms {
+        dict set model ${tag}supply_$term $value
+    }
+    set loads [lmap total $totals value $values {expr {$total - $value}}]
+    lassign [Errors $totals [lmap row $rows load $loads {expr {$load + [Dot $terms $row]}}]] rms worst
+    dict set model ${tag}fit_supply_rms_pct $rms
+    dict set model ${tag}fit_supply_max_pct $worst
     return $model
 }
 
@@ -302,12 +425,6 @@ proc ::vernier::model::LinearRow {row edge exponent} {
 proc ::vernier::model::BasisWidth {edge} {
     variable basis
     return [lindex $basis [expr {$edge eq "fall" ? 0 : 1}]]
-}
-
-# Width the device that drives an edge counts as, for its load and its opposite device.
-proc ::vernier::model::drive_width {model width edge} {
-    set exponent [dict get $model drive_${edge}_exponent]
-    return [expr {$width * pow($width / [BasisWidth $edge], $exponent)}]
 }
 
 # Width of the device that drives an output edge, and of the one against it.
@@ -401,13 +518,17 @@ proc ::vernier::model::Cost {rows targets terms edge} {
     return $cost
 }
 
-# Weighted least squares on the relative error: rows times terms ~ targets.
-proc ::vernier::model::Linear {rows targets} {
+# Weighted least squares on the relative error: rows times terms ~ targets. The
+# error is relative to scales where given, and to the targets otherwise.
+proc ::vernier::model::Linear {rows targets {scales {}}} {
     set size [llength [lindex $rows 0]]
     set normal [lrepeat $size [lrepeat $size 0.0]]
     set right [lrepeat $size 0.0]
-    foreach row $rows target $targets {
-        set weight [expr {1.0 / ($target * $target)}]
+    if {[llength $scales] == 0} {
+        set scales $targets
+    }
+    foreach row $rows target $targets scale $scales {
+        set weight [expr {1.0 / ($scale * $scale)}]
         for {set i 0} {$i < $size} {incr i} {
             set ri [lindex $row $i]
             lset right $i [expr {[lindex $right $i] + $weight * $ri * $target}]
@@ -483,15 +604,21 @@ proc ::vernier::model::FitCapacitance {records} {
                     dict set model ${gate}_${window}_${edge}_$term $value
                 }
             }
-            set rows {}
-            set values {}
-            foreach entry [Group $groups inverter,$window,$edge] {
-                lassign $entry wn wp - slew value
-                lappend rows [list $wn $wp [expr {$wn * $slew}] [expr {$wp * $slew}]]
-                lappend values $value
-            }
-            foreach term {n p n_slew p_slew} value [Linear $rows $values] {
-                dict set model inverter_${window}_${edge}_$term $value
+            foreach length $::vernier::model::lengths {
+                set rows {}
+                set values {}
+                foreach entry [Group $groups inverter,$window,$edge] {
+                    lassign $entry wn wp entryLength slew value
+                    if {abs($entryLength - $length) > 1e-9} continue
+                    lappend rows [list $wn $wp [expr {$wn * $slew}] [expr {$wp * $slew}]]
+                    lappend values $value
+                }
+                if {[llength $rows] < 4} {
+                    error "model: too few inverter input records at L $length um"
+                }
+                foreach term {n p n_slew p_slew} value [Linear $rows $values] {
+                    dict set model [prefix $length]inverter_${window}_${edge}_$term $value
+                }
             }
         }
     }
@@ -575,8 +702,8 @@ proc ::vernier::model::Sigma {records} {
 
 # PREDICTION
 # A load is one of: linear C; gate_low W NG L; gate_high W NG L (nmos gate with
-# its channel at vss or at vdd); inverter WN WP (input of an inverter);
-# diffusion_n W; diffusion_p W.
+# its channel at vss or at vdd); inverter WN WP [L] (input of an inverter, L the
+# first inverter length if not given); diffusion_n W; diffusion_p W.
 proc ::vernier::model::capacitance {model loads window edge slew} {
     set total 0.0
     foreach load $loads {
@@ -601,10 +728,20 @@ proc ::vernier::model::capacitance {model loads window edge slew} {
                     + [dict get $model ${prefix}_finger] * $width / double($fingers)}]
             }
             inverter {
-                lassign $arguments wn wp
-                set prefix inverter_${window}_$edge
-                set value [expr {([dict get $model ${prefix}_n] + [dict get $model ${prefix}_n_slew] * $slew) * $wn
-                    + ([dict get $model ${prefix}_p] + [dict get $model ${prefix}_p_slew] * $slew) * $wp}]
+                lassign $arguments wn wp length
+                if {$length eq ""} {
+                    set length [lindex $::vernier::model::lengths 0]
+                }
+                # linear in L between the characterised lengths
+                lassign [bracket $length] short long
+                set fraction [expr {$long == $short ? 0.0 : ($length - $short) / ($long - $short)}]
+                set value 0.0
+                foreach at [list $short $long] weight [list [expr {1.0 - $fraction}] $fraction] {
+                    set prefix [prefix $at]inverter_${window}_$edge
+                    set value [expr {$value + $weight * (
+                        ([dict get $model ${prefix}_n] + [dict get $model ${prefix}_n_slew] * $slew) * $wn
+                        + ([dict get $model ${prefix}_p] + [dict get $model ${prefix}_p_slew] * $slew) * $wp)}]
+                }
             }
             diffusion_n - diffusion_p {
                 lassign $arguments width
@@ -624,16 +761,32 @@ proc ::vernier::model::capacitance {model loads window edge slew} {
 
 # Delay and output slew of one inverter for an output edge. The inverter input
 # capacitance of the load depends on the slew of the node itself, so the slew is
-# found by a few fixed-point steps.
-proc ::vernier::model::inverter {model wn wp loads edge slew} {
+# found by a few fixed-point steps. Between two characterised lengths both
+# figures are interpolated on logarithmic scales, since the delay goes roughly as
+# a power of L.
+proc ::vernier::model::inverter {model wn wp loads edge slew {length ""}} {
+    if {$length eq ""} {
+        set length [lindex $::vernier::model::lengths 0]
+    }
+    lassign [bracket $length] short long fraction
+    set first [InverterAt $model $wn $wp $loads $edge $slew [prefix $short]]
+    if {$long == $short} {
+        return $first
+    }
+    set second [InverterAt $model $wn $wp $loads $edge $slew [prefix $long]]
+    return [lmap one $first other $second {expr {$one * ($other / $one) ** $fraction}}]
+}
+
+proc ::vernier::model::InverterAt {model wn wp loads edge slew tag} {
     lassign [Drive $wn $wp $edge] width opposite
     if {$width <= 0 || $opposite <= 0} {
         error "model: inverter widths must be positive, got $wn and $wp"
     }
-    set width [drive_width $model $width $edge]
+    set exponent [dict get $model ${tag}drive_${edge}_exponent]
+    set width [expr {$width * pow($width / [BasisWidth $edge], $exponent)}]
     set ratio [expr {double($opposite) / $width}]
-    set slewTerms [lmap term {tau parasitic opposite input} {dict get $model slew_${edge}_$term}]
-    set delayTerms [lmap term {tau parasitic opposite slew slew2} {dict get $model delay_${edge}_$term}]
+    set slewTerms [lmap term {tau parasitic opposite input} {dict get $model ${tag}slew_${edge}_$term}]
+    set delayTerms [lmap term {tau parasitic opposite slew slew2} {dict get $model ${tag}delay_${edge}_$term}]
     set node $slew
     for {set step 0} {$step < 8} {incr step} {
         set load [capacitance $model $loads slew $edge $node]
@@ -644,14 +797,32 @@ proc ::vernier::model::inverter {model wn wp loads edge slew} {
     return [list $delay $node]
 }
 
-# Delays through a chain of stages {wn wp loads}, with edge the input edge of
-# the first. Returns {delay slew} for every stage.
+# Charge (fC) an inverter draws from its supply over one rise and one fall of its
+# output, beyond its load's, for a mean input slew; linear in L between lengths.
+proc ::vernier::model::supply {model wn wp slew {length ""}} {
+    if {$length eq ""} {
+        set length [lindex $::vernier::model::lengths 0]
+    }
+    lassign [bracket $length] short long
+    set fraction [expr {$long == $short ? 0.0 : ($length - $short) / ($long - $short)}]
+    set charge 0.0
+    foreach at [list $short $long] weight [list [expr {1.0 - $fraction}] $fraction] {
+        set tag [prefix $at]supply
+        set charge [expr {$charge + $weight * (
+            ([dict get $model ${tag}_n] + [dict get $model ${tag}_n_slew] * $slew) * $wn
+            + ([dict get $model ${tag}_p] + [dict get $model ${tag}_p_slew] * $slew) * $wp)}]
+    }
+    return $charge
+}
+
+# Delays through a chain of stages {wn wp loads length}, with edge the input edge
+# of the first. Returns {delay slew} for every stage.
 proc ::vernier::model::path {model edge slew stages} {
     set results {}
     foreach stage $stages {
-        lassign $stage wn wp loads
+        lassign $stage wn wp loads length
         set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
-        lassign [inverter $model $wn $wp $loads $edge $slew] delay slew
+        lassign [inverter $model $wn $wp $loads $edge $slew $length] delay slew
         lappend results [list $delay $slew]
     }
     return $results
@@ -663,25 +834,29 @@ proc ::vernier::model::launch_slew {} {
 }
 
 # Slow and fast stage delays of the middle stage of three, as in the stage
-# bench: a rising launch edge through two driver inverters of the slow chain's
-# size. Options:
+# bench: a launch edge through two driver inverters of the slow chain's size.
+# Options:
 #   wires    dict of chain-wire capacitance (fF) by net: s_mid f_mid s_out f_out,
 #            where s_out and f_out include the next stage's s_in and f_in
 #   code     trim code of the measured stage; bit b set switches bit b in, and the
 #            stage before it keeps every bit out, as in the bench
 #   fingers  "schematic" gives each gate load as one device of ng fingers,
 #            "extracted" as single-finger devices, as Magic extracts them
+#   edge     the launch edge, rise (the conversion) or fall (the reset)
+# The result also holds the charge (fC) the measured stage draws from its supply
+# for one conversion and its reset, under charge, and the part of it that one
+# sampler decision takes, under sampler.
 proc ::vernier::model::stage {model params args} {
-    set options [dict merge {wires {} code 0 fingers schematic} $args]
+    set options [dict merge {wires {} code 0 fingers schematic edge rise} $args]
     set get ::vernier::params::get
-    foreach name {chain_l nand_l} {
-        if {abs([{*}$get $params $name] - [dict get $model length]) > 1e-9} {
-            error "model: inverters are fitted for L [dict get $model length] um only,\
-                but $name is [{*}$get $params $name]"
+    set base [lindex $::vernier::model::lengths 0]
+    foreach name {nand_l out_l} {
+        if {abs([{*}$get $params $name] - $base) > 1e-9} {
+            error "model: the sampler is fitted for L $base um only, but $name is [{*}$get $params $name]"
         }
     }
-    foreach name {slow_wn slow_wp fast_wn fast_wp slow_load_w slow_load_ng slow_load_l
-                  trim_bits trim_unit_w trim_l nand_wn nand_wp} {
+    foreach name {slow_wn slow_wp slow_l fast_wn fast_wp fast_l slow_load_w slow_load_ng slow_load_l
+                  trim_bits trim_l nand_wn nand_wp out_wn out_wp} {
         set $name [{*}$get $params $name]
     }
     set wires [dict merge {s_mid 0 f_mid 0 s_out 0 f_out 0} [dict get $options wires]]
@@ -694,35 +869,59 @@ proc ::vernier::model::stage {model params args} {
     # The sampler input is counted as an inverter input, which the NAND arbiter
     # presents until it decides
     set sampler [list inverter $nand_wn $nand_wp]
-    set inner(slow) [list [list inverter $slow_wn $slow_wp] \
-        [list gate_low $slow_load_w [expr {$single ? 1 : $slow_load_ng}] $slow_load_l] \
-        [list linear [dict get $wires s_mid]]]
+    set inner(slow) [list [list inverter $slow_wn $slow_wp $slow_l] [list linear [dict get $wires s_mid]]]
+    if {$slow_load_ng > 0} {
+        lappend inner(slow) [list gate_low $slow_load_w [expr {$single ? 1 : $slow_load_ng}] $slow_load_l]
+    }
     foreach code [list 0 [dict get $options code]] name {before measured} {
-        set inner(fast,$name) [list [list inverter $fast_wn $fast_wp] [list linear [dict get $wires f_mid]]]
+        set inner(fast,$name) [list [list inverter $fast_wn $fast_wp $fast_l] [list linear [dict get $wires f_mid]]]
         for {set bit 0} {$bit < $trim_bits} {incr bit} {
-            set fingers [expr {1 << $bit}]
+            set fingers [{*}$get $params trim_ng$bit]
             set kind [expr {($code >> $bit) & 1 ? "gate_low" : "gate_high"}]
-            lappend inner(fast,$name) [list $kind [expr {$trim_unit_w * $fingers}] \
+            lappend inner(fast,$name) [list $kind [expr {[{*}$get $params trim_w$bit] * $fingers}] \
                 [expr {$single ? 1 : $fingers}] $trim_l]
         }
     }
     set inner(slow,before) $inner(slow)
     set inner(slow,measured) $inner(slow)
     set drivers [list \
-        [list $slow_wn $slow_wp [list [list inverter $slow_wn $slow_wp]]] \
-        [list $slow_wn $slow_wp [list [list inverter $slow_wn $slow_wp] [list inverter $fast_wn $fast_wp]]]]
+        [list $slow_wn $slow_wp [list [list inverter $slow_wn $slow_wp $slow_l]] $slow_l] \
+        [list $slow_wn $slow_wp [list [list inverter $slow_wn $slow_wp $slow_l] \
+            [list inverter $fast_wn $fast_wp $fast_l]] $slow_l]]
 
     set result [dict create]
+    set charge 0.0
+    set vdd [dict get $model vdd]
     foreach chain {slow fast} net {s_out f_out} {
         set wn [set ${chain}_wn]
         set wp [set ${chain}_wp]
-        set outer [list [list inverter $wn $wp] $sampler [list linear [dict get $wires $net]]]
+        set length [set ${chain}_l]
+        set outer [list [list inverter $wn $wp $length] $sampler [list linear [dict get $wires $net]]]
         set stages [concat $drivers [list \
-            [list $wn $wp $inner($chain,before)] [list $wn $wp $outer] \
-            [list $wn $wp $inner($chain,measured)] [list $wn $wp $outer]]]
-        set delays [path $model rise [launch_slew] $stages]
+            [list $wn $wp $inner($chain,before) $length] [list $wn $wp $outer $length] \
+            [list $wn $wp $inner($chain,measured) $length] [list $wn $wp $outer $length]]]
+        set delays [path $model [dict get $options edge] [launch_slew] $stages]
         dict set result $chain [expr {[lindex $delays 4 0] + [lindex $delays 5 0]}]
+
+        # Each node of the measured stage is charged once by its inverter, which
+        # also draws its own share
+        foreach index {4 5} loads [list $inner($chain,measured) $outer] {
+            set slewIn [lindex $delays [expr {$index - 1}] 1]
+            set slewOut [lindex $delays $index 1]
+            set charge [expr {$charge + $vdd * [capacitance $model $loads full rise $slewOut]
+                + [supply $model $wn $wp $slewIn $length]}]
+        }
+        set sampler_slew [lindex $delays 5 1]
     }
+
+    # One NAND output of the sampler and the inverter after it switch and return
+    set loads [list [list inverter $nand_wn $nand_wp] [list inverter $out_wn $out_wp] \
+        [list diffusion_p [expr {2.0 * $nand_wp}]] [list diffusion_n $nand_wn]]
+    set sampler [expr {$vdd * [capacitance $model $loads full rise $sampler_slew]
+        + [supply $model $nand_wn $nand_wp $sampler_slew]
+        + [supply $model $out_wn $out_wp $sampler_slew]}]
+    dict set result charge [expr {$charge + $sampler}]
+    dict set result sampler $sampler
     return $result
 }
 
@@ -754,11 +953,16 @@ proc ::vernier::model::summary {model} {
     lappend lines [format "%s (%s, %s V, %s C): %d points" [dict get $model corner] \
         [dict get $model process] [dict get $model vdd] [dict get $model temp] \
         [dict get $model fit_points]]
-    foreach edge {rise fall} {
-        lappend lines [format "  %s  delay fit rms %.1f%% max %.1f%%, slew fit rms %.1f%% max %.1f%%, drive exponent %.3f" \
-            $edge [dict get $model fit_delay_${edge}_rms_pct] [dict get $model fit_delay_${edge}_max_pct] \
-            [dict get $model fit_slew_${edge}_rms_pct] [dict get $model fit_slew_${edge}_max_pct] \
-            [dict get $model drive_${edge}_exponent]]
+    foreach length $::vernier::model::lengths {
+        set tag [prefix $length]
+        foreach edge {rise fall} {
+            lappend lines [format "  L %.2f %s  delay fit rms %.1f%% max %.1f%%, slew fit rms %.1f%% max %.1f%%, drive exponent %.3f" \
+                $length $edge [dict get $model ${tag}fit_delay_${edge}_rms_pct] [dict get $model ${tag}fit_delay_${edge}_max_pct] \
+                [dict get $model ${tag}fit_slew_${edge}_rms_pct] [dict get $model ${tag}fit_slew_${edge}_max_pct] \
+                [dict get $model ${tag}drive_${edge}_exponent]]
+        }
+        lappend lines [format "  L %.2f supply charge fit rms %.1f%% max %.1f%% of the whole charge" $length \
+            [dict get $model ${tag}fit_supply_rms_pct] [dict get $model ${tag}fit_supply_max_pct]]
     }
     lassign [fo4 $model] fall rise
     lappend lines [format "  FO4 fall %.1f ps, rise %.1f ps" $fall $rise]

@@ -4,19 +4,22 @@ namespace eval ::vernier::schematics {}
 
 # SIZE TABLE
 # Each row: schematic, instance name, then the value of w, l and ng as Tcl
-# expressions over the params (w and l in um). A trim bit b is one device of 2^b
-# fingers.
+# expressions over the params (w and l in um). Trim bit b is one device of
+# trim_ngB fingers, each trim_wB wide.
 proc ::vernier::schematics::table {params} {
     set rows {}
-    foreach {name wn wp} {MS1 slow_wn slow_wp MS2 slow_wn slow_wp MF1 fast_wn fast_wp MF2 fast_wn fast_wp} {
-        lappend rows [list vernier_stage.sch ${name}P "\$$wp" {$chain_l} 1]
-        lappend rows [list vernier_stage.sch ${name}N "\$$wn" {$chain_l} 1]
+    foreach {name chain} {MS1 slow MS2 slow MF1 fast MF2 fast} {
+        lappend rows [list vernier_stage.sch ${name}P "\$${chain}_wp" "\$${chain}_l" 1]
+        lappend rows [list vernier_stage.sch ${name}N "\$${chain}_wn" "\$${chain}_l" 1]
+    }
+    if {[::vernier::params::get $params slow_load_ng] < 1} {
+        error "schematics: the stage is drawn with a slow load, but slow_load_ng is\
+            [::vernier::params::get $params slow_load_ng]"
     }
     lappend rows [list vernier_stage.sch MSL {$slow_load_w} {$slow_load_l} {$slow_load_ng}]
     set bits [::vernier::params::get $params trim_bits]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set fingers [expr {1 << $bit}]
-        lappend rows [list trim_bank.sch M$bit "\$trim_unit_w * $fingers" {$trim_l} $fingers]
+        lappend rows [list trim_bank.sch M$bit "\$trim_w$bit * \$trim_ng$bit" {$trim_l} "\$trim_ng$bit"]
     }
     foreach name {MPA1 MPA2 MPB1 MPB2} {
         lappend rows [list sampler.sch $name {$nand_wp} {$nand_l} 1]

@@ -2,27 +2,37 @@
 # trim bank and sampler. The equations are set out in doc/tdc.rst.
 
 namespace eval ::vernier::size {
-    # BOUNDS (ps)
+    # BOUNDS (ps unless named)
     variable lsb_floor 11.0          ;# calibrated LSB the raw LSB must exceed
     variable sigmas 4.0              ;# sigmas of stage mismatch on top of it
     variable unit_min 1.1            ;# mean trim unit at the slowest corner
     variable unit_max 1.35
     variable step_max 1.6            ;# largest single trim step at the slowest corner
     variable trim_step_limit ""      ;# max of the specification's trim_step row, set by the caller
+    variable energy_max 3.5          ;# pJ, 16 calibrated stages at every fitted corner
+    variable span_max 3500.0         ;# 16 slow stages at the slowest corner
+    variable devices_max 32          ;# devices of the extracted stage
+    variable stages 16
 
     # TARGETS
     variable unit_target 1.225       ;# middle of the window
     variable model_margin 0.1        ;# on the raw LSB bound, for the model error
 
     # DRAWING LIMITS (um)
-    variable unit_w_min 0.3          ;# narrowest trim finger with a contact
-    variable load_finger_max 2.7     ;# tallest slow-load finger in the n row
+    variable unit_widths {0.3 0.45 0.6}  ;# trim unit finger, narrowest first; 0.3 takes a contact
+    variable trim_finger_max 2.4     ;# widest trim finger the stage's n area takes
+    variable load_finger_max 2.4     ;# widest slow-load finger, as a trim finger
     variable out_wn 0.3
     variable out_wp 0.6
     variable length 0.13
+    variable fixed_devices 20        ;# four chain inverters and the sampler
 
-    # Chain scales tried, cheapest first: {slow fast} times a 1.0/2.0 um inverter
-    variable scales {{1 1} {1.5 1} {2 1} {2.5 1} {2 1.5} {2.5 1.5} {2.5 2}}
+    # CANDIDATES
+    # Chain scales {slow fast} of a 1.0/2.0 um inverter, each tried with 5 and 6
+    # bits, and with the slow chain's extra delay bought by channel length or by a
+    # gate load at L 0.13.
+    variable scales {{0.75 1} {1 1} {1.5 1} {0.75 1.5} {1 1.5} {1.5 1.5} {1 2} {1.5 2}}
+    variable kinds {length load}
 }
 
 # WIRING
@@ -118,72 +128,107 @@ proc ::vernier::size::extracted_caps {netlist} {
 }
 
 # STAGE
-# Slow and fast delays (ps) of the measured stage of the bench, with the chain
-# wiring and a trim code, every gate load as single fingers.
-proc ::vernier::size::stage {model params wires {code 0}} {
-    return [::vernier::model::stage $model $params wires $wires code $code fingers extracted]
+# Slow and fast delays (ps) of the measured stage of the bench and the charge (fC)
+# it draws, with the chain wiring and a trim code, every gate load as single
+# fingers.
+proc ::vernier::size::stage {model params wires {code 0} {edge rise}} {
+    return [::vernier::model::stage $model $params wires $wires code $code fingers extracted edge $edge]
 }
 
-# Sigma of ts - tf at a corner for the given sizes, from the mismatch runs of the
-# model file whose chain inverters are nearest in width (the stage of the params
-# file, or one of its slow-chain scalings). The runs have no wiring. Each chain's
-# sigma is then taken proportional to its delay, wiring included, and to 1/sqrt of
-# its inverter width (Pelgrom), and the two chains are independent.
+# Sigma of ts - tf at a corner for the given sizes, scaled from the mismatch sample
+# of the drawn stage in the model file. Each chain's sigma is taken proportional to
+# its delay and to 1/sqrt of its inverter's W L (Pelgrom), and the two chains are
+# independent. The drawn stage's wiring and trim bank stand for both.
 proc ::vernier::size::sigma {model params {wires {}}} {
     set get ::vernier::params::get
-    set best ""
-    foreach stage $::vernier::model::sigmaStages {
-        if {$stage eq "minimum"} continue
-        set distance [expr {abs(log([dict get $model ${stage}_slow_wn] / [{*}$get $params slow_wn]))
-            + abs(log([dict get $model ${stage}_fast_wn] / [{*}$get $params fast_wn]))}]
-        if {$best eq "" || $distance < $bestDistance - 1e-9} {
-            set best $stage
-            set bestDistance $distance
-        }
-    }
-    set sampled [dict create]
+    set sampled $params
     foreach name $::vernier::model::sizeNames {
-        dict set sampled $name [dict get $model ${best}_$name]
+        dict set sampled $name [dict get $model stage_$name]
     }
-    set sampled [dict merge $params $sampled]
-    set then [stage $model $sampled {}]
+    set then [stage $model $sampled $wires]
     set now [stage $model $params $wires]
     set total 0.0
     foreach chain {slow fast} figure {ts tf} {
         set scale [expr {[dict get $now $chain] / [dict get $then $chain]
-            * sqrt([dict get $sampled ${chain}_wn] / [{*}$get $params ${chain}_wn])}]
-        set total [expr {$total + ([dict get $model ${best}_${figure}_sigma_ps] * $scale) ** 2}]
+            * sqrt([dict get $sampled ${chain}_wn] * [dict get $sampled ${chain}_l]
+                / ([{*}$get $params ${chain}_wn] * [{*}$get $params ${chain}_l]))}]
+        set total [expr {$total + ([dict get $model stage_${figure}_sigma_ps] * $scale) ** 2}]
     }
     return [expr {sqrt($total)}]
 }
 
+# Energy (pJ) of the strip's stages for one conversion and its reset, from the
+# stage's figures for a rising and a falling launch at one trim code. Where the
+# edge that arrives first also falls first, each sampler flips during the reset and
+# decides a second time.
+proc ::vernier::size::energy {model rising falling} {
+    variable stages
+    set charge [dict get $rising charge]
+    set lead [expr {[dict get $rising slow] - [dict get $rising fast]}]
+    set leadBack [expr {[dict get $falling slow] - [dict get $falling fast]}]
+    if {$lead * $leadBack > 0} {
+        set charge [expr {$charge + [dict get $rising sampler]}]
+    }
+    return [expr {$stages * $charge * [dict get $model vdd] * 1e-3}]
+}
+
+# Devices of the extracted stage: the fixed ones, every trim finger and every
+# slow-load finger.
+proc ::vernier::size::devices {params} {
+    variable fixed_devices
+    set get ::vernier::params::get
+    set count [expr {$fixed_devices + [{*}$get $params slow_load_ng]}]
+    for {set bit 0} {$bit < [{*}$get $params trim_bits]} {incr bit} {
+        incr count [{*}$get $params trim_ng$bit]
+    }
+    return $count
+}
+
 # FIGURES
 # Everything the bounds need at one corner: stage delays, raw LSB, sigma, the step
-# of each bit, the mean unit and the largest single step (and with bit 0 removed).
+# of each bit, the mean unit and the largest single step (and with bit 0 removed),
+# the trim's pulse loss, the calibrated code and the strip's energy and span.
 proc ::vernier::size::figures {model params wires} {
+    variable lsb_floor
+    variable stages
     set bits [::vernier::params::get $params trim_bits]
+    set all [expr {(1 << $bits) - 1}]
     set base [stage $model $params $wires 0]
-    set all [stage $model $params $wires [expr {(1 << $bits) - 1}]]
+    set full [stage $model $params $wires $all]
     set steps {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         set one [stage $model $params $wires [expr {1 << $bit}]]
         lappend steps [expr {[dict get $one fast] - [dict get $base fast]}]
     }
-    set codes [expr {(1 << $bits) - 1}]
+    set lsb [expr {[dict get $base slow] - [dict get $base fast]}]
+    set range [expr {[dict get $full fast] - [dict get $base fast]}]
+    set unit [expr {$range / $all}]
+    set code [expr {max(0, min($all, round(($lsb - $lsb_floor) / $unit)))}]
+    set calibrated [stage $model $params $wires $code]
+    set back [stage $model $params $wires 0 fall]
+    set backFull [stage $model $params $wires $all fall]
+    set backCalibrated [stage $model $params $wires $code fall]
+    lassign [largest_step $steps] step stepCode
+    lassign [largest_step [lreplace $steps 0 0 0.0]] faultStep
     return [dict create \
-        ts [dict get $base slow] tf [dict get $base fast] \
-        lsb [expr {[dict get $base slow] - [dict get $base fast]}] \
+        ts [dict get $base slow] tf [dict get $base fast] lsb $lsb \
         sigma [sigma $model $params $wires] \
-        steps $steps \
-        unit [expr {([dict get $all fast] - [dict get $base fast]) / $codes}] \
-        range [expr {[dict get $all fast] - [dict get $base fast]}] \
-        step_max [largest_step $steps] \
-        fault_step_max [largest_step [lreplace $steps 0 0 0.0]]]
+        steps $steps unit $unit range $range step_max $step step_code $stepCode \
+        fault_step_max $faultStep \
+        loss [expr {$range - ([dict get $backFull fast] - [dict get $back fast])}] \
+        code $code \
+        energy_out [energy $model $base $back] \
+        energy_cal [energy $model $calibrated $backCalibrated] \
+        energy_in [energy $model $full $backFull] \
+        span [expr {$stages * [dict get $base slow]}] \
+        devices [devices $params]]
 }
 
-# Largest change of delay between adjacent codes, from the bit steps added up.
+# Largest change of delay between adjacent codes, from the bit steps added up, and
+# the lower code of that pair: {step code}.
 proc ::vernier::size::largest_step {steps} {
     set largest ""
+    set at ""
     set previous 0.0
     for {set code 1} {$code < (1 << [llength $steps])} {incr code} {
         set delay 0.0
@@ -195,26 +240,32 @@ proc ::vernier::size::largest_step {steps} {
         set step [expr {abs($delay - $previous)}]
         if {$largest eq "" || $step > $largest} {
             set largest $step
+            set at [expr {$code - 1}]
         }
         set previous $delay
     }
-    return $largest
+    return [list $largest $at]
 }
 
 # BOUNDS
 # corners is a dict of corner name to figures, the crossings included; fastest and
-# slowest name the picks among the locked corners, which locked lists. The raw LSB
-# is held at every locked corner, where the specification is judged, and the range
-# at every corner, crossings included; each is reported at the corner with the least
-# margin. The unit, the step and the fault are held at the slowest corner. Returns a
-# list of {bound value limit verdict} rows, verdict "ok" or "missed".
-proc ::vernier::size::check {corners fastest slowest {locked {}}} {
+# slowest name the picks among the locked corners. The raw LSB, the range and the
+# calibrated energy are held at every corner, crossings included, since the
+# converter must calibrate over the whole supply and temperature range; each is
+# reported at the corner with the least margin. The unit, the step, the fault and
+# the span are held at the slowest corner. Returns a list of {bound value limit
+# verdict} rows, verdict "ok" or "missed".
+proc ::vernier::size::check {corners fastest slowest} {
     variable lsb_floor
     variable sigmas
     variable unit_min
     variable unit_max
     variable step_max
     variable trim_step_limit
+    variable energy_max
+    variable span_max
+    variable devices_max
+    variable stages
     foreach name [list $fastest $slowest] {
         if {![dict exists $corners $name]} {
             error "size: no figures for corner '$name'"
@@ -224,18 +275,15 @@ proc ::vernier::size::check {corners fastest slowest {locked {}}} {
         error "size: no trim_step limit from the specification"
     }
     set slow [dict get $corners $slowest]
-    if {[llength $locked] == 0} {
-        set locked [dict keys $corners]
-    }
-    set lockedCorners [dict filter $corners script {name figures} {expr {$name in $locked}}]
     set rows {}
-    lassign [Worst $lockedCorners {
+    lassign [Worst $corners {
         list [dict get $figures lsb] [expr {$lsb_floor + $sigmas * [dict get $figures sigma]}]
     }] name value need
     lappend rows [Row "raw LSB at $name >= 11 + 4 sigma" $value $need >=]
     lappend rows [Row "mean trim unit at $slowest >= $unit_min" [dict get $slow unit] $unit_min >=]
     lappend rows [Row "mean trim unit at $slowest <= $unit_max" [dict get $slow unit] $unit_max <=]
-    lappend rows [Row "largest trim step at $slowest <= $step_max" [dict get $slow step_max] $step_max <=]
+    lappend rows [Row "largest trim step at $slowest <= $step_max (code [dict get $slow step_code] to the next)" \
+        [dict get $slow step_max] $step_max <=]
     lassign [Worst $corners {
         list [dict get $figures range] \
             [expr {[dict get $figures lsb] - $lsb_floor + $sigmas * [dict get $figures sigma]}]
@@ -243,6 +291,10 @@ proc ::vernier::size::check {corners fastest slowest {locked {}}} {
     lappend rows [Row "trim range at $name >= LSB - 11 + 4 sigma" $value $need >=]
     lappend rows [Row "trim_lsb_removed fault: largest step at $slowest > $trim_step_limit" \
         [dict get $slow fault_step_max] $trim_step_limit >]
+    lassign [Worst $corners {list $energy_max [dict get $figures energy_cal]}] name limit value
+    lappend rows [Row "calibrated energy of $stages stages at $name <= $energy_max pJ" $value $limit <=]
+    lappend rows [Row "span of $stages slow stages at $slowest <= $span_max ps" [dict get $slow span] $span_max <=]
+    lappend rows [Row "extracted devices a stage <= $devices_max" [dict get $slow devices] $devices_max <=]
     return $rows
 }
 
@@ -283,13 +335,43 @@ proc ::vernier::size::missed {rows} {
 }
 
 # SIZING
-# Sizes for one chain scale and bit count: the sampler and inverters follow the
-# scale, the trim length is bisected on a 10 nm grid (so that the gate centres stay on
-# the 5 nm drawing grid) for the unit target at the slowest corner, and
-# the slow load for the raw LSB target at every locked corner, three times over because the
-# sigma and the idle bank move with both.
-proc ::vernier::size::candidate {models wires slowest locked scale bits} {
-    variable unit_w_min
+# Trim fingers of each bit: bit b takes as few fingers as keep each within the
+# widest finger, and each finger's width comes from the gate-load model so that the
+# switched capacitance of the bit is 2^b units, on a 10 nm grid.
+proc ::vernier::size::trim_fingers {model params unit} {
+    variable trim_finger_max
+    set bits [::vernier::params::get $params trim_bits]
+    set length [::vernier::params::get $params trim_l]
+    set target [Switched $model 1 $unit $length]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set fingers [expr {max(1, int(ceil((1 << $bit) * $unit / $trim_finger_max - 1e-9)))}]
+        set width [Bisect $unit $trim_finger_max 0.01 {
+            Switched $model $fingers $x $length
+        } [expr {(1 << $bit) * $target * 0.99999}]]
+        dict set params trim_w$bit $width
+        dict set params trim_ng$bit $fingers
+    }
+    return $params
+}
+
+# Capacitance (fF) that switching in fingers of a width adds to a falling node.
+proc ::vernier::size::Switched {model fingers width length} {
+    set in [::vernier::model::capacitance $model \
+        [lrepeat $fingers [list gate_low $width 1 $length]] delay fall 0.0]
+    set out [::vernier::model::capacitance $model \
+        [lrepeat $fingers [list gate_high $width 1 $length]] delay fall 0.0]
+    return [expr {$in - $out}]
+}
+
+# Sizes for one chain scale, bit count and kind of slow delay. The sampler and
+# inverters follow the scale. The trim length is bisected on a 10 nm grid (so that
+# gate centres stay on the 5 nm drawing grid) for the unit target at the slowest
+# corner, with the narrowest unit finger that reaches it. The slow chain's length
+# (kind length) or its gate load (kind load) is bisected for the raw LSB target at
+# every corner. All of it three times over, because the sigma and the idle bank
+# move with each other.
+proc ::vernier::size::candidate {models wires slowest scale bits kind} {
+    variable unit_widths
     variable load_finger_max
     variable out_wn
     variable out_wp
@@ -297,57 +379,82 @@ proc ::vernier::size::candidate {models wires slowest locked scale bits} {
     variable unit_target
     lassign $scale slow_scale fast_scale
     set params [dict create \
-        slow_wn [expr {1.0 * $slow_scale}] slow_wp [expr {2.0 * $slow_scale}] \
-        fast_wn [expr {1.0 * $fast_scale}] fast_wp [expr {2.0 * $fast_scale}] \
-        chain_l $length slow_load_w 20.0 slow_load_ng 1 slow_load_l $length \
-        trim_bits $bits trim_unit_w [Round [expr {$unit_w_min * $fast_scale}] 0.01] trim_l 0.22 \
+        slow_wn [expr {1.0 * $slow_scale}] slow_wp [expr {2.0 * $slow_scale}] slow_l $length \
+        fast_wn [expr {1.0 * $fast_scale}] fast_wp [expr {2.0 * $fast_scale}] fast_l $length \
+        slow_load_w 0 slow_load_ng 0 slow_load_l $length \
+        trim_bits $bits trim_l 0.22 \
         nand_wn [Round [expr {$fast_scale}] 0.01] nand_wp [Round [expr {0.5 * $fast_scale}] 0.01] nand_l $length \
         out_wn $out_wn out_wp $out_wp out_l $length]
     set slowModel [dict get $models $slowest]
     set lmin [dict get $slowModel gate_length_min]
     set lmax [dict get $slowModel gate_length_max]
+    set longest [::tcl::mathfunc::max {*}$::vernier::model::lengths]
+    set unit [lindex $unit_widths 0]
+    set params [trim_fingers $slowModel $params $unit]
     for {set pass 0} {$pass < 3} {incr pass} {
-        set trim_l [Bisect $lmin $lmax 0.01 {
-            dict set params trim_l $x
-            dict get [figures $slowModel $params $wires] unit
-        } $unit_target]
-        dict set params trim_l $trim_l
-        set load [Bisect 1.0 [expr {40.0 * $slow_scale}] 0.1 {
-            dict set params slow_load_w $x
-            LsbMargin [LsbFigures $models $params $wires $locked] $locked
-        } 0.0]
-        dict set params slow_load_w $load
-        dict set params slow_load_ng [expr {int(ceil($load / $load_finger_max))}]
+        foreach unit $unit_widths {
+            set trim_l [Bisect $lmin $lmax 0.01 {
+                dict set params trim_l $x
+                set params [trim_fingers $slowModel $params $unit]
+                Unit $slowModel $params $wires
+            } $unit_target]
+            dict set params trim_l $trim_l
+            set params [trim_fingers $slowModel $params $unit]
+            if {[Unit $slowModel $params $wires] >= $unit_target - 0.05} break
+        }
+        if {$kind eq "length"} {
+            set slow_l [Bisect $length $longest 0.01 {
+                dict set params slow_l $x
+                LsbMargin [LsbFigures $models $params $wires]
+            } 0.0]
+            dict set params slow_l $slow_l
+        } else {
+            dict set params slow_load_l $lmax
+            set load [Bisect 0.3 [expr {20.0 * $slow_scale}] 0.1 {
+                dict set params slow_load_w $x
+                dict set params slow_load_ng 1
+                LsbMargin [LsbFigures $models $params $wires]
+            } 0.0]
+            dict set params slow_load_w $load
+            dict set params slow_load_ng [expr {int(ceil($load / $load_finger_max - 1e-9))}]
+        }
     }
     return $params
 }
 
-# Least margin over the locked corners of the raw LSB above (11 ps + 4 sigma) times
-# one plus the model margin. corners maps a corner to figures holding lsb and sigma.
-proc ::vernier::size::LsbMargin {corners locked} {
+# Mean trim unit (ps) at one corner.
+proc ::vernier::size::Unit {model params wires} {
+    set bits [::vernier::params::get $params trim_bits]
+    set all [expr {(1 << $bits) - 1}]
+    set base [stage $model $params $wires 0]
+    set full [stage $model $params $wires $all]
+    return [expr {([dict get $full fast] - [dict get $base fast]) / $all}]
+}
+
+# Least margin over the corners of the raw LSB above (11 ps + 4 sigma) times one
+# plus the model margin. corners maps a corner to figures holding lsb and sigma.
+proc ::vernier::size::LsbMargin {corners} {
     variable lsb_floor
     variable sigmas
     variable model_margin
     set least ""
-    foreach name $locked {
-        if {![dict exists $corners $name]} {
-            error "size: no figures for corner '$name'"
-        }
-        set figures [dict get $corners $name]
+    dict for {name figures} $corners {
         set margin [expr {[dict get $figures lsb]
             - (1.0 + $model_margin) * ($lsb_floor + $sigmas * [dict get $figures sigma])}]
         if {$least eq "" || $margin < $least} {
             set least $margin
         }
     }
+    if {$least eq ""} {
+        error "size: no corner figures"
+    }
     return $least
 }
 
-# Raw LSB and sigma alone at every locked corner, for the slow-load bisection.
-proc ::vernier::size::LsbFigures {models params wires locked} {
+# Raw LSB and sigma alone at every corner, for the slow chain's bisection.
+proc ::vernier::size::LsbFigures {models params wires} {
     set corners [dict create]
-    foreach name $locked {
-        set model [dict get $models $name]
+    dict for {name model} $models {
         set base [stage $model $params $wires 0]
         dict set corners $name [dict create lsb [expr {[dict get $base slow] - [dict get $base fast]}] \
             sigma [sigma $model $params $wires]]
@@ -388,11 +495,12 @@ proc ::vernier::size::Round {value grid} {
     return [expr {round($value / $grid) * $grid}]
 }
 
-# Try each chain scale and bit count, cheapest first, and return the first sizes
-# that meet every bound, or the last tried with its misses. The picks are made among
-# the locked corners; the crossings count only where a bound is held at every corner.
+# Try every candidate and return the one of least calibrated energy (the largest
+# over the fitted corners) among those that meet every bound, or, where none does,
+# the one that missed fewest bounds. The picks are made among the locked corners.
 proc ::vernier::size::tdc {models wires locked} {
     variable scales
+    variable kinds
     set delays [dict create]
     foreach name $locked {
         if {![dict exists $models $name]} {
@@ -403,26 +511,44 @@ proc ::vernier::size::tdc {models wires locked} {
     set fastest [::vernier::corners::fastest $delays]
     set slowest [::vernier::corners::slowest $delays]
     set tried {}
-    foreach scale $scales {
-        foreach bits {5 6} {
-            set params [candidate $models $wires $slowest $locked $scale $bits]
-            set corners [dict create]
-            dict for {name model} $models {
-                dict set corners $name [figures $model $params $wires]
-            }
-            set rows [check $corners $fastest $slowest $locked]
-            # a slow load at the end of its range may leave the target unmet
-            lappend rows [Row "slow load meets the raw LSB target (margin, ps)" \
-                [LsbMargin $corners $locked] 0.0 >=]
-            lappend tried [list $scale $bits [missed $rows]]
-            if {[llength [missed $rows]] == 0} {
-                return [dict create params $params corners $corners rows $rows \
-                    fastest $fastest slowest $slowest tried $tried]
+    set best ""
+    foreach kind $kinds {
+        foreach scale $scales {
+            foreach bits {5 6} {
+                set params [candidate $models $wires $slowest $scale $bits $kind]
+                set corners [dict create]
+                dict for {name model} $models {
+                    dict set corners $name [figures $model $params $wires]
+                }
+                set rows [check $corners $fastest $slowest]
+                # a slow chain at the end of its range may leave the target unmet
+                lappend rows [Row "slow chain meets the raw LSB target (margin, ps)" \
+                    [LsbMargin $corners] 0.0 >=]
+                set energy [::tcl::mathfunc::max {*}[dict values [dict map {name figures} $corners {
+                    dict get $figures energy_cal}]]]
+                set attempt [dict create kind $kind scale $scale bits $bits params $params \
+                    corners $corners rows $rows energy $energy \
+                    span [dict get $corners $slowest span] misses [missed $rows]]
+                lappend tried $attempt
+                if {$best eq "" || [Better $attempt $best]} {
+                    set best $attempt
+                }
             }
         }
     }
-    return [dict create params $params corners $corners rows $rows \
+    return [dict create params [dict get $best params] corners [dict get $best corners] \
+        rows [dict get $best rows] kind [dict get $best kind] \
         fastest $fastest slowest $slowest tried $tried]
+}
+
+# Whether one attempt beats another: fewer missed bounds, then less energy.
+proc ::vernier::size::Better {attempt other} {
+    set misses [llength [dict get $attempt misses]]
+    set otherMisses [llength [dict get $other misses]]
+    if {$misses != $otherMisses} {
+        return [expr {$misses < $otherMisses}]
+    }
+    return [expr {[dict get $attempt energy] < [dict get $other energy]}]
 }
 
 # OUTPUT
@@ -433,9 +559,10 @@ proc ::vernier::size::format_value {value} {
     return [format %.4g $value]
 }
 
-# The sizing report: sigma and figures at each corner, then each bound at its worst
-# corner.
+# The sizing report: figures at each corner, the strip's energy and span, each
+# bound at its worst corner, and every candidate tried.
 proc ::vernier::size::report {result} {
+    variable stages
     set lines {}
     lappend lines "corner picks from the fitted FO4 delay: fastest [dict get $result fastest],\
         slowest [dict get $result slowest]"
@@ -448,13 +575,24 @@ proc ::vernier::size::report {result} {
     }
     lappend lines "bit steps at [dict get $result slowest] (ps):\
         [lmap step [dict get $result corners [dict get $result slowest] steps] {format %.2f $step}]"
+    lappend lines "$stages-stage strip, one conversion and its reset: energy with every bit out, at the\
+        calibrated code and with every bit in, span of the slow chain, pulse loss a stage at full trim"
+    dict for {name figures} [dict get $result corners] {
+        lappend lines [format "strip %s: energy_out_pj=%.3f energy_cal_pj=%.3f energy_in_pj=%.3f cal_code=%d span_ns=%.3f loss_ps=%.1f" \
+            $name [dict get $figures energy_out] [dict get $figures energy_cal] \
+            [dict get $figures energy_in] [dict get $figures code] \
+            [expr {[dict get $figures span] / 1000.0}] [dict get $figures loss]]
+    }
     foreach row [dict get $result rows] {
         lassign $row bound value limit verdict
-        lappend lines [format "%-62s %8.2f  limit %8.2f  %s" $bound $value $limit $verdict]
+        lappend lines [format "%-66s %8.2f  limit %8.2f  %s" $bound $value $limit $verdict]
     }
     foreach attempt [dict get $result tried] {
-        lassign $attempt scale bits misses
-        lappend lines "tried chain scale $scale, $bits bits: [expr {[llength $misses] ? [join $misses {; }] : {every bound met}}]"
+        set misses [dict get $attempt misses]
+        lappend lines [format "tried %-6s chain scale %-8s %d bits: energy %.2f pJ, span %.2f ns, %s" \
+            [dict get $attempt kind] [dict get $attempt scale] [dict get $attempt bits] \
+            [dict get $attempt energy] [expr {[dict get $attempt span] / 1000.0}] \
+            [expr {[llength $misses] ? "first missed: [lindex $misses 0]" : "every bound met"}]]
     }
     return [join $lines \n]
 }
@@ -465,38 +603,59 @@ proc ::vernier::size::params_text {result} {
     set fastest [dict get $result fastest]
     set slow [dict get $result corners $slowest]
     set fast [dict get $result corners $fastest]
+    set energy [::tcl::mathfunc::max {*}[dict values [dict map {name figures} [dict get $result corners] {
+        dict get $figures energy_cal}]]]
+    set value {apply {{params name} {::vernier::size::format_value [dict get $params $name]}}}
+    lassign [Worst [dict get $result corners] {
+        list [dict get $figures lsb] [expr {$::vernier::size::lsb_floor
+            + $::vernier::size::sigmas * [dict get $figures sigma]}]
+    }] least lsb need
+    set holds "holds the raw LSB [format %.0f [expr {100 * $::vernier::size::model_margin}]]% over 11 ps + 4 sigma at every fitted corner,
+# least over at $least: [format %.1f $lsb] ps predicted against [format %.1f $need] ps."
+    if {[dict get $result kind] eq "length"} {
+        set chainNote "# The slow chain's length $holds"
+        set loadNote "# None: the slow chain's length gives the delay for less energy."
+    } else {
+        set chainNote "# Both chains at the shortest length, so that their delays track over temperature."
+        set loadNote "# The load $holds"
+    }
+    set trim {}
+    for {set bit 0} {$bit < [dict get $params trim_bits]} {incr bit} {
+        append trim "trim_w$bit [{*}$value $params trim_w$bit]\ntrim_ng$bit [{*}$value $params trim_ng$bit]\n"
+    }
     set text "# Generated by tool/vernier size tdc from model/extracted and the extracted stage's chain wiring; do not edit.
 # Widths and lengths in um. Figures are the tool's predictions for the extracted stage.
+# The candidate of least calibrated energy that meets every bound: [format %.2f $energy] pJ for 16 stages.
 
 # CHAIN INVERTERS
-# The smallest scale of a 1.0/2.0 um inverter whose mismatch allows every bound.
-slow_wn [format_value [dict get $params slow_wn]]
-slow_wp [format_value [dict get $params slow_wp]]
-fast_wn [format_value [dict get $params fast_wn]]
-fast_wp [format_value [dict get $params fast_wp]]
-chain_l [format_value [dict get $params chain_l]]
+$chainNote
+slow_wn [{*}$value $params slow_wn]
+slow_wp [{*}$value $params slow_wp]
+slow_l [{*}$value $params slow_l]
+fast_wn [{*}$value $params fast_wn]
+fast_wp [{*}$value $params fast_wp]
+fast_l [{*}$value $params fast_l]
 
 # SLOW LOAD
-# Holds the raw LSB [format %.0f [expr {100 * $::vernier::size::model_margin}]]% over 11 ps + 4 sigma at every locked corner:
-# [format %.1f [dict get $fast lsb]] ps predicted at $fastest, with [format %.2f [dict get $fast sigma]] ps sigma.
-slow_load_w [format_value [dict get $params slow_load_w]]
-slow_load_ng [format_value [dict get $params slow_load_ng]]
-slow_load_l [format_value [dict get $params slow_load_l]]
+$loadNote
+slow_load_w [{*}$value $params slow_load_w]
+slow_load_ng [{*}$value $params slow_load_ng]
+slow_load_l [{*}$value $params slow_load_l]
 
 # TRIM BANK
 # The length sets the mean unit at $slowest to [format %.3f [dict get $slow unit]] ps; [dict get $params trim_bits] bits give [format %.1f [dict get $slow range]] ps there.
-trim_bits [format_value [dict get $params trim_bits]]
-trim_unit_w [format_value [dict get $params trim_unit_w]]
-trim_l [format_value [dict get $params trim_l]]
-
+# Bit B is trim_ngB fingers of trim_wB, binary in switched capacitance.
+trim_bits [{*}$value $params trim_bits]
+trim_l [{*}$value $params trim_l]
+${trim}
 # SAMPLER
 # NAND input of a third of a fast inverter's gate, minimum output inverters.
-nand_wn [format_value [dict get $params nand_wn]]
-nand_wp [format_value [dict get $params nand_wp]]
-nand_l [format_value [dict get $params nand_l]]
-out_wn [format_value [dict get $params out_wn]]
-out_wp [format_value [dict get $params out_wp]]
-out_l [format_value [dict get $params out_l]]
+nand_wn [{*}$value $params nand_wn]
+nand_wp [{*}$value $params nand_wp]
+nand_l [{*}$value $params nand_l]
+out_wn [{*}$value $params out_wn]
+out_wp [{*}$value $params out_wp]
+out_l [{*}$value $params out_l]
 "
     return $text
 }

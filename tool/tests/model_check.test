@@ -9,22 +9,40 @@ if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 
 # POINTS LEFT OUT OF THE FIT
 # Stages that tool/vernier characterise never runs. The design point's figures for an
-# earlier design were looked at while the model form was chosen. It runs single inverters into
-# linear capacitors, and gate loads of 0.5/1, 2/1, 4/4 and 16/8 um (W/fingers) at
-# L 0.13, 0.22 and 0.35, never a stage and none of the loads below. Each point
-# overrides values of design/tdc.params. "design" is the stage of
-# design/tdc.params itself, simulated on its xschem netlist.
-set checkPoints {
-    design  {}
-    narrow  {slow_wn 0.75 slow_wp 1.5 fast_wn 0.75 fast_wp 1.5 slow_load_w 16 slow_load_ng 4
-             slow_load_l 0.13 trim_unit_w 0.4 trim_l 0.13}
-    wide    {slow_wn 1.5 slow_wp 3.0 fast_wn 1.5 fast_wp 3.0 slow_load_w 45 slow_load_ng 12
-             slow_load_l 0.13 trim_unit_w 0.5 trim_l 0.3}
-    skewed  {slow_wn 1.2 slow_wp 1.8 fast_wn 0.8 fast_wp 2.0 slow_load_w 20 slow_load_ng 6
-             slow_load_l 0.18 trim_unit_w 0.3 trim_l 0.22}
-    minimum {slow_wn 0.5 slow_wp 1.0 fast_wn 0.5 fast_wp 1.0 slow_load_w 8 slow_load_ng 2
-             slow_load_l 0.13 trim_bits 5 trim_unit_w 0.3 trim_l 0.13}
+# earlier design were looked at while the model form was chosen. It runs single inverters
+# at L 0.13, 0.2, 0.27 and 0.35 into linear capacitors, and gate loads of 0.5/1, 2/1,
+# 4/4 and 16/8 um (W/fingers) at L 0.13, 0.22 and 0.35, never a stage and none of the
+# loads below. Each point overrides values of design/tdc.params. "design" is the stage
+# of design/tdc.params itself, simulated on its xschem netlist. "between" puts the slow
+# chain at L 0.23, between two characterised lengths, so that the interpolation is held
+# against ngspice whatever the design point becomes.
+
+# Trim bits of 2^b units, each in as few fingers as keep within 2.4 um
+proc trim_bank {unit length bits} {
+    set values [dict create trim_bits $bits trim_l $length]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set width [expr {(1 << $bit) * $unit}]
+        set fingers [expr {int(ceil($width / 2.4 - 1e-9))}]
+        dict set values trim_w$bit [format %.2f [expr {$width / $fingers}]]
+        dict set values trim_ng$bit $fingers
+    }
+    return $values
 }
+
+set checkPoints [list \
+    design  {} \
+    narrow  [dict merge {slow_wn 0.75 slow_wp 1.5 slow_l 0.13 fast_wn 0.75 fast_wp 1.5 fast_l 0.13
+             slow_load_w 16 slow_load_ng 4 slow_load_l 0.13} [trim_bank 0.4 0.13 6]] \
+    wide    [dict merge {slow_wn 1.5 slow_wp 3.0 slow_l 0.13 fast_wn 1.5 fast_wp 3.0 fast_l 0.13
+             slow_load_w 45 slow_load_ng 12 slow_load_l 0.13} [trim_bank 0.5 0.3 6]] \
+    skewed  [dict merge {slow_wn 1.2 slow_wp 1.8 slow_l 0.13 fast_wn 0.8 fast_wp 2.0 fast_l 0.13
+             slow_load_w 20 slow_load_ng 6 slow_load_l 0.18} [trim_bank 0.3 0.22 6]] \
+    minimum [dict merge {slow_wn 0.5 slow_wp 1.0 slow_l 0.13 fast_wn 0.5 fast_wp 1.0 fast_l 0.13
+             slow_load_w 8 slow_load_ng 2 slow_load_l 0.13} [trim_bank 0.3 0.13 5]] \
+    long    [dict merge {slow_wn 1.0 slow_wp 2.0 slow_l 0.35 fast_wn 1.5 fast_wp 3.0 fast_l 0.13
+             slow_load_w 0 slow_load_ng 0 slow_load_l 0.13} [trim_bank 0.3 0.27 6]] \
+    between [dict merge {slow_wn 1.0 slow_wp 2.0 slow_l 0.23 fast_wn 1.5 fast_wp 3.0 fast_l 0.13
+             slow_load_w 0 slow_load_ng 0 slow_load_l 0.13} [trim_bank 0.45 0.2 6]]]
 set checkLimit 15.0
 
 # Run the stage check deck of every point at one corner and return one line a
@@ -52,11 +70,11 @@ proc model_check {cornerName} {
             ::vernier::characterise::write [file join $folder stage.spice] \
                 [::vernier::characterise::stage_netlist $params]
         }
-        set values [::vernier::characterise::corner_values $corner [dict get $params chain_l]]
+        set values [::vernier::characterise::corner_values $corner [dict get $params slow_l]]
         dict set values DRIVER_WN [dict get $params slow_wn]
         dict set values DRIVER_WP [dict get $params slow_wp]
         dict set values TRIM_LINES [::vernier::characterise::trim_lines $params]
-        dict set values STOP 2.5n
+        dict set values STOP 4n
         ::vernier::characterise::write [file join $folder stage_check.sp] \
             [::vernier::characterise::template stage_check.sp $values]
         lappend jobs [dict create folder $folder deck stage_check.sp names {slow_ps fast_ps}]
@@ -64,7 +82,7 @@ proc model_check {cornerName} {
     }
 
     set lines {}
-    foreach {point -} $checkPoints figures [::vernier::spice::batch $jobs [::vernier::spice::workers]] \
+    foreach {point -} $checkPoints figures [::vernier::spice::batch $jobs 2] \
             predicted $predictions {
         foreach chain {slow fast} {
             set simulated [dict get $figures ${chain}_ps]

@@ -6,7 +6,7 @@ source [file join $root tool lib params.tcl]
 source [file join $root tool lib schematics.tcl]
 
 proc schematics_params {args} {
-    set params [::vernier::params::read [file join $::root design tdc.params]]
+    set params [::vernier::params::read [file join $::root tests cases stage.params]]
     foreach {name value} $args {
         dict set params $name $value
     }
@@ -31,17 +31,47 @@ proc schematics_text {path} {
 }
 
 # WRITING
-test schematics-writes-sizes {a trim bit gets 2^b fingers of the unit} -body {
+test schematics-writes-sizes {a trim bit is one device of its fingers, w their total width} -body {
     set folder [schematics_scratch]
-    ::vernier::schematics::write [schematics_params trim_unit_w 0.35 trim_l 0.2] $folder $folder
+    ::vernier::schematics::write [schematics_params trim_w3 0.8 trim_ng3 3 trim_l 0.2] $folder $folder
     set text [schematics_text [file join $folder trim_bank.sch]]
     regexp {name=M3\nl=([^\n]*)\nw=([^\n]*)\nng=([^\n]*)} $text -> l w ng
     list $l $w $ng
-} -result {0.2u 2.8u 8}
+} -result {0.2u 2.4u 3}
+
+test schematics-trim-rows {the size table gives bit b as trim_wB times trim_ngB wide with trim_ngB fingers} -body {
+    set params [schematics_params trim_bits 2]
+    lmap row [::vernier::schematics::table $params] {
+        expr {[lindex $row 0] eq "trim_bank.sch" ? [lrange $row 1 end] : [continue]}
+    }
+} -result {{M0 {$trim_w0 * $trim_ng0} {$trim_l} {$trim_ng0}} {M1 {$trim_w1 * $trim_ng1} {$trim_l} {$trim_ng1}}}
+
+test schematics-chain-lengths {the slow and fast chains take their own lengths} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params slow_l 0.27 fast_l 0.15] $folder $folder
+    set text [schematics_text [file join $folder vernier_stage.sch]]
+    set lengths {}
+    foreach name {MS1N MS2P MF1N MF2P} {
+        regexp "name=$name\\nl=(\[^\\n\]*)" $text -> l
+        lappend lengths $name $l
+    }
+    set lengths
+} -result {MS1N 0.27u MS2P 0.27u MF1N 0.15u MF2P 0.15u}
+
+test schematics-slow-load {the slow load takes its width, length and fingers, one finger too} -body {
+    lmap fingers {3 1} width {7.2 2.2} {
+        set folder [schematics_scratch]
+        ::vernier::schematics::write [schematics_params slow_load_w $width slow_load_ng $fingers slow_load_l 0.27] \
+            $folder $folder
+        regexp {name=MSL\nl=([^\n]*)\nw=([^\n]*)\nng=([^\n]*)} \
+            [schematics_text [file join $folder vernier_stage.sch]] -> l w ng
+        list $l $w $ng
+    }
+} -result {{0.27u 7.2u 3} {0.27u 2.2u 1}}
 
 test schematics-twice-changes-nothing {a second run leaves every file as the first wrote it} -body {
     set folder [schematics_scratch]
-    set params [schematics_params slow_load_w 31.5]
+    set params [schematics_params slow_l 0.25 trim_w4 2.2]
     ::vernier::schematics::write $params $folder $folder
     set first [lmap file {vernier_stage.sch trim_bank.sch sampler.sch} {schematics_text [file join $folder $file]}]
     ::vernier::schematics::write $params $folder $folder
@@ -80,6 +110,18 @@ test schematics-fewer-bits-than-drawn {params with 5 trim bits fail on the 6-bit
     set folder [schematics_scratch]
     ::vernier::schematics::write [schematics_params trim_bits 5] $folder $folder
 } -returnCodes error -result {schematics: trim_bank.sch: device M5 has no row in the size table}
+
+test schematics-no-slow-load {params without slow-load fingers fail, since the stage is drawn with one} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params slow_load_w 0 slow_load_ng 0] $folder $folder
+} -returnCodes error -result {schematics: the stage is drawn with a slow load, but slow_load_ng is 0}
+
+test schematics-no-slow-load-leaves-files {params without slow-load fingers write no schematic} -body {
+    set folder [schematics_scratch]
+    set before [lmap file {vernier_stage.sch trim_bank.sch sampler.sch} {schematics_text [file join $folder $file]}]
+    catch {::vernier::schematics::write [schematics_params slow_load_ng 0] $folder $folder}
+    expr {[lmap file {vernier_stage.sch trim_bank.sch sampler.sch} {schematics_text [file join $folder $file]}] eq $before}
+} -result 1
 
 test schematics-error-leaves-files {a failing run writes no schematic} -body {
     set folder [schematics_scratch]

@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {params spice strip} {
+    source [file join $root tool lib $library.tcl]
+}
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+
+# SUMMARY LINE
+if {[lindex $argv 0] eq "--summary" && [llength $argv] == 2} {
+    if {[catch {::vernier::strip::summary [lindex $argv 1]} line]} {
+        puts stderr $line
+        exit 1
+    }
+    puts $line
+    exit 0
+}
+
+# BENCHMARK
+if {[lindex $argv 0] eq "--benchmark" && [llength $argv] == 4} {
+    lassign $argv - deck netlist folder
+    if {[catch {::vernier::strip::benchmark $deck $netlist $folder} figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    dict with figures {
+        puts [format "strip benchmark: %.1f CPU s for %g ns simulated, %d timepoints, %d devices, %d parasitics" \
+            $cpu_s $simulated_ns $timepoints $devices $parasitics]
+    }
+    exit 0
+}
+
+# CHECK
+if {[llength $argv] < 3 || ![string is double -strict [lindex $argv 1]]} {
+    puts stderr "usage: tclsh tool/check_strip.tcl REPORT LIMIT_PCT BENCH_OUTPUT..."
+    puts stderr "       tclsh tool/check_strip.tcl --summary BENCH_OUTPUT"
+    puts stderr "       tclsh tool/check_strip.tcl --benchmark DECK NETLIST FOLDER"
+    exit 2
+}
+set benches [lassign $argv report limit]
+if {[catch {::vernier::strip::compare $report $benches} rows]} {
+    puts stderr $rows
+    exit 1
+}
+set failed 0
+foreach row $rows {
+    lassign $row corner figure predicted simulated error
+    set verdict [expr {abs($error) > $limit ? "over" : "ok"}]
+    if {$verdict ne "ok"} {
+        set failed 1
+    }
+    puts [format "strip check %-8s %-13s predicted %7.3f  simulated %7.3f  error %+6.1f%%  %s" \
+        $corner $figure $predicted $simulated $error $verdict]
+}
+lassign [::vernier::strip::worst $rows] corner figure - - error
+puts [format "strip check worst: %s at %s, %+.1f%% against a limit of %s%%" $figure $corner $error $limit]
+exit $failed

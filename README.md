@@ -30,6 +30,9 @@ are written by the sizing tool and are not edited directly:
     tool/vernier size tdc        # needs the extracted stage: make, then signoff extract
     tool/vernier schematics
 
+The extracted characterisation samples the mismatch of the drawn stage
+(build/extracted/vernier_stage.spice), so after a redraw it is run again with
+`--only sigma`, which keeps the other fits, and the stage is sized once more.
 `tool/vernier characterise` and `fit` without options refit model/*.tcl, the models
 of schematic devices that `make test` checks. doc/tdc.rst gives the equations.
 
