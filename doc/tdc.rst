@@ -141,8 +141,11 @@ brings the raw LSB down to 11 ps, and the calibrated energy is the strip's at th
 code. The span is 16 times ts. The pulse loss of a stage at full trim is the trim's
 delay on the falling trim node (a rising launch) less its delay on the rising one.
 
-Trim bit b is as few fingers as keep each at most 2.4 um wide, the tallest the n
-area takes: one finger for bits 0 to 3, two for bit 4 and four for bit 5 with a
+The trim length is bisected with the narrowest unit finger (0.3 um, the narrowest
+that takes a contact) and a wider one only where the longest characterised length
+falls short of the unit, because the longer channel that a narrow finger needs
+gives the most switched capacitance for its idle load. Trim bit b is as few fingers
+as keep each at most 2.4 um wide, the tallest the n area takes: one finger for bits 0 to 3, two for bit 4 and four for bit 5 with a
 0.3 um unit. Each finger's width is solved from the gate-load model for 2^b units of
 switched capacitance on a 10 nm grid. Every finger is a device of its own after
 extraction, so this keeps the stage at 32 devices or fewer.
