@@ -300,5 +300,5 @@ typical (512 devices and 6,944 parasitic elements): 29.7 s of one core on
 trim is 13.6 ps a stage at fast and 29.8 ps at slow, predicted, or 0.48 ns over 16
 stages at slow, which the calibration clock's high time must cover.
 
-The stage has not been simulated at the crossings outside the sizing runs and the
-mismatch samples.
+doc/crossings.rst gives the stage and strip benches at slow and cold and at fast and
+hot.

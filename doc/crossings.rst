@@ -1,0 +1,61 @@
+Crossings
+=========
+
+Before the corners are closed, each block's shortest bench is run once outside CI at
+the crossings of the specification's range that no locked corner covers. Only the
+Vernier stage is drawn so far, and its benches were run on its extracted layout on
+2026-12-22 with `signoff sim`: the slow corner at -40 C gives slow and cold (ss,
+1.08 V, -40 C), and the fast corner at 125 C and 1.08 V gives fast and hot at low
+supply (ff, 1.08 V, 125 C):
+
+    signoff sim signoff/tdc.toml stage --corner slow --at temp=-40
+    signoff sim signoff/tdc.toml stage --corner fast --at temp=125 --at vdd=1.08
+
+and the same for the strip bench. The third pair of crossings, passives against
+transistors, does not bear on the stage: it holds no kit resistor or capacitor, and
+the parasitic resistances and capacitances of its extracted netlist are the same at
+every corner.
+
+Stage
+-----
+
+Predicted figures are those of the sizing report (build/rebuilt/size_tdc.txt), which
+fits both crossings and holds the raw LSB, the range and the energy there. The sigma
+is that of the 30-seed sample of the committed stage at the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow and cold
+     - Fast and hot
+   * - Raw LSB, predicted / stage bench
+     - 42.5 / 43.0 ps
+     - 34.1 / 34.2 ps
+   * - 11 ps + 4 sigma
+     - 35.5 ps
+     - 23.1 ps
+   * - Mean unit, predicted / stage bench
+     - 1.137 / 1.154 ps
+     - 0.896 / 0.917 ps
+   * - Largest bit-0 step, stage bench
+     - 1.17 ps
+     - 0.99 ps
+   * - Range (63 units) against LSB - 11 + 4 sigma
+     - 72.7 against 56.5 ps
+     - 57.8 against 35.3 ps
+   * - Strip energy, bits out / calibrated (code) / bits in
+     - 2.05 / 2.08 (29) / 2.45 pJ
+     - 2.21 / 2.28 (26) / 2.78 pJ
+   * - Strip span
+     - 3.38 ns
+     - 2.26 ns
+
+At both crossings the raw LSB clears 11 ps + 4 sigma and the range covers
+LSB - 11 + 4 sigma, and no figure is worse than at the locked corners: the span is longest at slow and the
+energy largest at fast. A first layout with its slow delay bought by a longer slow
+channel failed at slow and cold (doc/tdc.rst, Candidates), which is why the sizing
+now holds the raw LSB at both crossings.
+
+The start unit, the reference chain, the converter and the decoder are not built yet
+and have not been run at the crossings.
