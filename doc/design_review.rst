@@ -109,7 +109,8 @@ First review
 Two lower findings were noted. At ss, 1.08 V and -40 C the trim range needs about 12%
 more codes than at the locked slow corner. The sizing tool fits that crossing and
 holds the range and the raw LSB there (tool tests size-worst-range-both-orders and
-size-worst-lsb-both-orders), but no bench has run at the crossing yet.
+size-worst-lsb-both-orders), and the stage and strip benches were run there once
+(doc/crossings.rst).
 The bracket-based DNL is about 0.35 LSB at slow by construction, so the full
 characterisation run will report the exact DNL beside it. That run does not exist
 yet.
