@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {params spice strip} {
+foreach library {params spice size strip} {
     source [file join $root tool lib $library.tcl]
 }
 if {![info exists ::env(PDK_ROOT)]} {
@@ -43,16 +43,8 @@ if {[catch {::vernier::strip::compare $report $benches} rows]} {
     puts stderr $rows
     exit 1
 }
-set failed 0
-foreach row $rows {
-    lassign $row corner figure predicted simulated error
-    set verdict [expr {abs($error) > $limit ? "over" : "ok"}]
-    if {$verdict ne "ok"} {
-        set failed 1
-    }
-    puts [format "strip check %-8s %-13s predicted %7.3f  simulated %7.3f  error %+6.1f%%  %s" \
-        $corner $figure $predicted $simulated $error $verdict]
-}
+set failed [::vernier::size::judge $rows $limit \
+    "strip check %-8s %-13s predicted %7.3f  simulated %7.3f  error %+6.1f%%  %s"]
 lassign [::vernier::strip::worst $rows] corner figure - - error
 puts [format "strip check worst: %s at %s, %+.1f%% against a limit of %s%%" $figure $corner $error $limit]
 exit $failed

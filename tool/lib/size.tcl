@@ -710,3 +710,18 @@ proc ::vernier::size::compare {report benches} {
     }
     return $rows
 }
+
+# Print each {corner figure predicted simulated error_pct} row in the given format,
+# with "ok" or "over" the limit (percent) after it, and return 1 if any is over.
+proc ::vernier::size::judge {rows limit format} {
+    set failed 0
+    foreach row $rows {
+        lassign $row corner figure predicted simulated error
+        set verdict [expr {abs($error) > $limit ? "over" : "ok"}]
+        if {$verdict ne "ok"} {
+            set failed 1
+        }
+        puts [format $format $corner $figure $predicted $simulated $error $verdict]
+    }
+    return $failed
+}
