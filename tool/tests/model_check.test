@@ -8,11 +8,11 @@ foreach library {params spice corners characterise model} {
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 
 # POINTS LEFT OUT OF THE FIT
-# Stages that tool/vernier characterise never runs. The design point's figures for an
-# earlier design were looked at while the model form was chosen. It runs single inverters
-# at L 0.13, 0.2, 0.27 and 0.35 into linear capacitors, and gate loads of 0.5/1, 2/1,
-# 4/4 and 16/8 um (W/fingers) at L 0.13, 0.22 and 0.35, never a stage and none of the
-# loads below. Each point overrides values of design/tdc.params. "design" is the stage
+# Stages that the fit never sees. The design point's figures for an earlier design
+# were looked at while the model form was chosen. The fit takes single inverters at
+# L 0.13, 0.2, 0.27 and 0.35 into linear capacitors, and gate loads of 0.5/1, 2/1,
+# 4/4 and 16/8 um (W/fingers) at L 0.13, 0.22 and 0.35, none of the loads below; the
+# stage of its mismatch sample gives only the sigma. Each point overrides values of design/tdc.params. "design" is the stage
 # of design/tdc.params itself, simulated on its xschem netlist. "between" puts the slow
 # chain at L 0.23, between two characterised lengths, so that the interpolation is held
 # against ngspice whatever the design point becomes.
