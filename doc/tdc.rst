@@ -118,7 +118,7 @@ fit it as
 
 with s the mean of the two input slews, at each fitted length. Behind a heavy load
 this share is small, so its fit is judged against the whole charge, which it
-follows within 2 to 3% rms. The sampler adds one NAND output and the inverter after
+follows within 1.5 to 3.2% rms. The sampler adds one NAND output and the inverter after
 it. Where the edge that arrives first also falls first, the sampler flips during the
 reset (second review, case 2) and its NAND and output inverter switch a second time,
 which is counted too. On the 32-device stage with every bit out at typical, a stage
