@@ -138,15 +138,18 @@ proc ::vernier::size::stage {model params wires {code 0} {edge rise}} {
 # Sigma of ts - tf at a corner for the given sizes, scaled from the mismatch sample
 # of the drawn stage in the model file. Each chain's sigma is taken proportional to
 # its delay and to 1/sqrt of its inverter's W L (Pelgrom), and the two chains are
-# independent. The drawn stage's wiring and trim bank stand for both.
-proc ::vernier::size::sigma {model params {wires {}}} {
+# independent. The drawn stage's wiring and trim bank stand for both. now, where
+# given, is the caller's stage figure of the sizes at code 0.
+proc ::vernier::size::sigma {model params {wires {}} {now {}}} {
     set get ::vernier::params::get
     set sampled $params
     foreach name $::vernier::model::sizeNames {
         dict set sampled $name [dict get $model stage_$name]
     }
     set then [stage $model $sampled $wires]
-    set now [stage $model $params $wires]
+    if {$now eq ""} {
+        set now [stage $model $params $wires]
+    }
     set total 0.0
     foreach chain {slow fast} figure {ts tf} {
         set scale [expr {[dict get $now $chain] / [dict get $then $chain]
@@ -212,7 +215,7 @@ proc ::vernier::size::figures {model params wires} {
     lassign [largest_step [lreplace $steps 0 0 0.0]] faultStep
     return [dict create \
         ts [dict get $base slow] tf [dict get $base fast] lsb $lsb \
-        sigma [sigma $model $params $wires] \
+        sigma [sigma $model $params $wires $base] \
         steps $steps unit $unit range $range step_max $step step_code $stepCode \
         fault_step_max $faultStep \
         loss [expr {$range - ([dict get $backFull fast] - [dict get $back fast])}] \
@@ -457,7 +460,7 @@ proc ::vernier::size::LsbFigures {models params wires} {
     dict for {name model} $models {
         set base [stage $model $params $wires 0]
         dict set corners $name [dict create lsb [expr {[dict get $base slow] - [dict get $base fast]}] \
-            sigma [sigma $model $params $wires]]
+            sigma [sigma $model $params $wires $base]]
     }
     return $corners
 }
