@@ -8,7 +8,7 @@ all:
 include xschem/xschem.mk
 include layout/layout.mk
 
-test: build/xschem/vernier_stage.spice
+test: build/xschem/vernier_stage.spice build/xschem/rdc.spice build/xschem/start_unit.spice
 	$(TCLSH) tool/tests/all.tcl
 
 clean:
@@ -22,13 +22,15 @@ EXTRACTED_MODELS := $(wildcard model/extracted/*.tcl)
 TOOL_SOURCES := tool/vernier $(wildcard tool/lib/*.tcl)
 all: build/rebuilt/design/tdc.params build/rebuilt/xschem/vernier_stage.sch
 
-build/extracted/vernier_stage.spice: build/gds/vernier_stage.gds build/xschem/vernier_stage.spice
-	signoff extract signoff/tdc.toml vernier_stage
+EXTRACTED_CELLS := vernier_stage rdc start_unit
+$(foreach cell,$(EXTRACTED_CELLS),build/extracted/$(cell).spice): build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
+	signoff extract signoff/tdc.toml $*
 
-build/rebuilt/design/tdc.params: build/extracted/vernier_stage.spice $(EXTRACTED_MODELS) $(TOOL_SOURCES) \
-    signoff/tdc.limits.toml tool/crossings.toml
+build/rebuilt/design/tdc.params: $(foreach cell,$(EXTRACTED_CELLS),build/extracted/$(cell).spice) \
+    $(EXTRACTED_MODELS) $(TOOL_SOURCES) signoff/tdc.limits.toml tool/crossings.toml
 	mkdir -p $(@D)
-	tool/vernier size tdc --extracted $< --out $@ > build/rebuilt/size_tdc.txt \
+	tool/vernier size tdc --extracted build/extracted/vernier_stage.spice --rdc build/extracted/rdc.spice \
+	    --start-unit build/extracted/start_unit.spice --out $@ > build/rebuilt/size_tdc.txt \
 	    || { cat build/rebuilt/size_tdc.txt >&2; exit 1; }
 
 build/rebuilt/xschem/vernier_stage.sch: design/tdc.params $(XSCHEM_SOURCES) $(TOOL_SOURCES)
@@ -59,6 +61,21 @@ $(addprefix strip-bench-,$(STAGE_CORNERS)): strip-bench-%: build/xschem/vernier_
 	    || { cat build/strip-$*.txt >&2; exit 1; }
 	@$(TCLSH) tool/check_strip.tcl --summary build/strip-$*.txt
 
+# REFERENCE AND HOLD BENCHES
+# The reference bench recovers the RDC's delays from the flip-flop ports at the three
+# corners; the hold bench prints the start unit's energy, q valid time and shortest
+# clear pulse, and the decisions it holds in both orders of falling inputs.
+FRONT_BENCHES := reference hold
+.PHONY: $(FRONT_BENCHES) $(foreach bench,$(FRONT_BENCHES),$(addprefix $(bench)-bench-,$(STAGE_CORNERS)))
+$(foreach bench,$(FRONT_BENCHES),$(eval $(bench): $(addprefix $(bench)-bench-,$(STAGE_CORNERS))))
+$(foreach bench,$(FRONT_BENCHES),$(addprefix $(bench)-bench-,$(STAGE_CORNERS))): %: \
+    build/xschem/vernier_stage.spice build/xschem/rdc.spice build/xschem/start_unit.spice \
+    build/gds/vernier_stage.gds build/gds/rdc.gds build/gds/start_unit.gds
+	bench=$(word 1,$(subst -bench-, ,$@)); corner=$(word 2,$(subst -bench-, ,$@)); \
+	signoff sim signoff/tdc.toml $$bench --corner $$corner --out build/$$bench/$$corner \
+	    > build/$$bench-$$corner.txt 2>&1 || { cat build/$$bench-$$corner.txt >&2; exit 1; }; \
+	grep "^$$bench $$corner:" build/$$bench-$$corner.txt
+
 # BENCHMARK
 # CPU time of one 10 ns transient of the strip on the extracted stage at tt. Never fails
 # on time.
@@ -68,13 +85,16 @@ bench: build/extracted/vernier_stage.spice
 
 # The sizing report's raw LSB and mean trim unit against the extracted stage bench.
 # The errors seen are in doc/tdc.rst. Its strip energies and span are checked against
-# the strip bench with the same limit.
+# the strip bench, and its RDC step and range against the reference bench, with the
+# same limit.
 SIZE_CHECK_LIMIT := 15
 .PHONY: size-check
-size-check: build/rebuilt/design/tdc.params stage-bench strip-bench
+size-check: build/rebuilt/design/tdc.params stage-bench strip-bench reference hold
 	status=0; \
 	tclsh tool/check_stage.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/stage-$(corner).txt) || status=1; \
 	tclsh tool/check_strip.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/strip-$(corner).txt) || status=1; \
+	tclsh tool/check_reference.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
+	    $(foreach corner,$(STAGE_CORNERS),build/reference-$(corner).txt) || status=1; \
 	exit $$status

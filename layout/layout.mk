@@ -1,8 +1,8 @@
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_SOURCES := layout/vernier_stage.tcl layout/batch.tcl design/tdc.params tool/lib/params.tcl
+LAYOUT_SOURCES := layout/vernier_stage.tcl layout/lib.tcl layout/batch.tcl design/tdc.params tool/lib/params.tcl
 
-all: build/gds/vernier_stage.gds
+all: build/gds/vernier_stage.gds build/gds/rdc.gds build/gds/start_unit.gds
 
 # Magic writes into its working folder, so it runs in build/layout, emptied first
 # because the generator would otherwise load the last run's cells.
@@ -32,3 +32,16 @@ build/gds/vernier_strip.gds: $(LAYOUT_SOURCES)
 	    && grep -q '^magic drc strip: 0$$' build/layout-strip/vernier_strip.log \
 	    || { cat build/layout-strip/vernier_strip.log >&2; echo "$@: layout failed or Magic DRC not clean" >&2; exit 1; }
 	cp build/layout-strip/vernier_strip.gds $@
+
+# The reference chain and the start unit, each in its own folder for the same reason.
+build/gds/rdc.gds build/gds/start_unit.gds: build/gds/%.gds: layout/%.tcl $(LAYOUT_SOURCES)
+	mkdir -p build/layout-$* $(@D)
+	rm -f build/layout-$*/*.mag build/layout-$*/$*.gds
+	cd build/layout-$* && VERNIER_ROOT=$(CURDIR) VERNIER_OUT=$(CURDIR)/build/layout-$* \
+	    VERNIER_GENERATOR=$(CURDIR)/layout/$*.tcl \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/batch.tcl \
+	    > $*.log 2>&1 \
+	    || { cat $*.log >&2; exit 1; }
+	@grep -q '^magic drc: 0$$' build/layout-$*/$*.log \
+	    || { cat build/layout-$*/$*.log >&2; echo "$@: layout failed or Magic DRC not clean" >&2; exit 1; }
+	cp build/layout-$*/$*.gds $@

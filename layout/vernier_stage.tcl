@@ -1,10 +1,4 @@
-set root $env(VERNIER_ROOT)
-set out $env(VERNIER_OUT)
-source [file join $root tool lib params.tcl]
-set params [::vernier::params::read [file join $root design tdc.params]]
-proc param {name} {
-    return [::vernier::params::get $::params $name]
-}
+source [file join $env(VERNIER_ROOT) layout lib.tcl]
 
 # Every diffusion takes a contact row along its width, and a trim device its foot bar
 set widths {slow_wn slow_wp fast_wn fast_wp nand_wn nand_wp out_wn out_wp}
@@ -24,118 +18,6 @@ if {$load_fingers > 0} {
     }
 }
 
-# GRID AND RULES (um)
-set grid 0.005
-set rule_cut 0.16           ;# cut of a diffusion or poly contact
-set rule_cut_end 0.07       ;# diffusion past an end contact
-set rule_cut_gate 0.11      ;# contact to gate
-set rule_strip 0.26         ;# metal1 over a contact column
-set rule_endcap 0.18        ;# poly past diffusion
-set rule_diffusion 0.21     ;# diffusion to diffusion
-set rule_well 0.31          ;# nwell past pmos diffusion, as the device generator draws it
-set rule_track 0.28         ;# metal2 track width
-set rule_drop 0.2           ;# metal2 trim drop width
-set rule_rail 0.5
-
-proc on_grid {value} {
-    return [expr {round($value / $::grid) * $::grid}]
-}
-
-proc um {value} {
-    return [format %.3f [on_grid $value]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x1 < $x0} {lassign [list $x1 $x0] x0 x1}
-    if {$y1 < $y0} {lassign [list $y1 $y0] y0 y1}
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-# Via1 with its metal1 and metal2 enclosures; long side of both pads along dir.
-proc via1 {x y {dir v}} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$dir eq "v"} {
-        rect metal1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
-        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    } else {
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-        rect metal2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    }
-}
-
-# Poly contact with its poly and metal1 pads, centred at x y.
-proc polycontact {x y} {
-    set half [expr {$::rule_cut / 2}]
-    rect poly [expr {$x - $half - 0.07}] [expr {$y - $half - 0.07}] [expr {$x + $half + 0.07}] [expr {$y + $half + 0.07}]
-    rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect metal1 [expr {$x - $half - 0.05}] [expr {$y - $half}] [expr {$x + $half + 0.05}] [expr {$y + $half}]
-}
-
-# Multi-finger transistor from the kit's device generator, placed so that its
-# diffusion has its lower left corner at x0 y0. w is the finger width. Gate contacts
-# and vias are left out, since the stage routes its own. Returns the contact centres
-# and gate centres from left to right, which follow the generator's pitch.
-set devices 0
-proc fet {type x0 y0 w fingers length} {
-    switch $type {
-        n {set device sg13_lv_nmos; set left 0.0; set below $::rule_endcap}
-        p {set device sg13_lv_pmos; set left $::rule_well; set below $::rule_well}
-    }
-    set name ${type}fet[incr ::devices]
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $name w $w l $length nf $fingers guard 0 \
-        topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0
-    select cell $name
-    move to [um [expr {$x0 - $left}]] [um [expr {$y0 - $below}]]
-    select clear
-
-    set pitch [expr {$::rule_cut + 2 * $::rule_cut_gate + $length}]
-    set contacts {}
-    set gates {}
-    set x [expr {$x0 + $::rule_cut_end + $::rule_cut / 2}]
-    for {set finger 0} {$finger <= $fingers} {incr finger} {
-        lappend contacts [on_grid $x]
-        if {$finger < $fingers} {
-            lappend gates [on_grid [expr {$x + $::rule_cut / 2 + $::rule_cut_gate + $length / 2}]]
-        }
-        set x [expr {$x + $pitch}]
-    }
-    set y1 [expr {$y0 + $w}]
-    return [dict create contacts $contacts gates $gates x0 $x0 x1 [expr {$x0 + [fet_width $fingers $length]}] \
-        y0 $y0 y1 $y1 cy0 [expr {$y0 + $::rule_cut_end}] cy1 [expr {$y1 - $::rule_cut_end}]]
-}
-
-proc fet_width {fingers length} {
-    set end [expr {$::rule_cut_end + $::rule_cut + $::rule_cut_gate}]
-    return [expr {2 * $end + $fingers * $length + ($fingers - 1) * ($::rule_cut + 2 * $::rule_cut_gate)}]
-}
-
-# Vertical metal1 strip over a contact column, stretched to y.
-proc strip_to {x y0 y1} {
-    rect metal1 [expr {$x - $::rule_strip / 2}] $y0 [expr {$x + $::rule_strip / 2}] $y1
-}
-
-proc gate_poly {x length y0 y1} {
-    set half [expr {$length / 2}]
-    rect poly [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-# Gate pad with its contact centred at x y, joined in poly to the gate column at gate.
-proc gate_pad {gate length x y} {
-    set half [expr {$length / 2}]
-    rect poly [expr {min($x - 0.15, $gate - $half)}] [expr {$y - 0.15}] [expr {max($x + 0.15, $gate + $half)}] [expr {$y + 0.15}]
-    rect polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
-    return $x
-}
-
-# Gate pad beside the gate column (side -1 left, +1 right), over the source column,
-# so that its metal1 clears the drain strip on the other side.
-proc side_pad {gate length y side} {
-    return [gate_pad $gate $length [expr {$gate + $side * ($length / 2 + 0.215)}] $y]
-}
-
 # A chain wire: painted, and its length and width kept for the wire report.
 set wires {}
 proc wire {net layer x0 y0 x1 y1} {
@@ -149,19 +31,6 @@ proc track {net x0 x1 y} {
     wire $net metal2 $x0 [expr {$y - $::rule_track / 2}] $x1 [expr {$y + $::rule_track / 2}]
 }
 
-proc pin {name layer x0 y0 x1 y1 {use signal} {direction input}} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name center $layer
-    port make
-    port $name use $use
-    port $name class $direction
-}
-
-proc inner_label {name layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name center $layer
-}
-
 if {[file exists vernier_stage.mag]} {
     error "layout: [pwd] holds an earlier vernier_stage.mag; start from an empty folder"
 }
@@ -169,32 +38,15 @@ load vernier_stage -silent
 snap internal
 
 # VERTICAL PLAN
-# Every nmos hangs from n_top except the trim bank and the slow load, which stand on
-# n_floor and may rise above n_top into the channel. They stay 1 um below the nwell,
-# because Magic writes nBuLay under every tapped nwell and the kit's deck then
-# applies NBL.e to n diffusion.
-set n_floor 0.7                             ;# lowest nmos diffusion
-set trim_rise 0.44
+dict for {name value} [row_plan] {
+    set $name $value
+}
 set trim_l [param trim_l]
 set bits [param trim_bits]
 set trim [list]
 for {set bit 0} {$bit < $bits} {incr bit} {
     lappend trim [list $bit [param trim_w$bit] [param trim_ng$bit]]
 }
-set trim_height [lindex [lsort -real -decreasing -index 1 $trim] 0 1]
-if {$load_fingers > 0} {
-    set trim_height [expr {max($trim_height, $load_w)}]
-}
-set chain_n [expr {max([param slow_wn], [param fast_wn], [param nand_wn], [param out_wn])}]
-set chain_p [expr {max([param slow_wp], [param fast_wp], [param nand_wp], [param out_wp])}]
-set n_top [on_grid [expr {max($n_floor + $chain_n, $n_floor + $trim_height - $trim_rise)}]]
-set trim_top [on_grid [expr {$n_floor + $trim_height}]]
-set y_b [expr {$n_top + 0.36}]              ;# fast chain track and its gate pads
-set y_line [expr {$n_top + 0.88}]           ;# sampler cross-coupling line
-set y_a [expr {$n_top + 1.38}]              ;# slow chain track and its gate pads
-set p_bottom [expr {$n_top + 1.75}]         ;# bottom of every pmos diffusion
-set height [on_grid [expr {$p_bottom + $chain_p + 0.87}]]
-set vdd_rail [expr {$height - $rule_rail}]
 
 # TRIM COLUMNS
 # Bit b is one device of trim_ngb fingers, each trim_wb wide. Two devices of equal
@@ -483,13 +335,7 @@ close $report
 inner_label s_mid metal2 [expr {[dict get $s1 drain] + 0.3}] [expr {$y_a - 0.1}] [expr {[dict get $s1 drain] + 0.5}] [expr {$y_a + 0.1}]
 
 # RAILS, WELL AND TAPS
-rect metal1 0 0 $width $rule_rail
-rect metal1 0 $vdd_rail $width $height
-rect nwell 0 [expr {$p_bottom - $rule_well}] $width $height
-rect ptap 0.15 0.07 [expr {$width - 0.15}] 0.37
-rect ptapc 0.3 0.14 [expr {$width - 0.3}] 0.3
-rect ntap 0.3 [expr {$height - 0.54}] [expr {$width - 0.3}] [expr {$height - 0.24}]
-rect ntapc 0.45 [expr {$height - 0.47}] [expr {$width - 0.45}] [expr {$height - 0.31}]
+row_base $width $well
 
 # PINS
 set tx [expr {$rule_track / 2}]

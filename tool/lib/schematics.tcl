@@ -5,7 +5,8 @@ namespace eval ::vernier::schematics {}
 # SIZE TABLE
 # Each row: schematic, instance name, then the value of w, l and ng as Tcl
 # expressions over the params (w and l in um). Trim bit b is one device of
-# trim_ngB fingers, each trim_wB wide.
+# trim_ngB fingers, each trim_wB wide, and so is every load of the reference
+# chain and the start unit.
 proc ::vernier::schematics::table {params} {
     set rows {}
     foreach {name chain} {MS1 slow MS2 slow MF1 fast MF2 fast} {
@@ -31,6 +32,68 @@ proc ::vernier::schematics::table {params} {
     lappend rows [list sampler.sch MQN {$out_wn} {$out_l} 1]
     lappend rows [list sampler.sch MQBP {$out_wp} {$out_l} 1]
     lappend rows [list sampler.sch MQBN {$out_wn} {$out_l} 1]
+
+    # REFERENCE DELAY CHAIN
+    # Bit 9 is split over the last two cells as two devices of half its fingers.
+    # Its ng is worked out in floating point, so that an odd rdc_ng9 gives a
+    # fraction and fails in rewrite.
+    foreach {cell size} {1 fine 2 coarse 3 coarse 4 coarse 5 coarse} {
+        foreach inverter {A B} {
+            lappend rows [list rdc.sch M$inverter${cell}P "\$rdc_${size}_wp" 0.13 1]
+            lappend rows [list rdc.sch M$inverter${cell}N "\$rdc_${size}_wn" 0.13 1]
+        }
+    }
+    foreach {bit size} {0 fine 1 fine 2 fine 3 fine 4 fine 5 fine 6 coarse 7 coarse 8 coarse} {
+        lappend rows [list rdc.sch ML$bit "\$rdc_w$bit * \$rdc_ng$bit" "\$rdc_${size}_l" "\$rdc_ng$bit"]
+    }
+    foreach name {ML9A ML9B} {
+        lappend rows [list rdc.sch $name {$rdc_w9 * $rdc_ng9 / 2.0} {$rdc_coarse_l} {$rdc_ng9 / 2.0}]
+    }
+
+    # START UNIT
+    foreach name {MGAP1 MGAP2 MDCP MBSP MBFP MMSP1 MMSP2 MMFP1 MMFP2} {
+        lappend rows [list start_unit.sch $name {$gate_wp} 0.13 1]
+    }
+    foreach name {MGAN1 MGAN2 MDCN MBSN MBFN MMSN1 MMSN2 MMFN1 MMFN2} {
+        lappend rows [list start_unit.sch $name {$gate_wn} 0.13 1]
+    }
+    lappend rows [list start_unit.sch MIP {$in_wp} 0.13 1]
+    lappend rows [list start_unit.sch MIN {$in_wn} 0.13 1]
+    foreach {cell size} {1 fine 2 coarse 3 coarse 4 coarse 5 coarse} {
+        foreach inverter {A B} {
+            lappend rows [list start_unit.sch MR$inverter${cell}P "\$rdc_${size}_wp" 0.13 1]
+            lappend rows [list start_unit.sch MR$inverter${cell}N "\$rdc_${size}_wn" 0.13 1]
+        }
+        lappend rows [list start_unit.sch MRL$cell "\$rep_w$cell * \$rep_ng$cell" "\$rdc_${size}_l" "\$rep_ng$cell"]
+    }
+    foreach name {MXS MES MXF MEF} {
+        lappend rows [list start_unit.sch ${name}P {$d0_wp} 0.13 1]
+        lappend rows [list start_unit.sch ${name}N {$d0_wn} 0.13 1]
+    }
+    foreach name {MDT MDF} {
+        lappend rows [list start_unit.sch $name {$d0_w * $d0_ng} {$d0_l} {$d0_ng}]
+    }
+    lappend rows [list start_unit.sch MDS {$d0s_w * $d0s_ng} {$d0_l} {$d0s_ng}]
+    foreach gate {QBS QS QBF QF} {
+        foreach input {1 2 3} {
+            lappend rows [list start_unit.sch M${gate}P$input {$latch_wp} 0.13 1]
+            lappend rows [list start_unit.sch M${gate}N$input {$latch_wn} 0.13 1]
+        }
+    }
+    foreach {name size} {MDRS drive_s MDRF drive_f} {
+        lappend rows [list start_unit.sch ${name}P "\$${size}_wp" 0.13 1]
+        lappend rows [list start_unit.sch ${name}N "\$${size}_wn" 0.13 1]
+    }
+
+    # SAMPLING FLIP-FLOP
+    foreach name {MP1 MP2 MP3 MP4} {
+        lappend rows [list sample_ff.sch $name {$ff_wp} 0.13 1]
+    }
+    foreach name {MN1 MN2 MN3 MN4 MN5} {
+        lappend rows [list sample_ff.sch $name {$ff_wn} 0.13 1]
+    }
+    lappend rows [list sample_ff.sch MQP {$out_wp} {$out_l} 1]
+    lappend rows [list sample_ff.sch MQN {$out_wn} {$out_l} 1]
     return $rows
 }
 
@@ -50,17 +113,22 @@ proc ::vernier::schematics::evaluate {params expression} {
 
 # Rewrite the w, l and ng lines of every listed instance and return the new text.
 # An instance named in the table but missing from the text, or one that lacks one
-# of the three lines, is an error, and so is a device instance the table misses.
+# of the three lines, is an error, and so are a device instance the table misses
+# and an ng that is not a whole number of fingers.
 proc ::vernier::schematics::rewrite {text file rows params} {
     set lines [split $text \n]
     set instances {}
     foreach row $rows {
         lassign $row schematic instance w l ng
         if {$schematic ne $file} continue
+        set fingers [evaluate $params $ng]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "schematics: $file: $instance has $fingers fingers ($ng)"
+        }
         dict set instances $instance [dict create \
             w [evaluate $params $w]u \
             l [evaluate $params $l]u \
-            ng [evaluate $params $ng]]
+            ng $fingers]
     }
     set done {}
     set result {}
@@ -103,7 +171,12 @@ proc ::vernier::schematics::rewrite {text file rows params} {
 # every schematic as it was.
 proc ::vernier::schematics::write {params folder out} {
     set rows [table $params]
-    set files [lsort -unique [lmap row $rows {lindex $row 0}]]
+    set files {}
+    foreach row $rows {
+        if {[lindex $row 0] ni $files} {
+            lappend files [lindex $row 0]
+        }
+    }
     set texts {}
     foreach file $files {
         set path [file join $folder $file]

@@ -501,7 +501,7 @@ proc ::vernier::size::Round {value grid} {
 # Try every candidate and return the one of least calibrated energy (the largest
 # over the fitted corners) among those that meet every bound, or, where none does,
 # the one that missed fewest bounds. The picks are made among the locked corners.
-proc ::vernier::size::tdc {models wires locked} {
+proc ::vernier::size::tdc {models wires locked {frontWires {}}} {
     variable scales
     variable kinds
     set delays [dict create]
@@ -539,9 +539,17 @@ proc ::vernier::size::tdc {models wires locked} {
             }
         }
     }
-    return [dict create params [dict get $best params] corners [dict get $best corners] \
-        rows [dict get $best rows] kind [dict get $best kind] \
-        fastest $fastest slowest $slowest tried $tried]
+
+    # reference delay chain and start unit for the chosen stage
+    set lsbs [dict map {name figures} [dict get $best corners] {dict get $figures lsb}]
+    lassign [front $models $frontWires [dict get $best params] $lsbs] params fraction
+    set front [dict create]
+    dict for {name model} $models {
+        dict set front $name [front_figures $model $params $frontWires [dict get $lsbs $name]]
+    }
+    return [dict create params $params corners [dict get $best corners] \
+        rows [concat [dict get $best rows] [front_check $front]] kind [dict get $best kind] \
+        front $front fraction $fraction fastest $fastest slowest $slowest tried $tried]
 }
 
 # Whether one attempt beats another: fewer missed bounds, then less energy.
@@ -585,6 +593,22 @@ proc ::vernier::size::report {result} {
             $name [dict get $figures energy_out] [dict get $figures energy_cal] \
             [dict get $figures energy_in] [dict get $figures code] \
             [expr {[dict get $figures span] / 1000.0}] [dict get $figures loss]]
+    }
+    lappend lines "reference delay chain: delay at code 0, mean fine unit, largest gap between the delays of\
+        two codes, range (full code less code 0), stage 0's boundary at code 0 (T0) and the range it needs"
+    dict for {name figures} [dict get $result front] {
+        lappend lines [format "rdc %s: zero_ps=%.1f unit_ps=%.3f step_ps=%.3f range_ps=%.1f t0_ps=%.1f need_ps=%.1f" \
+            $name [dict get $figures zero] [dict get $figures unit] [dict get $figures step] \
+            [dict get $figures range] [dict get $figures t0] [dict get $figures need]]
+    }
+    lappend lines "rdc bit delays at [dict get $result slowest] (ps):\
+        [lmap delay [dict get $result front [dict get $result slowest] bits] {format %.2f $delay}]"
+    lappend lines "start unit: stop less start branch at code 0 on each edge without D0, its sigma, D0 on\
+        each edge, and the energy of one normal-mode conversion with the RDC"
+    dict for {name figures} [dict get $result front] {
+        lappend lines [format "start %s: offset_rise_ps=%.2f offset_fall_ps=%.2f sigma_ps=%.2f d0_rise_ps=%.1f d0_fall_ps=%.1f energy_pj=%.3f" \
+            $name [dict get $figures offset_rise] [dict get $figures offset_fall] [dict get $figures sigma] \
+            [dict get $figures d0_rise] [dict get $figures d0_fall] [dict get $figures energy]]
     }
     foreach row [dict get $result rows] {
         lassign $row bound value limit verdict
@@ -659,7 +683,7 @@ nand_l [{*}$value $params nand_l]
 out_wn [{*}$value $params out_wn]
 out_wp [{*}$value $params out_wp]
 out_l [{*}$value $params out_l]
-"
+[front_text $result]"
     return $text
 }
 

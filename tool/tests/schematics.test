@@ -5,8 +5,12 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root tool lib params.tcl]
 source [file join $root tool lib schematics.tcl]
 
+set schematics_files {vernier_stage.sch trim_bank.sch sampler.sch rdc.sch start_unit.sch sample_ff.sch}
+
 proc schematics_params {args} {
-    set params [::vernier::params::read [file join $::root tests cases stage.params]]
+    set params [dict merge \
+        [::vernier::params::read [file join $::root tests cases stage.params]] \
+        [::vernier::params::read [file join $::root tests cases schematics cells.params]]]
     foreach {name value} $args {
         dict set params $name $value
     }
@@ -17,7 +21,7 @@ proc schematics_scratch {} {
     set folder [file join $::root build tests schematics]
     file delete -force $folder
     file mkdir $folder
-    foreach file {vernier_stage.sch trim_bank.sch sampler.sch} {
+    foreach file $::schematics_files {
         file copy [file join $::root xschem $file] $folder
     }
     return $folder
@@ -28,6 +32,23 @@ proc schematics_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# l, w and ng of one instance, as written
+proc schematics_size {text name} {
+    if {![regexp "name=$name\\nl=(\[^\\n\]*)\\nw=(\[^\\n\]*)\\nng=(\[^\\n\]*)" $text -> l w ng]} {
+        error "no instance $name"
+    }
+    return [list $l $w $ng]
+}
+
+proc schematics_sizes {folder file names} {
+    set text [schematics_text [file join $folder $file]]
+    set sizes {}
+    foreach name $names {
+        lappend sizes $name [schematics_size $text $name]
+    }
+    return $sizes
 }
 
 # WRITING
@@ -73,9 +94,9 @@ test schematics-twice-changes-nothing {a second run leaves every file as the fir
     set folder [schematics_scratch]
     set params [schematics_params slow_l 0.25 trim_w4 2.2]
     ::vernier::schematics::write $params $folder $folder
-    set first [lmap file {vernier_stage.sch trim_bank.sch sampler.sch} {schematics_text [file join $folder $file]}]
+    set first [lmap file $::schematics_files {schematics_text [file join $folder $file]}]
     ::vernier::schematics::write $params $folder $folder
-    set second [lmap file {vernier_stage.sch trim_bank.sch sampler.sch} {schematics_text [file join $folder $file]}]
+    set second [lmap file $::schematics_files {schematics_text [file join $folder $file]}]
     expr {$first eq $second}
 } -result 1
 
@@ -92,6 +113,83 @@ test schematics-keeps-the-rest {only size lines change, and only where a size ch
     }
     list [expr {[llength $before] == [llength $after]}] [lsort -unique $changed]
 } -result {1 {l=0.15u w=1.7u}}
+
+# REFERENCE DELAY CHAIN
+test schematics-rdc-cells {cell 1 takes the fine widths and cells 2 to 5 the coarse, all at 0.13 um} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params] $folder $folder
+    schematics_sizes $folder rdc.sch {MA1P MB1N MA2P MB5N}
+} -result {MA1P {0.13u 2.4u 1} MB1N {0.13u 1.2u 1} MA2P {0.13u 1.6u 1} MB5N {0.13u 0.8u 1}}
+
+test schematics-rdc-loads {bits 0 to 5 take the fine length and 6 to 8 the coarse, each w times ng wide} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params] $folder $folder
+    schematics_sizes $folder rdc.sch {ML0 ML5 ML6 ML8}
+} -result {ML0 {0.21u 0.3u 1} ML5 {0.21u 9.6u 4} ML6 {0.33u 3.4u 2} ML8 {0.33u 11.5u 5}}
+
+test schematics-rdc-split-bit {bit 9 is two devices of half its fingers each, at the coarse length} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params rdc_w9 2.5 rdc_ng9 6] $folder $folder
+    schematics_sizes $folder rdc.sch {ML9A ML9B}
+} -result {ML9A {0.33u 7.5u 3} ML9B {0.33u 7.5u 3}}
+
+test schematics-rdc-split-bit-fewest {an rdc_ng9 of 2 gives one finger to each half} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params rdc_w9 2.5 rdc_ng9 2] $folder $folder
+    schematics_sizes $folder rdc.sch {ML9A ML9B}
+} -result {ML9A {0.33u 2.5u 1} ML9B {0.33u 2.5u 1}}
+
+# START UNIT
+test schematics-start-unit-sizes {each group of the start unit takes its own sizes} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params] $folder $folder
+    schematics_sizes $folder start_unit.sch {
+        MGAN1 MIP MDCP MRA1P MRB3N MRL1 MRL3 MXSN MEFP MDS MDT MDF MMFP2 MQBSN2 MQFP3 MDRSP MDRFN
+    }
+} -result [list MGAN1 {0.13u 0.55u 1} MIP {0.13u 2.2u 1} MDCP {0.13u 1.05u 1} MRA1P {0.13u 2.4u 1} \
+    MRB3N {0.13u 0.8u 1} MRL1 {0.21u 15.4u 7} MRL3 {0.33u 10.5u 5} MXSN {0.13u 0.45u 1} \
+    MEFP {0.13u 0.9u 1} MDS {0.34u 0.55u 1} MDT {0.34u 5.1u 3} MDF {0.34u 5.1u 3} MMFP2 {0.13u 1.05u 1} \
+    MQBSN2 {0.13u 0.6u 1} MQFP3 {0.13u 1.4u 1} MDRSP {0.13u 0.75u 1} MDRFN {0.13u 0.85u 1}]
+
+# SAMPLING FLIP-FLOP
+test schematics-flip-flop-sizes {the flip-flop's output inverter takes the sampler's output size} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params out_l 0.15] $folder $folder
+    schematics_sizes $folder sample_ff.sch {MP1 MP4 MN1 MN5 MQP MQN}
+} -result {MP1 {0.13u 1.25u 1} MP4 {0.13u 1.25u 1} MN1 {0.13u 0.65u 1} MN5 {0.13u 0.65u 1} MQP {0.15u 0.6u 1} MQN {0.15u 0.3u 1}}
+
+test schematics-every-new-device {every device of the three new cells is written from its row} -body {
+    set folder [schematics_scratch]
+    set params [schematics_params]
+    set result {}
+    foreach file {rdc.sch start_unit.sch sample_ff.sch} {
+        set path [file join $folder $file]
+        set text [schematics_text $path]
+        regsub -all -line {^(l|w)=.*$} $text {\1=0u} text
+        regsub -all -line {^ng=.*$} $text {ng=0} text
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    ::vernier::schematics::write $params $folder $folder
+    foreach file {rdc.sch start_unit.sch sample_ff.sch} {
+        set expected {}
+        foreach row [::vernier::schematics::table $params] {
+            lassign $row schematic name w l ng
+            if {$schematic eq $file} {
+                lappend expected [list $name \
+                    [::vernier::schematics::evaluate $params $l]u \
+                    [::vernier::schematics::evaluate $params $w]u \
+                    [::vernier::schematics::evaluate $params $ng]]
+            }
+        }
+        set written [lmap {all name l w ng} [regexp -all -inline \
+            {name=(\S+)\nl=([^\n]*)\nw=([^\n]*)\nng=([^\n]*)} \
+            [schematics_text [file join $folder $file]]] {list $name $l $w $ng}]
+        lappend result $file [llength $written] [expr {[lsort $written] eq [lsort $expected]}]
+    }
+    set result
+} -result {rdc.sch 31 1 start_unit.sch 84 1 sample_ff.sch 11 1}
 
 # BAD INPUT
 test schematics-missing-ng-line {a device without an ng line fails} -body {
@@ -118,9 +216,9 @@ test schematics-no-slow-load {params without slow-load fingers fail, since the s
 
 test schematics-no-slow-load-leaves-files {params without slow-load fingers write no schematic} -body {
     set folder [schematics_scratch]
-    set before [lmap file {vernier_stage.sch trim_bank.sch sampler.sch} {schematics_text [file join $folder $file]}]
+    set before [lmap file $::schematics_files {schematics_text [file join $folder $file]}]
     catch {::vernier::schematics::write [schematics_params slow_load_ng 0] $folder $folder}
-    expr {[lmap file {vernier_stage.sch trim_bank.sch sampler.sch} {schematics_text [file join $folder $file]}] eq $before}
+    expr {[lmap file $::schematics_files {schematics_text [file join $folder $file]}] eq $before}
 } -result 1
 
 test schematics-error-leaves-files {a failing run writes no schematic} -body {
@@ -129,6 +227,45 @@ test schematics-error-leaves-files {a failing run writes no schematic} -body {
     catch {::vernier::schematics::write [schematics_params trim_bits 5] $folder $folder}
     expr {[schematics_text [file join $folder vernier_stage.sch]] eq $before}
 } -result 1
+
+test schematics-rdc-odd-split-bit {an odd rdc_ng9 fails, since bit 9 is split in two} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params rdc_ng9 7] $folder $folder
+} -returnCodes error -result {schematics: rdc.sch: ML9A has 3.5 fingers ($rdc_ng9 / 2.0)}
+
+test schematics-rdc-split-bit-one-finger {an rdc_ng9 of 1 fails, as each half needs a finger} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params rdc_ng9 1] $folder $folder
+} -returnCodes error -result {schematics: rdc.sch: ML9A has 0.5 fingers ($rdc_ng9 / 2.0)}
+
+test schematics-rdc-odd-split-bit-leaves-files {an odd rdc_ng9 writes no schematic} -body {
+    set folder [schematics_scratch]
+    set before [lmap file $::schematics_files {schematics_text [file join $folder $file]}]
+    catch {::vernier::schematics::write [schematics_params rdc_ng9 7] $folder $folder}
+    expr {[lmap file $::schematics_files {schematics_text [file join $folder $file]}] eq $before}
+} -result 1
+
+test schematics-rdc-missing-instance {an rdc.sch without the second half of bit 9 fails} -body {
+    set params [schematics_params]
+    set rows [lmap row [::vernier::schematics::table $params] {
+        expr {[lindex $row 1] in {ML8 ML9A ML9B} ? $row : [continue]}
+    }]
+    set text [schematics_text [file join $::root tests cases schematics rdc_no_ml9b.sch]]
+    ::vernier::schematics::rewrite $text rdc.sch $rows $params
+} -returnCodes error -result {schematics: rdc.sch: no instance ML9B}
+
+test schematics-start-unit-missing-value {params without a replica load's fingers fail} -body {
+    set folder [schematics_scratch]
+    set params [schematics_params]
+    dict unset params rep_ng3
+    ::vernier::schematics::write $params $folder $folder
+} -returnCodes error -result {params: no value for rep_ng3}
+
+test schematics-flip-flop-missing-file {a missing sample_ff.sch fails} -body {
+    set folder [schematics_scratch]
+    file delete [file join $folder sample_ff.sch]
+    ::vernier::schematics::write [schematics_params] $folder $folder
+} -returnCodes error -match glob -result {schematics: cannot read */sample_ff.sch}
 
 test schematics-missing-file {a missing schematic fails} -body {
     set folder [schematics_scratch]

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-foreach library {params spice corners characterise model size schematics} {
+foreach library {params spice corners characterise model size size_rdc schematics} {
     source [file join $root tool lib $library.tcl]
 }
 set cases [file join $root tests cases size]
@@ -29,7 +29,8 @@ proc size_model {corner} {
     return [::vernier::model::read [file join $::root model extracted $corner.tcl]]
 }
 proc size_params {args} {
-    return [dict merge [::vernier::params::read [file join $::root tests cases stage.params]] $args]
+    return [dict merge [::vernier::params::read [file join $::root tests cases stage.params]] \
+        [::vernier::params::read [file join $::root tests cases front front.params]] $args]
 }
 set wires [dict create s_mid 8.0 f_mid 14.0 s_out 3.0 f_out 3.0]
 
@@ -450,13 +451,20 @@ proc size_result {} {
     set attempt [dict create kind length scale {1 1} bits 6 energy 2.8 span 1920.0 misses {}]
     set missing [dict create kind load scale {1.5 2} bits 5 energy 2.1 span 1800.0 \
         misses {{span of 16 slow stages at slow <= 3500.0 ps}}]
+    set figures [dict create zero 300.0 bits {0.8 1.6} range 250.0 unit 0.8 step 0.85 t0 40.0 need 225.0 \
+        offset_rise -8.0 offset_fall -1.0 sigma 5.0 d0_rise 60.0 d0_fall 40.0 energy 0.1]
     return [dict create params {} corners $corners rows $rows fastest typical slowest slow \
-        tried [list $attempt $missing]]
+        front [dict create typical $figures slow $figures] fraction 0.85 tried [list $attempt $missing]]
 }
 
 test size-report-strip {the report gives the strip's energy, code, span and loss at each corner} -body {
     lsearch -all -inline [split [::vernier::size::report [size_result]] \n] strip*
 } -result {{strip typical: energy_out_pj=2.600 energy_cal_pj=2.800 energy_in_pj=3.300 cal_code=12 span_ns=1.920 loss_ps=6.0} {strip slow: energy_out_pj=2.600 energy_cal_pj=2.800 energy_in_pj=3.300 cal_code=12 span_ns=1.920 loss_ps=6.0}}
+
+test size-report-front {the report gives the RDC's and the start unit's figures at each corner} -body {
+    set lines [split [::vernier::size::report [size_result]] \n]
+    concat [lsearch -all -inline $lines {rdc slow*}] [lsearch -all -inline $lines {start slow*}]
+} -result {{rdc slow: zero_ps=300.0 unit_ps=0.800 step_ps=0.850 range_ps=250.0 t0_ps=40.0 need_ps=225.0} {start slow: offset_rise_ps=-8.00 offset_fall_ps=-1.00 sigma_ps=5.00 d0_rise_ps=60.0 d0_fall_ps=40.0 energy_pj=0.100}}
 
 test size-report-tried {the report lists every candidate tried with its first miss} -body {
     lsearch -all -inline [split [::vernier::size::report [size_result]] \n] tried*

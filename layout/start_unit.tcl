@@ -1,0 +1,659 @@
+source [file join $env(VERNIER_ROOT) layout lib.tcl]
+
+if {[file exists start_unit.mag]} {
+    error "layout: [pwd] holds an earlier start_unit.mag; start from an empty folder"
+}
+load start_unit -silent
+snap internal
+
+dict for {name value} [row_plan] {
+    set $name $value
+}
+set logic_l 0.13
+set gap $rule_diffusion
+set bridge 0.44                 ;# output strip to a pad bridged under it
+set tallest [expr {max([param d0_w], [param d0s_w])}]
+for {set k 1} {$k <= 5} {incr k} {
+    set tallest [expr {max($tallest, [param rep_w$k])}]
+}
+cell_rows $tallest
+
+# The logic gates and flip-flops are drawn in single fingers.
+foreach {wn wp} {gate_wn gate_wp latch_wn latch_wp ff_wn ff_wp} {
+    if {[param $wn] > $n_room + 1e-9 || [param $wp] > $p_room + 1e-9} {
+        error "layout: $wn / $wp are [param $wn] / [param $wp] um, but the start unit draws its\
+            logic in single fingers of at most [format "%.2f / %.2f" $n_room $p_room] um"
+    }
+}
+
+# NETS
+# Every connection between parts runs on a metal2 level (or metal3 for the long
+# control lines), chosen by the router below. A pin is a gate pad, a drain strip, a
+# riser from a load's foot bar or a load's gate bar, kept in cell coordinates.
+set nets [dict create]
+set layers [dict create]
+set ports [dict create]
+
+proc connect {net pin} {
+    if {!$::drawing} {
+        return
+    }
+    foreach key {gate pad x} {
+        if {[dict exists $pin $key]} {
+            dict set pin $key [mx [dict get $pin $key]]
+        }
+    }
+    if {[dict exists $pin bar]} {
+        dict set pin bar [lmap gate [dict get $pin bar] {mx $gate}]
+    }
+    dict lappend ::nets $net $pin
+}
+
+proc gate_pin {gate pad lo hi args} {
+    return [dict create kind gate gate $gate length $::logic_l pad $pad lo $lo hi $hi {*}$args]
+}
+
+proc strip_pin {x lo hi} {
+    return [dict create kind strip x $x lo $lo hi $hi]
+}
+
+# Draws a part with its left edge at target: a dry run finds where its left edge
+# falls for x = 0.
+proc place {target command args} {
+    set drawing $::drawing
+    set ::drawing 0
+    set trial [$command 0 {*}$args]
+    set ::drawing $drawing
+    return [$command [expr {$target - [dict get $trial left]}] {*}$args]
+}
+
+# LOGIC GATES
+# nmos on n_floor and pmos from p_top with one drain strip across the channel. A
+# gate next to that strip has its pad bridged in poly under it to the far side.
+proc nand2 {x0} {
+    set l $::logic_l
+    set wp [param gate_wp]
+    set n [fet n $x0 $::n_floor [param gate_wn] 2 $l]
+    set p [fet p $x0 [expr {$::p_top - $wp}] $wp 2 $l]
+    lassign [dict get $n contacts] c0 c1 c2
+    lassign [dict get $n gates] g1 g2
+    set n_top [dict get $n y1]
+    set p_bottom [dict get $p y0]
+    foreach gate [list $g1 $g2] {
+        gate_poly $gate $l $n_top $p_bottom
+    }
+    # nmos: vss | a | mid | b | out, pmos: out | a | vdd | b | out
+    strip_to $c0 $::rule_rail [dict get $n cy1]
+    strip_to $c1 [dict get $p cy0] $::vdd_rail
+    set bar [expr {$p_bottom - 0.24}]
+    bar_across [list $c0 $c2] $bar
+    strip_to $c0 $bar [dict get $p cy1]
+    strip_to $c2 [dict get $n cy0] [dict get $p cy1]
+    set lo [expr {$n_top + 0.36}]
+    set hi [expr {$p_bottom - 0.75}]
+    return [dict create left $x0 right [expr {$c2 + $::bridge + 0.15}] \
+        a [gate_pin $g1 $g1 $lo $hi] b [gate_pin $g2 [expr {$c2 + $::bridge}] $lo $hi] \
+        out [strip_pin $c2 [expr {[dict get $n cy0] + 0.15}] [expr {[dict get $p cy1] - 0.15}]]]
+}
+
+# a at the vdd end of the pmos stack, b at the output
+proc nor2 {x0 wn wp} {
+    set l $::logic_l
+    set n [fet n $x0 $::n_floor $wn 2 $l]
+    set p [fet p $x0 [expr {$::p_top - $wp}] $wp 2 $l]
+    lassign [dict get $n contacts] c0 c1 c2
+    lassign [dict get $n gates] g1 g2
+    set n_top [dict get $n y1]
+    set p_bottom [dict get $p y0]
+    foreach gate [list $g1 $g2] {
+        gate_poly $gate $l $n_top $p_bottom
+    }
+    # nmos: out | a | vss | b | out, pmos: vdd | a | mid | b | out
+    strip_to $c1 $::rule_rail [dict get $n cy1]
+    strip_to $c0 [dict get $p cy0] $::vdd_rail
+    set bar [expr {$n_top + 0.24}]
+    bar_across [list $c0 $c2] $bar
+    strip_to $c0 [dict get $n cy0] $bar
+    strip_to $c2 [dict get $n cy0] [dict get $p cy1]
+    set lo [expr {$n_top + 0.75}]
+    set hi [expr {$p_bottom - 0.36}]
+    return [dict create left $x0 right [expr {$c2 + $::bridge + 0.15}] \
+        a [gate_pin $g1 $g1 $lo $hi] b [gate_pin $g2 [expr {$c2 + $::bridge}] $lo $hi] \
+        out [strip_pin $c2 [expr {$bar + 0.15}] [expr {[dict get $p cy1] - 0.15}]]]
+}
+
+# a at the vdd end of the pmos stack, c at the output
+proc nor3 {x0 wn wp} {
+    set l $::logic_l
+    set n [fet n $x0 $::n_floor $wn 3 $l]
+    set p [fet p $x0 [expr {$::p_top - $wp}] $wp 3 $l]
+    lassign [dict get $n contacts] c0 c1 c2 c3
+    lassign [dict get $n gates] g1 g2 g3
+    set n_top [dict get $n y1]
+    set p_bottom [dict get $p y0]
+    foreach gate [list $g1 $g2 $g3] {
+        gate_poly $gate $l $n_top $p_bottom
+    }
+    # nmos: vss | a | out | b | vss | c | out, pmos: vdd | a | m1 | b | m2 | c | out
+    strip_to $c0 $::rule_rail [dict get $n cy1]
+    strip_to $c2 $::rule_rail [dict get $n cy1]
+    strip_to $c0 [dict get $p cy0] $::vdd_rail
+    set bar [expr {$n_top + 0.24}]
+    bar_across [list $c1 $c3] $bar
+    strip_to $c1 [dict get $n cy0] $bar
+    strip_to $c3 [dict get $n cy0] [dict get $p cy1]
+    set lo [expr {$n_top + 0.75}]
+    set hi [expr {$p_bottom - 0.36}]
+    return [dict create left $x0 right [expr {$c3 + $::bridge + 0.15}] \
+        a [gate_pin $g1 $g1 $lo $hi] b [gate_pin $g2 $g2 $lo $hi] \
+        c [gate_pin $g3 [expr {$c3 + $::bridge}] $lo $hi] \
+        out [strip_pin $c3 [expr {$bar + 0.15}] [expr {[dict get $p cy1] - 0.15}]]]
+}
+
+proc inverter {x0 name wn wp} {
+    set inverter [row_inverter $name $x0 $wn $wp $::logic_l]
+    return [dict create left [dict get $inverter left] right [dict get $inverter x1] \
+        in [dict get $inverter input] out [dict get $inverter output]]
+}
+
+# Load of fingers of width w on a node, its gate bar reached from a pad at its left.
+# With tie vdd or vss its drains and sources go to that rail; with tie riser they stay
+# on a riser at its last contact, for a net of the router.
+proc node_load {x0 name w fingers length tie} {
+    set mode [dict get {vdd vdd vss vss riser bar} $tie]
+    set group [load_group $x0 [list [list $name $w $fingers]] $length $mode]
+    set first [lindex [dict get $group gates] 0]
+    set pad [expr {$first - $length / 2 - 0.215}]
+    set part [dict create left [expr {$pad - 0.15}] right [dict get $group x1] \
+        gate [dict create kind loadbar group $group pad $pad lo [dict get $group lo] hi [expr {$::vdd_rail - 0.45}]]]
+    if {$tie eq "riser"} {
+        lassign [dict get $group drops $name] - foot contacts
+        dict set part riser [dict create kind riser x [lindex $contacts end] base $foot \
+            lo [expr {$::n_floor + 0.3}] hi [expr {$::vdd_rail - 0.45}]]
+    }
+    return $part
+}
+
+# SAMPLE FLIP-FLOP
+# True single-phase flip-flop in three parts and the output inverter:
+#   first stage: pmos vdd | d | n1 | clk | x over nmos vss | d | x
+#   second and third: nmos y | x | n2 | clk | vss | y | n3 | clk | z
+#                     pmos      y | clk | vdd | y | z
+proc flop_first {x0} {
+    set l $::logic_l
+    set wp [param ff_wp]
+    set p [fet p $x0 [expr {$::p_top - $wp}] $wp 2 $l]
+    set n [fet n $x0 $::n_floor [param ff_wn] 1 $l]
+    lassign [dict get $p contacts] c0 c1 c2
+    lassign [dict get $p gates] g1 g2
+    set n_top [dict get $n y1]
+    set p_bottom [dict get $p y0]
+    gate_poly $g1 $l $n_top $p_bottom
+    strip_to $c0 [dict get $p cy0] $::vdd_rail
+    strip_to $c0 $::rule_rail [dict get $n cy1]
+    set bar [expr {$n_top + 0.24}]
+    bar_across [list $c1 $c2] $bar
+    strip_to $c1 [dict get $n cy0] $bar
+    strip_to $c2 [expr {$bar - 0.13}] [dict get $p cy1]
+    set lo [expr {$n_top + 0.75}]
+    set hi [expr {$p_bottom - 0.36}]
+    return [dict create left $x0 right [expr {$c2 + $::bridge + 0.15}] \
+        d [gate_pin $g1 $g1 $lo $hi] \
+        clk [gate_pin $g2 [expr {$c2 + $::bridge}] $lo $hi column [list $p_bottom $p_bottom]] \
+        x [strip_pin $c2 [expr {$bar + 0.15}] [expr {[dict get $p cy1] - 0.15}]]]
+}
+
+proc flop_second {x0} {
+    set l $::logic_l
+    set wp [param ff_wp]
+    set pitch [expr {$::rule_cut + 2 * $::rule_cut_gate + $l}]
+    set n [fet n $x0 $::n_floor [param ff_wn] 4 $l]
+    set p [fet p [expr {$x0 + $pitch}] [expr {$::p_top - $wp}] $wp 2 $l]
+    lassign [dict get $n contacts] c0 c1 c2 c3 c4
+    lassign [dict get $n gates] g1 g2 g3 g4
+    set n_top [dict get $n y1]
+    set p_bottom [dict get $p y0]
+    foreach gate [list $g2 $g3] {
+        gate_poly $gate $l $n_top $p_bottom
+    }
+    strip_to $c2 $::rule_rail [dict get $n cy1]
+    strip_to $c2 [dict get $p cy0] $::vdd_rail
+    set bar [expr {$p_bottom - 0.24}]
+    foreach {strip contact} [list $c0 $c1 $c4 $c3] {
+        bar_across [lsort -real [list $strip $contact]] $bar
+        strip_to $strip [dict get $n cy0] $bar
+        strip_to $contact $bar [dict get $p cy1]
+    }
+    set lo [expr {$n_top + 0.36}]
+    set hi [expr {$p_bottom - 0.75}]
+    set strip_lo [expr {[dict get $n cy0] + 0.15}]
+    set strip_hi [expr {$bar - 0.3}]
+    return [dict create left [expr {$c0 - $::bridge - 0.15}] right [expr {$c4 + $::bridge + 0.15}] \
+        x [gate_pin $g1 [expr {$c0 - $::bridge}] $lo $hi column [list $n_top $n_top]] \
+        clk2 [gate_pin $g2 $g2 $lo $hi] \
+        clk4 [gate_pin $g4 [expr {$c4 + $::bridge}] $lo $hi column [list $n_top $n_top]] \
+        y [strip_pin $c0 $strip_lo $strip_hi] y_gate [gate_pin $g3 $g3 $lo $hi] \
+        z [strip_pin $c4 $strip_lo $strip_hi]]
+}
+
+# Internal nets take the prefix; returns the d, clk and q pins.
+proc sample_ff {x0 prefix} {
+    set first [flop_first $x0]
+    set second [place [expr {[dict get $first right] + $::gap}] flop_second]
+    set output [place [expr {[dict get $second right] + $::gap}] inverter q [param out_wn] [param out_wp]]
+    connect ${prefix}_x [dict get $first x]
+    connect ${prefix}_x [dict get $second x]
+    connect ${prefix}_y [dict get $second y]
+    connect ${prefix}_y [dict get $second y_gate]
+    connect ${prefix}_z [dict get $second z]
+    connect ${prefix}_z [dict get $output in]
+    return [dict create left $x0 right [dict get $output right] d [dict get $first d] \
+        clk [list [dict get $first clk] [dict get $second clk2] [dict get $second clk4]] \
+        q [dict get $output out]]
+}
+
+# SHARED INPUT
+set margin $rule_well
+set nand [nand2 $margin]
+connect cal [dict get $nand a]
+connect cal_edge [dict get $nand b]
+connect g_b [dict get $nand out]
+set input [place [expr {[dict get $nand right] + $gap}] inverter in [param in_wn] [param in_wp]]
+connect g_b [dict get $input in]
+connect rdc_in [dict get $input out]
+
+# REPLICA
+# The reference chain's path at code 0: its cells, every load tied to vdd.
+set cells {}
+for {set k 1} {$k <= 5} {incr k} {
+    set size [expr {$k == 1 ? "fine" : "coarse"}]
+    lappend cells [dict create wn [param rdc_${size}_wn] wp [param rdc_${size}_wp] length $logic_l \
+        loads [list [list MRL$k [param rep_w$k] [param rep_ng$k]]] \
+        load_length [param rdc_${size}_l] load_mode vdd]
+}
+set chain [place [expr {[dict get $input right] + $gap}] delay_chain $cells $y_line]
+connect rdc_in [dict get $chain input]
+connect rep_out [dict get $chain output]
+
+set calibrate [place [expr {[dict get $chain x1] + $gap}] inverter d0 [param gate_wn] [param gate_wp]]
+connect rdc_cal [dict get $calibrate in]
+connect d0b [dict get $calibrate out]
+
+# BRANCHES
+# Each start part stands at x and its stop twin at x + pitch, with one pitch for all
+# of them, so that every start wire between two parts is as long as its stop twin:
+#   D0 front | D0 back | input inverter | mask NOR2 | latch NOR3 (qb) | latch NOR3 (q) |
+#   driver
+# The D0 loads (MDT and the bias load MDS on x_s, MDF on x_f) only tap the x lines, so
+# they stand together after the D0 fronts and leave the pitch to the logic.
+set d0 [list [param d0_w] [param d0_ng] [param d0_l]]
+set latch [list [param latch_wn] [param latch_wp]]
+set gate [list [param gate_wn] [param gate_wp]]
+set parts [list \
+    [list inverter x [param d0_wn] [param d0_wp]] [list inverter x [param d0_wn] [param d0_wp]] \
+    [list inverter e [param d0_wn] [param d0_wp]] [list inverter e [param d0_wn] [param d0_wp]] \
+    [list inverter b {*}$gate] [list inverter b {*}$gate] \
+    [list nor2 {*}$gate] [list nor2 {*}$gate] \
+    [list nor3 {*}$latch] [list nor3 {*}$latch] \
+    [list nor3 {*}$latch] [list nor3 {*}$latch] \
+    [list inverter drive [param drive_s_wn] [param drive_s_wp]] \
+    [list inverter drive [param drive_f_wn] [param drive_f_wp]]]
+set extras [dict create 0 [list [list node_load MDT {*}$d0 vdd] [list node_load MDF {*}$d0 riser] \
+    [list node_load MDS [param d0s_w] [param d0s_ng] [param d0_l] vss]]]
+
+set drawing 0
+set widths {}
+foreach part $parts {
+    set trial [[lindex $part 0] 0 {*}[lrange $part 1 end]]
+    lappend widths [expr {[dict get $trial right] - [dict get $trial left]}]
+}
+set drawing 1
+set pitch [on_grid [expr {[tcl::mathfunc::max {*}$widths] + $gap}]]
+
+set x [expr {[dict get $calibrate right] + $gap}]
+set drawn {}
+set pair 0
+foreach {start stop} $parts {start_width stop_width} $widths {
+    lappend drawn [place $x {*}$start]
+    set stop_part [place [expr {$x + $pitch}] {*}$stop]
+    lappend drawn $stop_part
+    set x [expr {[dict get $stop_part right] + $gap}]
+    if {[dict exists $extras $pair]} {
+        foreach command [dict get $extras $pair] {
+            set extra [place $x {*}$command]
+            lappend drawn $extra
+            set x [expr {[dict get $extra right] + $gap}]
+        }
+    }
+    incr pair
+}
+lassign $drawn front_s front_f twin_s twin_f bias back_s back_f in_s in_f mask_s mask_f \
+    hold_s hold_f clear_s clear_f drive_s drive_f
+
+connect x_s [dict get $bias gate]
+connect d0b [dict get $twin_f riser]
+foreach branch {s f} source {rep_out rdc_out} edge {start stop} edge_b {start_b stop_b} \
+    masked {sm pm} output {s_out f_out} {
+    connect $source [dict get [set front_$branch] in]
+    connect x_$branch [dict get [set front_$branch] out]
+    connect x_$branch [dict get [set twin_$branch] gate]
+    connect x_$branch [dict get [set back_$branch] in]
+    connect e_$branch [dict get [set back_$branch] out]
+    connect $edge [dict get [set in_$branch] in]
+    connect $edge_b [dict get [set in_$branch] out]
+    connect cal [dict get [set mask_$branch] a]
+    connect $edge_b [dict get [set mask_$branch] b]
+    connect $masked [dict get [set mask_$branch] out]
+    connect q_$branch [dict get [set hold_$branch] a]
+    connect e_$branch [dict get [set hold_$branch] b]
+    connect $masked [dict get [set hold_$branch] c]
+    connect qb_$branch [dict get [set hold_$branch] out]
+    connect cal [dict get [set clear_$branch] a]
+    connect clear [dict get [set clear_$branch] b]
+    connect qb_$branch [dict get [set clear_$branch] c]
+    connect q_$branch [dict get [set clear_$branch] out]
+    connect qb_$branch [dict get [set drive_$branch] in]
+    connect $output [dict get [set drive_$branch] out]
+}
+
+# FLIP-FLOPS
+# The start flip-flop is mirrored, so that its d pad faces the stop one's and both d
+# wires are as long, the stop one's d pad being one pitch right of the start one's.
+set drawing 0
+set trial [sample_ff 0 trial]
+set drawing 1
+set flop_width [expr {[dict get $trial right] - [dict get $trial left]}]
+set d_offset [expr {[dict get $trial d pad] - [dict get $trial left]}]
+set flop_gap [expr {max($gap, $pitch - 2 * $d_offset)}]
+mirror_on [expr {2 * $x + $flop_width}]
+set flop_s [sample_ff $x ffs]
+connect s_out [dict get $flop_s d]
+foreach clk [dict get $flop_s clk] {
+    connect sample_clk $clk
+}
+connect cal_start_q [dict get $flop_s q]
+mirror_off
+set flop_f [sample_ff [expr {$x + $flop_width + $flop_gap}] fff]
+connect f_out [dict get $flop_f d]
+foreach clk [dict get $flop_f clk] {
+    connect sample_clk $clk
+}
+connect cal_stop_q [dict get $flop_f q]
+set width [on_grid [expr {[dict get $flop_f right] + $margin}]]
+
+# PORTS
+# The control lines run on metal3 along the cell and are labelled there, so that the
+# converter can drop onto them anywhere.
+foreach net {cal clear sample_clk} {
+    dict set layers $net metal3
+}
+dict set ports rdc_in [list left $rdc_in_y output]
+dict set ports rdc_out [list left $rdc_out_y input]
+dict set ports s_out [list right $y_a output]
+dict set ports f_out [list right $y_b output]
+foreach net {start stop cal_edge rdc_cal} {
+    dict set ports $net [list bottom "" input]
+}
+foreach net {cal clear sample_clk} {
+    dict set ports $net [list line "" input]
+}
+foreach net {cal_start_q cal_stop_q} {
+    dict set ports $net [list top "" output]
+}
+
+# ROUTER
+# Levels are 0.51 um apart and take in the stage's two chain tracks. A net takes one
+# level for all its pins, and nets on a level keep 0.21 um apart; so do the stubs that
+# take a port to the top or bottom edge across the levels in between. Nets with fixed
+# levels go first, then the control lines on metal3, then nets with a port on the top
+# or bottom edge, nearest that edge, then the longest nets. A net that finds no metal2
+# level goes to metal3, with metal2 landings at its pins.
+set landing 0.26                ;# half width of a metal2 landing under metal3 (M2.d)
+set levels {}
+for {set k -4} {$k <= 8} {incr k} {
+    lappend levels [on_grid [expr {$y_b + 0.51 * $k}]]
+}
+set used [dict create]
+
+proc pin_x {pin} {
+    if {[dict get $pin kind] in {gate loadbar}} {
+        return [dict get $pin pad]
+    }
+    return [dict get $pin x]
+}
+
+proc level_free {layer level x0 x1 net} {
+    if {![dict exists $::used $layer,$level]} {
+        return 1
+    }
+    foreach item [dict get $::used $layer,$level] {
+        lassign $item a b other
+        if {$other ne $net && $x0 < $b + 0.21 - 1e-9 && $x1 > $a - 0.21 + 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Shapes a net takes on level index i, or "" where a pin cannot reach it
+proc net_shapes {net i} {
+    set y [lindex $::levels $i]
+    set pins [dict get $::nets $net]
+    set layer metal2
+    if {[dict exists $::layers $net]} {
+        set layer [dict get $::layers $net]
+    }
+    set xs {}
+    foreach pin $pins {
+        if {$y < [dict get $pin lo] - 1e-9 || $y > [dict get $pin hi] + 1e-9} {
+            return ""
+        }
+        lappend xs [pin_x $pin]
+    }
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
+    if {[dict exists $::ports $net]} {
+        lassign [dict get $::ports $net] edge
+        switch $edge {
+            left {set x0 0.0}
+            right {set x1 $::width}
+        }
+    }
+    set shapes [list [list $layer $i $x0 $x1]]
+    if {$layer ne "metal2"} {
+        foreach x $xs {
+            lappend shapes [list metal2 $i [expr {$x - $::landing}] [expr {$x + $::landing}]]
+        }
+    }
+    return $shapes
+}
+
+proc shapes_free {shapes net} {
+    foreach shape $shapes {
+        lassign $shape layer i x0 x1
+        if {![level_free $layer $i $x0 $x1 $net]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Stub shapes from level i at x to the net's edge
+proc stub_shapes {net i x} {
+    lassign [dict get $::ports $net] edge
+    set shapes {}
+    for {set j 0} {$j < [llength $::levels]} {incr j} {
+        if {($edge eq "top" && $j > $i) || ($edge eq "bottom" && $j < $i)} {
+            lappend shapes [list metal2 $j [expr {$x - 0.1}] [expr {$x + 0.1}]]
+        }
+    }
+    return $shapes
+}
+
+# Assigns the first free level of order to a net, moving it to metal3 when metal2 has
+# none; returns 0 when neither has one.
+proc assign {net order} {
+    foreach i $order {
+        set shapes [net_shapes $net $i]
+        if {$shapes eq "" || ![shapes_free $shapes $net]} {
+            continue
+        }
+        if {[dict exists $::ports $net] && [lindex [dict get $::ports $net] 0] in {top bottom}} {
+            set stub ""
+            foreach pin [dict get $::nets $net] {
+                set x [pin_x $pin]
+                if {[shapes_free [stub_shapes $net $i $x] $net]} {
+                    set stub $x
+                    break
+                }
+            }
+            if {$stub eq ""} {
+                continue
+            }
+            lappend shapes {*}[stub_shapes $net $i $stub]
+            dict set ::stubs $net $stub
+        }
+        foreach shape $shapes {
+            lassign $shape layer level x0 x1
+            dict lappend ::used $layer,$level [list $x0 $x1 $net]
+        }
+        dict set ::assigned $net $i
+        return 1
+    }
+    if {![dict exists $::layers $net]} {
+        dict set ::layers $net metal3
+        if {[assign $net $order]} {
+            return 1
+        }
+        dict unset ::layers $net
+    }
+    return 0
+}
+
+# Number of levels a net's pins allow
+proc freedom {net} {
+    set count 0
+    for {set i 0} {$i < [llength $::levels]} {incr i} {
+        if {[net_shapes $net $i] ne ""} {
+            incr count
+        }
+    }
+    return $count
+}
+
+set upward {}
+for {set i [expr {[llength $levels] - 1}]} {$i >= 0} {incr i -1} {
+    lappend upward $i
+}
+set downward [lreverse $upward]
+set fixed_layers $layers
+set remaining {}
+dict for {net pins} $nets {
+    if {![dict exists $ports $net] && $net ni {cal clear sample_clk}} {
+        set xs [lmap pin $pins {pin_x $pin}]
+        set left [tcl::mathfunc::min {*}$xs]
+        lappend remaining [list $net [expr {[tcl::mathfunc::max {*}$xs] - $left}] $left [freedom $net]]
+    }
+}
+# Orders tried in turn: longest first, left end first, fewest levels first
+set orders [list [lsort -real -decreasing -index 1 $remaining] [lsort -real -index 2 $remaining] \
+    [lsort -integer -index 3 [lsort -real -decreasing -index 1 $remaining]]]
+foreach order $orders {
+    set used [dict create]
+    set assigned [dict create]
+    set stubs [dict create]
+    set layers $fixed_layers
+    set failed ""
+    foreach net {rdc_in rdc_out s_out f_out} {
+        set y [lindex [dict get $ports $net] 1]
+        set index [lsearch -real $levels $y]
+        if {$index < 0} {
+            error "layout: $net at $y is on no level"
+        }
+        if {![assign $net [list $index]]} {
+            set failed $net
+        }
+    }
+    foreach net {cal clear sample_clk} {
+        if {$failed eq "" && ![assign $net $upward]} {
+            set failed $net
+        }
+    }
+    dict for {net port} $ports {
+        if {$failed eq "" && ![dict exists $assigned $net]
+            && ![assign $net [expr {[lindex $port 0] eq "top" ? $upward : $downward}]]} {
+            set failed $net
+        }
+    }
+    foreach item $order {
+        if {$failed eq "" && ![assign [lindex $item 0] $downward]} {
+            set failed [lindex $item 0]
+        }
+    }
+    if {$failed eq ""} {
+        break
+    }
+}
+if {$failed ne ""} {
+    error "layout: no metal2 or metal3 level is free for net $failed in any order; the parts leave too few levels between their devices"
+}
+
+# WIRING
+# The log lists each net's level and length, so that the twins of the two branches can
+# be compared.
+set tx [expr {$rule_track / 2}]
+dict for {net i} $assigned {
+    lassign [lindex [net_shapes $net $i] 0] layer - x0 x1
+    puts [format "start_unit net %-12s %s %5.2f %7.2f um" $net $layer [lindex $levels $i] [expr {$x1 - $x0}]]
+    set y [lindex $levels $i]
+    set layer metal2
+    if {[dict exists $layers $net]} {
+        set layer [dict get $layers $net]
+    }
+    foreach pin [dict get $nets $net] {
+        switch [dict get $pin kind] {
+            gate {draw_gate_pin $pin $y 1}
+            strip {via1 [dict get $pin x] $y}
+            riser {
+                strip_to [dict get $pin x] [dict get $pin base] [expr {$y + 0.145}]
+                via1 [dict get $pin x] $y
+            }
+            loadbar {draw_load_bar [dict get $pin group] $y}
+        }
+        if {$layer eq "metal3"} {
+            set x [pin_x $pin]
+            via2 $x $y
+            rect metal2 [expr {$x - $landing}] [expr {$y - $tx}] [expr {$x + $landing}] [expr {$y + $tx}]
+        }
+    }
+    lassign [lindex [net_shapes $net $i] 0] - - x0 x1
+    rect $layer $x0 [expr {$y - $tx}] $x1 [expr {$y + $tx}]
+    if {![dict exists $ports $net]} {
+        continue
+    }
+    lassign [dict get $ports $net] edge - direction
+    switch $edge {
+        left {pin $net metal2 0 [expr {$y - $tx}] 0.28 [expr {$y + $tx}] signal $direction}
+        line {pin $net $layer $x0 [expr {$y - $tx}] [expr {$x0 + 0.28}] [expr {$y + $tx}] signal $direction}
+        right {pin $net metal2 [expr {$width - 0.28}] [expr {$y - $tx}] $width [expr {$y + $tx}] signal $direction}
+        top {
+            set x [dict get $stubs $net]
+            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $height
+            pin $net metal2 [expr {$x - 0.1}] [expr {$height - 0.28}] [expr {$x + 0.1}] $height signal $direction
+        }
+        bottom {
+            set x [dict get $stubs $net]
+            rect metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $y
+            pin $net metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.28 signal $direction
+        }
+    }
+}
+
+row_base $width $well $inner_well
+rail_pins $width
+
+check_drc start_unit $width
+cd $out
+save start_unit
+gds write start_unit
+quit -noprompt

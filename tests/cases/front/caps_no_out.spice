@@ -1,0 +1,5 @@
+* out carries no capacitor
+.subckt probe in c1 out vdd vss
+C0 c1 vss 2.0e-15
+C3 in vss 0.5e-15
+.ends

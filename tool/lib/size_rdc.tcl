@@ -1,0 +1,674 @@
+# Sizes the reference delay chain and the start unit in front of the strip, from the
+# fitted corner models and the sized stage. The equations are set out in doc/tdc.rst.
+
+namespace eval ::vernier::size {
+    # REFERENCE DELAY CHAIN BOUNDS (ps unless named)
+    variable rdc_bits 10
+    variable rdc_step_max 1.0        ;# largest gap between the delays of two codes
+    variable rdc_unit_target 0.75    ;# fine unit at the corner of the largest unit
+    variable rdc_window 165.0        ;# 15 calibrated LSBs of 11 ps
+    variable rdc_range_margin 0.1    ;# full code over T0 + 15 LSBs
+    variable rdc_model_margin 0.05   ;# on the range when the coarse weights are picked
+    variable front_energy_max 0.7    ;# pJ, RDC and start unit, one normal-mode conversion
+    variable d0_margin 0.1           ;# D0 over the offset it must beat
+
+    # Coarse bit b is this fraction of 2^b fine units, tried from the least up. Below
+    # one, each coarse bit is smaller than the bits under it add up to, so the
+    # delays of all codes leave no gap wider than the fine unit.
+    variable rdc_fractions {0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95}
+
+    # Bits on each loaded node of the chain; bit 9 is split over nodes 4 and 5
+    variable rdc_nodes {1 {0 1 2 3 4 5} 2 {6 7} 3 {8} 4 {9} 5 {9}}
+    variable rdc_fine_bits 6
+
+    # SIZES (um)
+    variable rdc_fine {1.5 3.0}      ;# inverters of cell 1, as the fast chain's
+    variable rdc_coarse {1.0 2.0}    ;# inverters of cells 2 to 5
+    variable rdc_coarse_l 0.35
+    variable front_fixed {
+        in_wn 1.0 in_wp 2.0 gate_wn 0.5 gate_wp 1.0 latch_wn 0.5 latch_wp 1.5
+        d0_wn 0.5 d0_wp 1.0 d0_l 0.35 ff_wn 0.5 ff_wp 1.0
+    }
+    # Each driver is sized for a fanout of two onto its chain's first inverter
+    variable drive_fanout 2.0
+}
+
+# WIRING
+# Capacitance (fF) of named nets in an extracted netlist. Every capacitor on a
+# piece of a net (NET or NET__*) counts; one between two listed nets counts half
+# on each. Each listed net must carry some, and a capacitor line that does not
+# read fails.
+proc ::vernier::size::net_caps {netlist nets} {
+    set lines [split [::vernier::params::text $netlist "size: cannot read the extracted netlist $netlist (run signoff extract)"] \n]
+    set caps [dict create]
+    foreach net $nets {
+        dict set caps $net 0.0
+    }
+    set found [dict create]
+    foreach line $lines {
+        if {![string match {[Cc]*} $line]} continue
+        if {[llength $line] < 4} {
+            error "size: $netlist: cannot read '$line'"
+        }
+        lassign $line name first second value
+        if {![string is double -strict $value]} {
+            error "size: $netlist: capacitor $name has value '$value'"
+        }
+        set on {}
+        foreach node [list $first $second] {
+            regsub {__.*$} $node {} net
+            if {[dict exists $caps $net]} {
+                lappend on $net
+            }
+        }
+        set share [expr {[llength $on] == 2 && [lindex $on 0] ne [lindex $on 1] ? 0.5 : 1.0}]
+        foreach net $on {
+            dict set caps $net [expr {[dict get $caps $net] + $share * $value * 1e15}]
+            dict set found $net 1
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $found $net]} {
+            error "size: $netlist has no capacitance on $net"
+        }
+    }
+    return $caps
+}
+
+# The wiring of the RDC and the start unit as one dict, the nets between the two
+# cells added up under the start unit's names.
+proc ::vernier::size::front_caps {rdcNetlist unitNetlist} {
+    set rdc [net_caps $rdcNetlist {in c1 c2 c3 c4 c5 d1 d2 d3 d4 out}]
+    set unit [net_caps $unitNetlist {rdc_in rc1 rc2 rc3 rc4 rc5 rd1 rd2 rd3 rd4 rep_out rdc_out
+        x_s x_f e_s e_f qb_s qb_f q_s q_f start_b stop_b sm pm s_out f_out}]
+    set caps $unit
+    dict for {net value} $rdc {
+        switch -- $net {
+            in {dict set caps rdc_in [expr {[dict get $caps rdc_in] + $value}]}
+            out {dict set caps rdc_out [expr {[dict get $caps rdc_out] + $value}]}
+            default {dict set caps $net $value}
+        }
+    }
+    return $caps
+}
+
+# PATHS
+# Loads of RDC node k at a code, each finger a device of its own as extracted.
+proc ::vernier::size::RdcLoads {params node code} {
+    variable rdc_nodes
+    set get ::vernier::params::get
+    set loads {}
+    foreach bit [dict get $rdc_nodes $node] {
+        set width [expr {[{*}$get $params rdc_w$bit] * [{*}$get $params rdc_ng$bit]}]
+        if {$bit == 9} {
+            set width [expr {$width / 2.0}]
+        }
+        set length [{*}$get $params [expr {$node == 1 ? "rdc_fine_l" : "rdc_coarse_l"}]]
+        set kind [expr {($code >> $bit) & 1 ? "gate_low" : "gate_high"}]
+        lappend loads [list $kind $width 1 $length]
+    }
+    return $loads
+}
+
+proc ::vernier::size::Wire {wires net} {
+    if {[dict exists $wires $net]} {
+        return [list linear [dict get $wires $net]]
+    }
+    return [list linear 0.0]
+}
+
+# The stages {wn wp loads length} of one branch from rdc_in's driver to the chain
+# input: branch stop (the RDC at a code, D0 in where rdcCal is 1) or start (the
+# replica and the idle twin of D0). A NOR3 is taken as an inverter with a third of
+# its pmos width, one nmos pulling down.
+proc ::vernier::size::Branch {params wires branch code rdcCal} {
+    set get ::vernier::params::get
+    foreach name {in_wn in_wp rdc_fine_wn rdc_fine_wp rdc_coarse_wn rdc_coarse_wp
+                  rdc_fine_l rdc_coarse_l d0_wn d0_wp d0_w d0_ng d0_l latch_wn latch_wp
+                  ff_wn ff_wp slow_wn slow_wp fast_wn fast_wp drive_s_wn drive_s_wp
+                  drive_f_wn drive_f_wp} {
+        set $name [{*}$get $params $name]
+    }
+    set fine [list inverter $rdc_fine_wn $rdc_fine_wp]
+    set coarse [list inverter $rdc_coarse_wn $rdc_coarse_wp]
+    set stages [list [list $in_wn $in_wp [list $fine $fine [Wire $wires rdc_in]] 0.13]]
+
+    for {set node 1} {$node <= 5} {incr node} {
+        set size [expr {$node == 1 ? [list $rdc_fine_wn $rdc_fine_wp] : [list $rdc_coarse_wn $rdc_coarse_wp]}]
+        set next [expr {$node < 5 ? $coarse : [list inverter $d0_wn $d0_wp]}]
+        if {$branch eq "stop"} {
+            set loads [RdcLoads $params $node $code]
+            set inner c$node
+            set outer [expr {$node < 5 ? "d$node" : "rdc_out"}]
+        } else {
+            set length [expr {$node == 1 ? $rdc_fine_l : $rdc_coarse_l}]
+            set loads [list [list gate_high [expr {[{*}$get $params rep_w$node] * [{*}$get $params rep_ng$node]}] 1 $length]]
+            set inner rc$node
+            set outer [expr {$node < 5 ? "rd$node" : "rep_out"}]
+        }
+        lappend stages [list {*}$size [concat $loads [list [linsert $size 0 inverter] [Wire $wires $inner]]] 0.13]
+        lappend stages [list {*}$size [list $next [Wire $wires $outer]] 0.13]
+    }
+
+    # D0 switches in with rdc_cal; the start branch holds its idle twin and a bias
+    # load that is always in
+    if {$branch eq "stop"} {
+        set tag f
+        set loads [list [list [expr {$rdcCal ? "gate_low" : "gate_high"}] [expr {$d0_w * $d0_ng}] 1 $d0_l]]
+    } else {
+        set tag s
+        set loads [list [list gate_high [expr {$d0_w * $d0_ng}] 1 $d0_l] \
+            [list gate_low [expr {[{*}$get $params d0s_w] * [{*}$get $params d0s_ng]}] 1 $d0_l]]
+    }
+    set latch [list inverter $latch_wn $latch_wp]
+    lappend stages [list $d0_wn $d0_wp [concat $loads [list [list inverter $d0_wn $d0_wp] [Wire $wires x_$tag]]] 0.13]
+    lappend stages [list $d0_wn $d0_wp [list $latch [Wire $wires e_$tag]] 0.13]
+    set drive [expr {$branch eq "stop" ? [list $drive_f_wn $drive_f_wp] : [list $drive_s_wn $drive_s_wp]}]
+    lappend stages [list $latch_wn [expr {$latch_wp / 3.0}] [list [linsert $drive 0 inverter] $latch \
+        [list diffusion_n [expr {2.0 * $latch_wn}]] [Wire $wires qb_$tag]] 0.13]
+    set chain [expr {$branch eq "stop" ? [list inverter $fast_wn $fast_wp] : [list inverter $slow_wn $slow_wp]}]
+    lappend stages [list {*}$drive [list $chain [list inverter $ff_wn $ff_wp] \
+        [Wire $wires [expr {$branch eq "stop" ? "f_out" : "s_out"}]]] 0.13]
+    return $stages
+}
+
+# Delays (ps) along a branch for a launch edge of cal_edge: {total {stage delays}
+# {stage widths}}. The RDC's own delay is stages 1 to 10.
+proc ::vernier::size::BranchDelay {model params wires branch code rdcCal edge} {
+    set stages [Branch $params $wires $branch $code $rdcCal]
+    # cal_edge rising makes g_b fall
+    set input [expr {$edge eq "rise" ? "fall" : "rise"}]
+    set results [::vernier::model::path $model $input [::vernier::model::launch_slew] $stages]
+    set delays [lmap result $results {lindex $result 0}]
+    return [list [::tcl::mathop::+ {*}$delays] $delays [lmap stage $stages {lindex $stage 0}]]
+}
+
+proc ::vernier::size::RdcDelay {model params wires code} {
+    lassign [BranchDelay $model $params $wires stop $code 0 rise] - delays
+    return [::tcl::mathop::+ {*}[lrange $delays 1 10]]
+}
+
+# Largest gap between neighbours among the delays of every code, built as the
+# sum of the single-bit delays of its bits.
+proc ::vernier::size::largest_gap {bits} {
+    set sums {0.0}
+    foreach delay $bits {
+        set sums [concat $sums [lmap sum $sums {expr {$sum + $delay}}]]
+    }
+    set sums [lsort -real $sums]
+    set gap 0.0
+    foreach low [lrange $sums 0 end-1] high [lrange $sums 1 end] {
+        set gap [expr {max($gap, $high - $low)}]
+    }
+    return $gap
+}
+
+# Sigma (ps) of the offset between the two branches at code 0. Each inverter's
+# delay is taken to vary as the fast chain's in the stage's mismatch sample, per
+# inverter and scaled by 1/sqrt(W L) of its nmos; the branches are independent,
+# and each flip-flop adds the spread of an inverter of its size.
+proc ::vernier::size::front_sigma {model params stop start} {
+    set get ::vernier::params::get
+    set relative [expr {sqrt(2.0) * [dict get $model stage_tf_sigma_ps] / [dict get $model stage_tf_mean_ps]
+        * sqrt([dict get $model stage_fast_wn] * [dict get $model stage_fast_l])}]
+    set total 0.0
+    foreach branch [list $stop $start] {
+        lassign $branch - delays widths
+        foreach delay [lrange $delays 1 end] width [lrange $widths 1 end] {
+            set total [expr {$total + ($relative * $delay / sqrt($width * 0.13)) ** 2}]
+        }
+    }
+    set ffWn [{*}$get $params ff_wn]
+    lassign [::vernier::model::inverter $model $ffWn [{*}$get $params ff_wp] \
+        [list [list inverter $ffWn 0.0]] fall [::vernier::model::launch_slew]] ffDelay
+    set total [expr {$total + 2.0 * ($relative * $ffDelay / sqrt($ffWn * 0.13)) ** 2}]
+    return [expr {sqrt($total)}]
+}
+
+# ENERGY
+# Charge (fC) of one normal-mode conversion and its reset in the start unit: each
+# node that switches is charged once, with its driver's own share. The RDC and the
+# replica hold still, because cal gates cal_edge.
+proc ::vernier::size::front_charge {model params wires} {
+    set get ::vernier::params::get
+    foreach name {gate_wn gate_wp latch_wn latch_wp ff_wn ff_wp slow_wn slow_wp fast_wn fast_wp
+                  drive_s_wn drive_s_wp drive_f_wn drive_f_wp} {
+        set $name [{*}$get $params $name]
+    }
+    set gate [list inverter $gate_wn $gate_wp]
+    set latch [list inverter $latch_wn $latch_wp]
+    set ff [list inverter $ff_wn $ff_wp]
+    set vdd [dict get $model vdd]
+    set charge 0.0
+    foreach tag {s f} pin {start_b stop_b} mask {sm pm} chain [list \
+            [list inverter $slow_wn $slow_wp] [list inverter $fast_wn $fast_wp]] \
+            drive [list [list $drive_s_wn $drive_s_wp] [list $drive_f_wn $drive_f_wp]] {
+        set stages [list \
+            [list $gate_wn $gate_wp [list $gate [Wire $wires $pin]] 0.13] \
+            [list $gate_wn [expr {$gate_wp / 2.0}] [list $latch [list diffusion_n $gate_wn] [Wire $wires $mask]] 0.13] \
+            [list $latch_wn [expr {$latch_wp / 3.0}] [list [linsert $drive 0 inverter] $latch \
+                [list diffusion_n [expr {2.0 * $latch_wn}]] [Wire $wires qb_$tag]] 0.13] \
+            [list {*}$drive [list $chain $ff [Wire $wires ${tag}_out]] 0.13] \
+            [list $ff_wn [expr {$ff_wp / 2.0}] [list [list inverter $ff_wn 0.0]] 0.13]]
+        set results [::vernier::model::path $model rise [::vernier::model::launch_slew] $stages]
+        set slewIn [::vernier::model::launch_slew]
+        foreach stage $stages result $results {
+            lassign $stage wn wp loads
+            set slewOut [lindex $result 1]
+            set charge [expr {$charge + $vdd * [::vernier::model::capacitance $model $loads full rise $slewOut]
+                + [::vernier::model::supply $model $wn $wp $slewIn]}]
+            set slewIn $slewOut
+        }
+
+        # the latch's other node follows qb
+        set slewIn [lindex $results 2 1]
+        set loads [list $latch [list diffusion_n [expr {2.0 * $latch_wn}]] [Wire $wires q_$tag]]
+        lassign [::vernier::model::inverter $model $latch_wn [expr {$latch_wp / 3.0}] $loads rise $slewIn] - slewOut
+        set charge [expr {$charge + $vdd * [::vernier::model::capacitance $model $loads full rise $slewOut]
+            + [::vernier::model::supply $model $latch_wn [expr {$latch_wp / 3.0}] $slewIn]}]
+    }
+    return $charge
+}
+
+# FIGURES
+# Everything the bounds need at one corner. lsb is the stage's raw LSB at code 0,
+# which is stage 0's boundary in VC calibration mode less the branches' offset.
+proc ::vernier::size::front_figures {model params wires lsb} {
+    variable rdc_bits
+    variable rdc_window
+    set all [expr {(1 << $rdc_bits) - 1}]
+    set zero [RdcDelay $model $params $wires 0]
+    set bits {}
+    for {set bit 0} {$bit < $rdc_bits} {incr bit} {
+        lappend bits [expr {[RdcDelay $model $params $wires [expr {1 << $bit}]] - $zero}]
+    }
+    set range [expr {[RdcDelay $model $params $wires $all] - $zero}]
+    set fine [expr {[RdcDelay $model $params $wires 63] - $zero}]
+
+    foreach edge {rise fall} {
+        set stop($edge) [BranchDelay $model $params $wires stop 0 0 $edge]
+        set start($edge) [BranchDelay $model $params $wires start 0 0 $edge]
+        set late($edge) [BranchDelay $model $params $wires stop 0 1 $edge]
+        set offset($edge) [expr {[lindex $stop($edge) 0] - [lindex $start($edge) 0]}]
+        set d0($edge) [expr {[lindex $late($edge) 0] - [lindex $stop($edge) 0]}]
+    }
+    set sigma [front_sigma $model $params $stop(rise) $start(rise)]
+    set t0 [expr {$lsb - $offset(rise)}]
+    return [dict create zero $zero bits $bits range $range unit [expr {$fine / 63.0}] \
+        step [largest_gap $bits] t0 $t0 need [expr {(1.0 + $::vernier::size::rdc_range_margin) * ($t0 + $rdc_window)}] \
+        offset_rise $offset(rise) offset_fall $offset(fall) sigma $sigma \
+        d0_rise $d0(rise) d0_fall $d0(fall) \
+        energy [expr {[front_charge $model $params $wires] * [dict get $model vdd] * 1e-3}]]
+}
+
+# BOUNDS
+# Step and range at every fitted corner, D0 over the offset on both edges at every
+# corner, and the energy at every corner.
+proc ::vernier::size::front_check {corners} {
+    variable rdc_step_max
+    variable front_energy_max
+    variable sigmas
+    set rows {}
+    lassign [Worst $corners {list $rdc_step_max [dict get $figures step]}] name limit value
+    lappend rows [Row "RDC step (largest gap between codes) at $name <= $rdc_step_max ps" $value $limit <=]
+    lassign [Worst $corners {list [dict get $figures range] [dict get $figures need]}] name value need
+    lappend rows [Row "RDC range at $name >= (T0 + 165 ps) x 1.1" $value $need >=]
+    lassign [Worst $corners {
+        list [dict get $figures t0] [expr {$sigmas * [dict get $figures sigma]}]
+    }] name value need
+    lappend rows [Row "T0 at $name >= 4 sigma of the branches' offset" $value $need >=]
+    foreach edge {rise fall} {
+        lassign [Worst $corners {
+            list [dict get $figures d0_$edge] \
+                [expr {abs([dict get $figures offset_$edge]) + $sigmas * [dict get $figures sigma]}]
+        }] name value need
+        lappend rows [Row "D0 at $name, $edge edges >= |offset| + 4 sigma" $value $need >=]
+    }
+    lassign [Worst $corners {list $front_energy_max [dict get $figures energy]}] name limit value
+    lappend rows [Row "RDC and start unit energy at $name <= $front_energy_max pJ" $value $limit <=]
+    return $rows
+}
+
+# SIZING
+# The fine bank's length is bisected on a 10 nm grid for the fine unit target at
+# the corner of the largest unit, with bit widths binary in switched capacitance
+# as in the trim bank. Each coarse bit's total width is bisected for its delay at
+# that corner, in as few fingers as keep each within the widest finger (bit 9 in
+# an even count, half on each of its nodes). The least coarse fraction that holds
+# the range with the model margin at every corner is kept. The replica's loads
+# hold the idle width of the RDC's nodes, the start branch's bias load is bisected
+# for T0 and D0 for its bound, both with a margin. Returns {params fraction}.
+proc ::vernier::size::front {models wires stage lsbs} {
+    variable rdc_bits
+    variable rdc_fine_bits
+    variable rdc_fine
+    variable rdc_coarse
+    variable rdc_coarse_l
+    variable rdc_unit_target
+    variable rdc_fractions
+    variable rdc_model_margin
+    variable front_fixed
+    variable drive_fanout
+    variable trim_finger_max
+    variable unit_widths
+    set get ::vernier::params::get
+    set params [dict merge $stage $front_fixed]
+    dict set params rdc_bits $rdc_bits
+    lassign $rdc_fine rdc_fine_wn rdc_fine_wp
+    lassign $rdc_coarse rdc_coarse_wn rdc_coarse_wp
+    dict set params rdc_fine_wn $rdc_fine_wn
+    dict set params rdc_fine_wp $rdc_fine_wp
+    dict set params rdc_coarse_wn $rdc_coarse_wn
+    dict set params rdc_coarse_wp $rdc_coarse_wp
+    dict set params rdc_coarse_l $rdc_coarse_l
+    foreach chain {slow fast} tag {s f} {
+        foreach type {wn wp} {
+            dict set params drive_${tag}_$type [Round [expr {[{*}$get $stage ${chain}_$type] / $drive_fanout}] 0.05]
+        }
+    }
+    for {set bit 0} {$bit < $rdc_bits} {incr bit} {
+        dict set params rdc_w$bit 0.3
+        dict set params rdc_ng$bit [expr {$bit == 9 ? 2 : 1}]
+    }
+    for {set node 1} {$node <= 5} {incr node} {
+        dict set params rep_w$node 1.0
+        dict set params rep_ng$node 1
+    }
+    dict set params d0_w 1.0
+    dict set params d0_ng 1
+    dict set params d0s_w 0.3
+    dict set params d0s_ng 1
+    dict set params rdc_fine_l 0.2
+
+    set any [lindex [dict values $models] 0]
+    set lmin [dict get $any gate_length_min]
+    set lmax [dict get $any gate_length_max]
+    set unit [lindex $unit_widths 0]
+
+    # fine bank
+    set slowest ""
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set length [Bisect $lmin $lmax 0.01 {
+            dict set params rdc_fine_l $x
+            set params [RdcFine $models $params $unit]
+            FineUnit $models $params $wires
+        } $rdc_unit_target]
+        dict set params rdc_fine_l $length
+        set params [RdcFine $models $params $unit]
+    }
+    set slowest [SlowestUnit $models $params $wires]
+    set slowModel [dict get $models $slowest]
+    set unitSlow [FineUnit [dict create $slowest $slowModel] $params $wires]
+
+    # coarse bits, least fraction first
+    set chosen ""
+    foreach fraction $rdc_fractions {
+        set trial [RdcCoarse $slowModel $params $wires $fraction $unitSlow]
+        set trial [Replica $trial]
+        set trial [Bias $models $trial $wires $lsbs]
+        set short 0
+        dict for {name model} $models {
+            set zero [RdcDelay $model $trial $wires 0]
+            set range [expr {[RdcDelay $model $trial $wires [expr {(1 << $rdc_bits) - 1}]] - $zero}]
+            set offset [expr {[lindex [BranchDelay $model $trial $wires stop 0 0 rise] 0]
+                - [lindex [BranchDelay $model $trial $wires start 0 0 rise] 0]}]
+            set need [expr {(1.0 + $::vernier::size::rdc_range_margin)
+                * ([dict get $lsbs $name] - $offset + $::vernier::size::rdc_window)}]
+            if {$range < (1.0 + $rdc_model_margin) * $need} {
+                set short 1
+            }
+        }
+        set chosen [list $fraction $trial]
+        if {!$short} break
+    }
+    lassign $chosen fraction params
+    # D0's idle twin moves the offset a little, and D0 has a margin, so the bias
+    # comes last
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set params [Bias $models $params $wires $lsbs]
+        set params [D0 $models $params $wires]
+    }
+    set params [Bias $models $params $wires $lsbs]
+    return [list $params $fraction]
+}
+
+# Fine bits 0 to 5 as the trim bank's: bit b in as few fingers as keep each within
+# the widest finger, each binary in switched capacitance on a 10 nm grid.
+proc ::vernier::size::RdcFine {models params unit} {
+    variable rdc_fine_bits
+    variable trim_finger_max
+    set model [lindex [dict values $models] 0]
+    set length [::vernier::params::get $params rdc_fine_l]
+    set target [Switched $model 1 $unit $length]
+    for {set bit 0} {$bit < $rdc_fine_bits} {incr bit} {
+        set fingers [expr {max(1, int(ceil((1 << $bit) * $unit / $trim_finger_max - 1e-9)))}]
+        set width [Bisect $unit $trim_finger_max 0.01 {
+            Switched $model $fingers $x $length
+        } [expr {(1 << $bit) * $target * 0.99999}]]
+        dict set params rdc_w$bit $width
+        dict set params rdc_ng$bit $fingers
+    }
+    return $params
+}
+
+# Largest mean fine unit (ps) over the corners, and the corner that has it.
+proc ::vernier::size::FineUnit {models params wires} {
+    set largest 0.0
+    dict for {name model} $models {
+        set zero [RdcDelay $model $params $wires 0]
+        set unit [expr {([RdcDelay $model $params $wires 63] - $zero) / 63.0}]
+        set largest [expr {max($largest, $unit)}]
+    }
+    return $largest
+}
+
+proc ::vernier::size::SlowestUnit {models params wires} {
+    set largest ""
+    dict for {name model} $models {
+        set unit [FineUnit [dict create $name $model] $params $wires]
+        if {$largest eq "" || $unit > $largest} {
+            set largest $unit
+            set slowest $name
+        }
+    }
+    return $slowest
+}
+
+# Coarse bits 6 to 9, each bisected for fraction x 2^b fine units at one corner.
+proc ::vernier::size::RdcCoarse {model params wires fraction unit} {
+    variable rdc_bits
+    variable rdc_fine_bits
+    variable trim_finger_max
+    for {set bit $rdc_fine_bits} {$bit < $rdc_bits} {incr bit} {
+        set target [expr {$fraction * (1 << $bit) * $unit}]
+        set step [expr {$bit == 9 ? 2 : 1}]
+        set zero [RdcDelay $model $params $wires 0]
+        set total [Bisect 0.3 [expr {16 * $trim_finger_max}] 0.01 {
+            set fingers [expr {max($step, $step * int(ceil($x / $trim_finger_max / $step - 1e-9)))}]
+            dict set params rdc_ng$bit $fingers
+            dict set params rdc_w$bit [Round [expr {$x / $fingers}] 0.01]
+            expr {[RdcDelay $model $params $wires [expr {1 << $bit}]] - $zero}
+        } $target]
+        set fingers [expr {max($step, $step * int(ceil($total / $trim_finger_max / $step - 1e-9)))}]
+        dict set params rdc_ng$bit $fingers
+        dict set params rdc_w$bit [Round [expr {$total / $fingers}] 0.01]
+    }
+    return $params
+}
+
+# Replica load of each node: the idle width of the RDC's loads on it, at the same
+# length, in as few equal fingers as keep each within the widest finger. Only the
+# total width counts, because every finger is a device of its own.
+proc ::vernier::size::Replica {params} {
+    variable rdc_nodes
+    variable trim_finger_max
+    set get ::vernier::params::get
+    dict for {node bits} $rdc_nodes {
+        set total 0.0
+        foreach bit $bits {
+            set width [expr {[{*}$get $params rdc_w$bit] * [{*}$get $params rdc_ng$bit]}]
+            set total [expr {$total + ($bit == 9 ? $width / 2.0 : $width)}]
+        }
+        set fingers [expr {max(1, int(ceil($total / $trim_finger_max - 1e-9)))}]
+        dict set params rep_ng$node $fingers
+        dict set params rep_w$node [Round [expr {$total / $fingers}] 0.01]
+    }
+    return $params
+}
+
+# The start branch's bias load, bisected until stage 0's boundary at code 0 (T0)
+# clears 4 sigma of the branches' offset with a margin at every corner, so that
+# the RDC brackets it in every mismatch sample. None where T0 does without.
+proc ::vernier::size::Bias {models params wires lsbs} {
+    variable trim_finger_max
+    variable d0_margin
+    variable sigmas
+    set script {
+        set params [Fingers $params d0s $x]
+        set least ""
+        dict for {name model} $models {
+            set stop [BranchDelay $model $params $wires stop 0 0 rise]
+            set start [BranchDelay $model $params $wires start 0 0 rise]
+            set t0 [expr {[dict get $lsbs $name] - ([lindex $stop 0] - [lindex $start 0])}]
+            set margin [expr {$t0 - $sigmas * [front_sigma $model $params $stop $start]}]
+            if {$least eq "" || $margin < $least} {
+                set least $margin
+            }
+        }
+        set least
+    }
+    set total [Bisect 0.6 [expr {8 * $trim_finger_max}] 0.1 $script 0.0]
+    set params [Fingers $params d0s $total]
+    return $params
+}
+
+# A load of a total width in at least two equal fingers, each within the widest
+# finger and rounded up to 50 nm. The coarse grid keeps a redraw's small change of
+# wiring from flipping the finger count from one sizing to the next.
+proc ::vernier::size::Fingers {params prefix total} {
+    variable trim_finger_max
+    set fingers [expr {max(2, int(ceil($total / $trim_finger_max - 1e-9)))}]
+    dict set params ${prefix}_ng $fingers
+    dict set params ${prefix}_w [format %.2f [expr {0.05 * ceil($total / $fingers / 0.05 - 1e-9)}]]
+    return $params
+}
+
+# D0's load width, bisected until both edges clear the offset and 4 sigma with the
+# margin at every corner.
+proc ::vernier::size::D0 {models params wires} {
+    variable trim_finger_max
+    variable d0_margin
+    variable sigmas
+    set total [Bisect 0.6 [expr {8 * $trim_finger_max}] 0.1 {
+        set params [Fingers $params d0 $x]
+        set least ""
+        dict for {name model} $models {
+            foreach edge {rise fall} {
+                set stop [BranchDelay $model $params $wires stop 0 0 $edge]
+                set start [BranchDelay $model $params $wires start 0 0 $edge]
+                set late [BranchDelay $model $params $wires stop 0 1 $edge]
+                set need [expr {(1.0 + $d0_margin) * (abs([lindex $stop 0] - [lindex $start 0])
+                    + $sigmas * [front_sigma $model $params [BranchDelay $model $params $wires stop 0 0 rise] \
+                        [BranchDelay $model $params $wires start 0 0 rise]])}]
+                set margin [expr {[lindex $late 0] - [lindex $stop 0] - $need}]
+                if {$least eq "" || $margin < $least} {
+                    set least $margin
+                }
+            }
+        }
+        set least
+    } 0.0]
+    set params [Fingers $params d0 $total]
+    return $params
+}
+
+# OUTPUT
+# The params file's sections of the RDC and the start unit.
+proc ::vernier::size::front_text {result} {
+    variable rdc_bits
+    set fraction [dict get $result fraction]
+    set params [dict get $result params]
+    set front [dict get $result front]
+    set value {apply {{params name} {::vernier::size::format_value [dict get $params $name]}}}
+    lassign [Worst $front {list $::vernier::size::rdc_step_max [dict get $figures step]}] stepAt - step
+    lassign [Worst $front {list [dict get $figures range] [dict get $figures need]}] rangeAt range need
+    set text "
+# REFERENCE DELAY CHAIN
+# Cell 1 carries bits 0 to 5 at rdc_fine_l, binary in switched capacitance as the
+# trim bank. Cells 2 to 5 carry bits 6 to 9 at rdc_coarse_l, bit 9 split over
+# cells 4 and 5, each [format %.2f $fraction] of 2^b fine units, so no code leaves a gap.
+# Largest gap between codes [format %.2f $step] ps at $stepAt; range [format %.1f $range] ps at $rangeAt, [format %.1f $need] needed.
+"
+    foreach name {rdc_bits rdc_fine_wn rdc_fine_wp rdc_fine_l rdc_coarse_wn rdc_coarse_wp rdc_coarse_l} {
+        append text "$name [{*}$value $params $name]\n"
+    }
+    for {set bit 0} {$bit < $rdc_bits} {incr bit} {
+        append text "rdc_w$bit [{*}$value $params rdc_w$bit]\nrdc_ng$bit [{*}$value $params rdc_ng$bit]\n"
+    }
+    lassign [Worst $front {list [dict get $figures t0] [expr {$::vernier::size::sigmas * [dict get $figures sigma]}]}] t0At t0 t0Need
+    append text "
+# START UNIT
+# Replica node k holds the idle width of RDC node k. The bias load on x_s puts
+# stage 0's boundary at code 0 [format %.1f $t0] ps into the RDC at $t0At, over 4 sigma ([format %.1f $t0Need] ps).
+# D0 clears the offset and 4 sigma on both edges at every corner.
+"
+    for {set node 1} {$node <= 5} {incr node} {
+        append text "rep_w$node [{*}$value $params rep_w$node]\nrep_ng$node [{*}$value $params rep_ng$node]\n"
+    }
+    foreach name {d0_wn d0_wp d0_l d0_w d0_ng d0s_w d0s_ng in_wn in_wp gate_wn gate_wp latch_wn latch_wp
+                  drive_s_wn drive_s_wp drive_f_wn drive_f_wp ff_wn ff_wp} {
+        append text "$name [{*}$value $params $name]\n"
+    }
+    return $text
+}
+
+# CHECK AGAINST THE REFERENCE BENCH
+# The sizing report's RDC step and range at each corner against the reference
+# bench's figures (step_ps, range_ps) of the same corner: {corner figure predicted
+# simulated error_pct} rows.
+proc ::vernier::size::compare_rdc {report benches} {
+    set text [::vernier::params::text $report "size: cannot read the sizing report $report"]
+    set predicted [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^rdc (\w+): (.*)$} $line -> corner figures]} {
+            foreach pair $figures {
+                if {![regexp {^(\w+)=([-0-9.eE+]+)$} $pair -> name value]} {
+                    error "size: cannot read '$pair' in the report's rdc line of $corner"
+                }
+                dict set predicted $corner $name $value
+            }
+        }
+    }
+    set rows {}
+    foreach bench $benches {
+        set text [::vernier::params::text $bench "size: cannot read the reference bench output $bench"]
+        if {![regexp -line {^reference (\w+): (.*)$} $text -> corner figures]} {
+            error "size: $bench holds no reference bench line"
+        }
+        if {![dict exists $predicted $corner]} {
+            error "size: the sizing report has no rdc figures for $corner"
+        }
+        set values [dict create]
+        foreach pair [split $figures ,] {
+            if {[regexp {^\s*(\w+)=([-0-9.eE+]+)\s*$} $pair -> name value]} {
+                dict set values $name $value
+            }
+        }
+        foreach figure {step_ps range_ps} {
+            if {![dict exists $values $figure]} {
+                error "size: $bench prints no $figure"
+            }
+            if {![dict exists $predicted $corner $figure]} {
+                error "size: the sizing report has no $figure for $corner"
+            }
+            set value [dict get $predicted $corner $figure]
+            set simulated [dict get $values $figure]
+            if {$simulated == 0} {
+                error "size: $bench gives $figure of zero"
+            }
+            lappend rows [list $corner [string range $figure 0 end-3] $value $simulated \
+                [expr {100.0 * ($value - $simulated) / $simulated}]]
+        }
+    }
+    return $rows
+}
