@@ -12,7 +12,7 @@ dict for {name value} [row_plan] {
 set logic_l 0.13
 set gap $rule_diffusion
 set bridge 0.44                 ;# output strip to a pad bridged under it
-set tallest [expr {max([param d0_w], [param d0s_w])}]
+set tallest [expr {max([param d0_w], [param d0e_w], [param d0s_w])}]
 for {set k 1} {$k <= 5} {incr k} {
     set tallest [expr {max($tallest, [param rep_w$k])}]
 }
@@ -285,7 +285,8 @@ connect d0b [dict get $calibrate out]
 #   D0 front | D0 back | input inverter | mask NOR2 | latch NOR3 (qb) | latch NOR3 (q) |
 #   driver
 # The D0 loads (MDT and the bias load MDS on x_s, MDF on x_f) only tap the x lines, so
-# they stand together after the D0 fronts and leave the pitch to the logic.
+# they stand together after the D0 fronts and leave the pitch to the logic; those on
+# the e lines (MDTE on e_s, MDFE on e_f) stand after the D0 backs.
 set d0 [list [param d0_w] [param d0_ng] [param d0_l]]
 set latch [list [param latch_wn] [param latch_wp]]
 set gate [list [param gate_wn] [param gate_wp]]
@@ -298,8 +299,10 @@ set parts [list \
     [list nor3 {*}$latch] [list nor3 {*}$latch] \
     [list inverter drive [param drive_s_wn] [param drive_s_wp]] \
     [list inverter drive [param drive_f_wn] [param drive_f_wp]]]
+set d0e [list [param d0e_w] [param d0e_ng] [param d0_l]]
 set extras [dict create 0 [list [list node_load MDT {*}$d0 vdd] [list node_load MDF {*}$d0 riser] \
-    [list node_load MDS [param d0s_w] [param d0s_ng] [param d0_l] vss]]]
+    [list node_load MDS [param d0s_w] [param d0s_ng] [param d0_l] vss]] \
+    1 [list [list node_load MDTE {*}$d0e vdd] [list node_load MDFE {*}$d0e riser]]]
 
 set drawing 0
 set widths {}
@@ -327,11 +330,12 @@ foreach {start stop} $parts {start_width stop_width} $widths {
     }
     incr pair
 }
-lassign $drawn front_s front_f twin_s twin_f bias back_s back_f in_s in_f mask_s mask_f \
-    hold_s hold_f clear_s clear_f drive_s drive_f
+lassign $drawn front_s front_f twin_s twin_f bias back_s back_f late_s late_f in_s in_f \
+    mask_s mask_f hold_s hold_f clear_s clear_f drive_s drive_f
 
 connect x_s [dict get $bias gate]
 connect d0b [dict get $twin_f riser]
+connect d0b [dict get $late_f riser]
 foreach branch {s f} source {rep_out rdc_out} edge {start stop} edge_b {start_b stop_b} \
     masked {sm pm} output {s_out f_out} {
     connect $source [dict get [set front_$branch] in]
@@ -339,6 +343,7 @@ foreach branch {s f} source {rep_out rdc_out} edge {start stop} edge_b {start_b 
     connect x_$branch [dict get [set twin_$branch] gate]
     connect x_$branch [dict get [set back_$branch] in]
     connect e_$branch [dict get [set back_$branch] out]
+    connect e_$branch [dict get [set late_$branch] gate]
     connect $edge [dict get [set in_$branch] in]
     connect $edge_b [dict get [set in_$branch] out]
     connect cal [dict get [set mask_$branch] a]

@@ -313,7 +313,7 @@ C {lab_pin.sym} 810 870 0 0 {name=l40 lab=rc3}
 C {lab_pin.sym} 910 870 0 1 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 870 0 0 {name=MRL4
 l=0.35u
-w=13.5u
+w=13.44u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1130 870 0 0 {name=l44 lab=rc4}
 C {lab_pin.sym} 1230 870 0 1 {name=l45 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 870 0 0 {name=MRL5
 l=0.35u
-w=13.5u
+w=13.44u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -338,7 +338,7 @@ C {lab_pin.sym} 1550 870 0 1 {name=l49 lab=vss}
 T {D0 PAIRS} 40 1030 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1160 0 0 {name=MXSP
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -346,7 +346,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1260 0 0 {name=MXSN
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -354,7 +354,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1160 0 0 {name=MESP
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -362,7 +362,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1260 0 0 {name=MESN
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -375,7 +375,7 @@ C {lab_pin.sym} 40 1100 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 40 1320 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1210 0 0 {name=MDS
 l=0.35u
-w=2.2u
+w=4.1u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -387,7 +387,7 @@ C {lab_pin.sym} 470 1210 0 0 {name=l57 lab=x_s}
 C {lab_pin.sym} 570 1210 0 1 {name=l58 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1160 0 0 {name=MXFP
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -395,7 +395,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1260 0 0 {name=MXFN
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -403,7 +403,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1160 0 0 {name=MEFP
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -411,7 +411,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1260 0 0 {name=MEFN
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -424,8 +424,8 @@ C {lab_pin.sym} 740 1100 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 740 1320 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1210 0 0 {name=MDF
 l=0.35u
-w=10.75u
-ng=5
+w=13.2u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1494,8 +1494,8 @@ N 2230 2260 2230 2320 {}
 N 2230 2320 2260 2320 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1360 0 0 {name=MDT
 l=0.35u
-w=10.75u
-ng=5
+w=13.2u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1508,3 +1508,35 @@ N 470 1360 500 1360 {}
 N 540 1310 540 1330 {}
 N 540 1360 570 1360 {}
 N 540 1390 540 1410 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1360 0 0 {name=MDTE
+l=0.35u
+w=10.5u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 700 1310 3 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 700 1410 1 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 630 1360 0 0 {name=l160 lab=e_s}
+C {lab_pin.sym} 730 1360 0 1 {name=l161 lab=vss}
+N 630 1360 660 1360 {}
+N 700 1310 700 1330 {}
+N 700 1360 730 1360 {}
+N 700 1390 700 1410 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1360 0 0 {name=MDFE
+l=0.35u
+w=10.5u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 1310 3 1 {name=l162 lab=d0b}
+C {lab_pin.sym} 1240 1410 1 1 {name=l163 lab=d0b}
+C {lab_pin.sym} 1170 1360 0 0 {name=l164 lab=e_f}
+C {lab_pin.sym} 1270 1360 0 1 {name=l165 lab=vss}
+N 1170 1360 1200 1360 {}
+N 1240 1310 1240 1330 {}
+N 1240 1360 1270 1360 {}
+N 1240 1390 1240 1410 {}

@@ -73,6 +73,9 @@ proc ::vernier::schematics::table {params} {
     foreach name {MDT MDF} {
         lappend rows [list start_unit.sch $name {$d0_w * $d0_ng} {$d0_l} {$d0_ng}]
     }
+    foreach name {MDTE MDFE} {
+        lappend rows [list start_unit.sch $name {$d0e_w * $d0e_ng} {$d0_l} {$d0e_ng}]
+    }
     lappend rows [list start_unit.sch MDS {$d0s_w * $d0s_ng} {$d0_l} {$d0s_ng}]
     foreach gate {QBS QS QBF QF} {
         foreach input {1 2 3} {

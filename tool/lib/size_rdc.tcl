@@ -27,7 +27,7 @@ namespace eval ::vernier::size {
     variable rdc_coarse_l 0.35
     variable front_fixed {
         in_wn 1.0 in_wp 2.0 gate_wn 0.5 gate_wp 1.0 latch_wn 0.5 latch_wp 1.5
-        d0_wn 0.5 d0_wp 1.0 d0_l 0.35 ff_wn 0.5 ff_wp 1.0
+        d0_wn 1.0 d0_wp 2.0 d0_l 0.35 ff_wn 0.5 ff_wp 1.0
     }
     # Each driver is sized for a fanout of two onto its chain's first inverter
     variable drive_fanout 2.0
@@ -117,6 +117,10 @@ proc ::vernier::size::Wire {wires net} {
     return [list linear 0.0]
 }
 
+proc ::vernier::size::param_width {params prefix} {
+    return [expr {[::vernier::params::get $params ${prefix}_w] * [::vernier::params::get $params ${prefix}_ng]}]
+}
+
 # The stages {wn wp loads length} of one branch from rdc_in's driver to the chain
 # input: branch stop (the RDC at a code, D0 in where rdcCal is 1) or start (the
 # replica and the idle twin of D0). A NOR3 is taken as an inverter with a third of
@@ -150,19 +154,24 @@ proc ::vernier::size::Branch {params wires branch code rdcCal} {
         lappend stages [list {*}$size [list $next [Wire $wires $outer]] 0.13]
     }
 
-    # D0 switches in with rdc_cal; the start branch holds its idle twin and a bias
-    # load that is always in
+    # D0 is a load on x, which falls with a rising edge, and one on e, which falls
+    # with a falling edge, both switched in by rdc_cal; rdcCal names the ones in (1
+    # for both). The start branch holds their idle twins and a bias load that is
+    # always in.
+    set x [list [param_width $params d0] 1 $d0_l]
+    set e [list [param_width $params d0e] 1 $d0_l]
     if {$branch eq "stop"} {
         set tag f
-        set loads [list [list [expr {$rdcCal ? "gate_low" : "gate_high"}] [expr {$d0_w * $d0_ng}] 1 $d0_l]]
+        set loadsX [list [list [expr {$rdcCal in {1 x} ? "gate_low" : "gate_high"}] {*}$x]]
+        set loadsE [list [list [expr {$rdcCal in {1 e} ? "gate_low" : "gate_high"}] {*}$e]]
     } else {
         set tag s
-        set loads [list [list gate_high [expr {$d0_w * $d0_ng}] 1 $d0_l] \
-            [list gate_low [expr {[{*}$get $params d0s_w] * [{*}$get $params d0s_ng]}] 1 $d0_l]]
+        set loadsX [list [list gate_high {*}$x] [list gate_low [param_width $params d0s] 1 $d0_l]]
+        set loadsE [list [list gate_high {*}$e]]
     }
     set latch [list inverter $latch_wn $latch_wp]
-    lappend stages [list $d0_wn $d0_wp [concat $loads [list [list inverter $d0_wn $d0_wp] [Wire $wires x_$tag]]] 0.13]
-    lappend stages [list $d0_wn $d0_wp [list $latch [Wire $wires e_$tag]] 0.13]
+    lappend stages [list $d0_wn $d0_wp [concat $loadsX [list [list inverter $d0_wn $d0_wp] [Wire $wires x_$tag]]] 0.13]
+    lappend stages [list $d0_wn $d0_wp [concat $loadsE [list $latch [Wire $wires e_$tag]]] 0.13]
     set drive [expr {$branch eq "stop" ? [list $drive_f_wn $drive_f_wp] : [list $drive_s_wn $drive_s_wp]}]
     lappend stages [list $latch_wn [expr {$latch_wp / 3.0}] [list [linsert $drive 0 inverter] $latch \
         [list diffusion_n [expr {2.0 * $latch_wn}]] [Wire $wires qb_$tag]] 0.13]
@@ -288,7 +297,7 @@ proc ::vernier::size::front_figures {model params wires lsb} {
     foreach edge {rise fall} {
         set stop($edge) [BranchDelay $model $params $wires stop 0 0 $edge]
         set start($edge) [BranchDelay $model $params $wires start 0 0 $edge]
-        set late($edge) [BranchDelay $model $params $wires stop 0 1 $edge]
+        set late($edge) [BranchDelay $model $params $wires stop 0 [dict get {rise x fall e} $edge] $edge]
         set offset($edge) [expr {[lindex $stop($edge) 0] - [lindex $start($edge) 0]}]
         set d0($edge) [expr {[lindex $late($edge) 0] - [lindex $stop($edge) 0]}]
     }
@@ -376,6 +385,8 @@ proc ::vernier::size::front {models wires stage lsbs} {
     }
     dict set params d0_w 1.0
     dict set params d0_ng 1
+    dict set params d0e_w 0.3
+    dict set params d0e_ng 1
     dict set params d0s_w 0.3
     dict set params d0s_ng 1
     dict set params rdc_fine_l 0.2
@@ -553,33 +564,41 @@ proc ::vernier::size::Fingers {params prefix total} {
     return $params
 }
 
-# D0's load width, bisected until both edges clear the offset and 4 sigma with the
-# margin at every corner.
+# D0's loads: the one on x is bisected until the rising edges clear the offset and
+# 4 sigma with the margin at every corner, and the one on e until the falling edges
+# do. Each edge counts only its own load, because a gate load on a rising node adds
+# little and the model overstates it.
 proc ::vernier::size::D0 {models params wires} {
     variable trim_finger_max
+    foreach prefix {d0 d0e} edge {rise fall} load {x e} {
+        set total [Bisect 0.6 [expr {8 * $trim_finger_max}] 0.1 {
+            set params [Fingers $params $prefix $x]
+            D0Margin $models $params $wires $edge $load
+        } 0.0]
+        set params [Fingers $params $prefix $total]
+    }
+    return $params
+}
+
+# Least margin over the corners of D0 on one edge, with one of its loads in, over
+# the offset and 4 sigma with the margin.
+proc ::vernier::size::D0Margin {models params wires edge load} {
     variable d0_margin
     variable sigmas
-    set total [Bisect 0.6 [expr {8 * $trim_finger_max}] 0.1 {
-        set params [Fingers $params d0 $x]
-        set least ""
-        dict for {name model} $models {
-            foreach edge {rise fall} {
-                set stop [BranchDelay $model $params $wires stop 0 0 $edge]
-                set start [BranchDelay $model $params $wires start 0 0 $edge]
-                set late [BranchDelay $model $params $wires stop 0 1 $edge]
-                set need [expr {(1.0 + $d0_margin) * (abs([lindex $stop 0] - [lindex $start 0])
-                    + $sigmas * [front_sigma $model $params [BranchDelay $model $params $wires stop 0 0 rise] \
-                        [BranchDelay $model $params $wires start 0 0 rise]])}]
-                set margin [expr {[lindex $late 0] - [lindex $stop 0] - $need}]
-                if {$least eq "" || $margin < $least} {
-                    set least $margin
-                }
-            }
+    set least ""
+    dict for {name model} $models {
+        set stop [BranchDelay $model $params $wires stop 0 0 $edge]
+        set start [BranchDelay $model $params $wires start 0 0 $edge]
+        set late [BranchDelay $model $params $wires stop 0 $load $edge]
+        set sigma [front_sigma $model $params [BranchDelay $model $params $wires stop 0 0 rise] \
+            [BranchDelay $model $params $wires start 0 0 rise]]
+        set need [expr {(1.0 + $d0_margin) * (abs([lindex $stop 0] - [lindex $start 0]) + $sigmas * $sigma)}]
+        set margin [expr {[lindex $late 0] - [lindex $stop 0] - $need}]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
         }
-        set least
-    } 0.0]
-    set params [Fingers $params d0 $total]
-    return $params
+    }
+    return $least
 }
 
 # OUTPUT
@@ -615,7 +634,7 @@ proc ::vernier::size::front_text {result} {
     for {set node 1} {$node <= 5} {incr node} {
         append text "rep_w$node [{*}$value $params rep_w$node]\nrep_ng$node [{*}$value $params rep_ng$node]\n"
     }
-    foreach name {d0_wn d0_wp d0_l d0_w d0_ng d0s_w d0s_ng in_wn in_wp gate_wn gate_wp latch_wn latch_wp
+    foreach name {d0_wn d0_wp d0_l d0_w d0_ng d0e_w d0e_ng d0s_w d0s_ng in_wn in_wp gate_wn gate_wp latch_wn latch_wp
                   drive_s_wn drive_s_wp drive_f_wn drive_f_wp ff_wn ff_wp} {
         append text "$name [{*}$value $params $name]\n"
     }

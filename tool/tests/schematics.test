@@ -144,11 +144,11 @@ test schematics-start-unit-sizes {each group of the start unit takes its own siz
     set folder [schematics_scratch]
     ::vernier::schematics::write [schematics_params] $folder $folder
     schematics_sizes $folder start_unit.sch {
-        MGAN1 MIP MDCP MRA1P MRB3N MRL1 MRL3 MXSN MEFP MDS MDT MDF MMFP2 MQBSN2 MQFP3 MDRSP MDRFN
+        MGAN1 MIP MDCP MRA1P MRB3N MRL1 MRL3 MXSN MEFP MDS MDT MDTE MDFE MDF MMFP2 MQBSN2 MQFP3 MDRSP MDRFN
     }
 } -result [list MGAN1 {0.13u 0.55u 1} MIP {0.13u 2.2u 1} MDCP {0.13u 1.05u 1} MRA1P {0.13u 2.4u 1} \
     MRB3N {0.13u 0.8u 1} MRL1 {0.21u 15.4u 7} MRL3 {0.33u 10.5u 5} MXSN {0.13u 0.45u 1} \
-    MEFP {0.13u 0.9u 1} MDS {0.34u 0.55u 1} MDT {0.34u 5.1u 3} MDF {0.34u 5.1u 3} MMFP2 {0.13u 1.05u 1} \
+    MEFP {0.13u 0.9u 1} MDS {0.34u 0.55u 1} MDT {0.34u 5.1u 3} MDTE {0.34u 2.2u 2} MDFE {0.34u 2.2u 2} MDF {0.34u 5.1u 3} MMFP2 {0.13u 1.05u 1} \
     MQBSN2 {0.13u 0.6u 1} MQFP3 {0.13u 1.4u 1} MDRSP {0.13u 0.75u 1} MDRFN {0.13u 0.85u 1}]
 
 # SAMPLING FLIP-FLOP
@@ -189,7 +189,7 @@ test schematics-every-new-device {every device of the three new cells is written
         lappend result $file [llength $written] [expr {[lsort $written] eq [lsort $expected]}]
     }
     set result
-} -result {rdc.sch 31 1 start_unit.sch 84 1 sample_ff.sch 11 1}
+} -result {rdc.sch 31 1 start_unit.sch 86 1 sample_ff.sch 11 1}
 
 # BAD INPUT
 test schematics-missing-ng-line {a device without an ng line fails} -body {
