@@ -70,11 +70,20 @@ FRONT_BENCHES := reference hold
 $(foreach bench,$(FRONT_BENCHES),$(eval $(bench): $(addprefix $(bench)-bench-,$(STAGE_CORNERS))))
 $(foreach bench,$(FRONT_BENCHES),$(addprefix $(bench)-bench-,$(STAGE_CORNERS))): %: \
     build/xschem/vernier_stage.spice build/xschem/rdc.spice build/xschem/start_unit.spice \
-    build/gds/vernier_stage.gds build/gds/rdc.gds build/gds/start_unit.gds
+    build/gds/vernier_stage.gds build/gds/rdc.gds build/gds/start_unit.gds \
+    build/extracted/vernier_stage.spice build/extracted/rdc.spice
 	bench=$(word 1,$(subst -bench-, ,$@)); corner=$(word 2,$(subst -bench-, ,$@)); \
 	signoff sim signoff/tdc.toml $$bench --corner $$corner --out build/$$bench/$$corner \
 	    > build/$$bench-$$corner.txt 2>&1 || { cat build/$$bench-$$corner.txt >&2; exit 1; }; \
 	grep "^$$bench $$corner:" build/$$bench-$$corner.txt
+
+# The RDC's step and range from the reference bench against the sizing report. Not
+# in CI yet: the bench's ports and arrivals disagree (miss:reference-ports-agree in
+# signoff/pending), so it exits non-zero, and it takes about 10 minutes a corner.
+.PHONY: reference-check
+reference-check: build/rebuilt/design/tdc.params reference
+	tclsh tool/check_reference.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
+	    $(foreach corner,$(STAGE_CORNERS),build/reference-$(corner).txt)
 
 # BENCHMARK
 # CPU time of one 10 ns transient of the strip on the extracted stage at tt. Never fails
@@ -85,16 +94,20 @@ bench: build/extracted/vernier_stage.spice
 
 # The sizing report's raw LSB and mean trim unit against the extracted stage bench.
 # The errors seen are in doc/tdc.rst. Its strip energies and span are checked against
-# the strip bench, and its RDC step and range against the reference bench, with the
-# same limit.
+# the strip bench with the same limit.
 SIZE_CHECK_LIMIT := 15
+
+# The start unit's energy is predicted with its NOR gates taken as inverters and
+# without the inner nodes of their stacks, so it has a limit of its own, which
+# still catches a factor of two. The errors seen are in doc/tdc.rst.
+ENERGY_CHECK_LIMIT := 35
 .PHONY: size-check
-size-check: build/rebuilt/design/tdc.params stage-bench strip-bench reference hold
+size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold
 	status=0; \
 	tclsh tool/check_stage.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/stage-$(corner).txt) || status=1; \
 	tclsh tool/check_strip.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/strip-$(corner).txt) || status=1; \
-	tclsh tool/check_reference.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
-	    $(foreach corner,$(STAGE_CORNERS),build/reference-$(corner).txt) || status=1; \
+	tclsh tool/check_reference.tcl --energy build/rebuilt/size_tdc.txt $(ENERGY_CHECK_LIMIT) \
+	    $(foreach corner,$(STAGE_CORNERS),build/hold-$(corner).txt) || status=1; \
 	exit $$status

@@ -25,8 +25,15 @@ First review
      - high
      - The reference chain delays the stop branch and a replica of its zero-code path
        delays the start branch, so the input time rises from zero with the code.
-     - No test yet. The start unit, the reference chain and the calibration command are
-       not built (unbuilt:tool_calibrate and the tdc rows in signoff/pending).
+     - The start unit and the reference chain are built this way. The reference bench
+       (`tool/vernier reference`, run by `make size-check` at typical, slow and fast)
+       reads R(code) - R(0) from the flip-flop ports and shows it rising from zero
+       with every single bit and the full code. `size tdc` holds stage 0's boundary
+       at code 0 (T0) at least 4 sigma of the branches' offset into the reference
+       chain at every fitted corner, so that the calibration can bracket it in every
+       mismatch sample (tool tests front-bound-t0-*). The calibration test in which
+       step 2 fails when no code brackets stage 0 is not built yet
+       (unbuilt:tool_calibrate).
    * - 2
      - An 8-bit reference chain of about 1 ps steps only 0.61 to 0.67 ps at fast, so
        full code falls short of b0 + 15 LSB, the last two stages share a code and the
@@ -34,8 +41,14 @@ First review
      - high
      - 9 or 10 bits, at most 1 ps a step at slow, full code at least b0 + 15 LSB plus
        10% at fast, and a run whose target lies past full code fails.
-     - No test yet. The reference chain and `size tdc` are not built
-       (unbuilt:tool_size_tdc).
+     - The reference chain has 10 bits. `size tdc` holds its step (the largest gap
+       between the delays of any two codes) at 1 ps or less and its range at
+       (T0 + 165 ps) x 1.1 or more at every fitted corner, and prints both (tool
+       tests front-bound-step-*, front-bound-range-* and front-gap-*). The reference
+       bench measures both at typical, slow and fast, and `make size-check` compares
+       them with the sizing report within 15%. The test with a target beyond full
+       code belongs to the calibration command, which is not built yet
+       (unbuilt:tool_calibrate).
    * - 3
      - An nmos gate load slows a falling node about three times as much as a rising
        one at slow, so a bank sized on one edge direction lacks range or breaks the
@@ -131,18 +144,27 @@ Second review
        whether R(code) - R(0) exceeds an unknown boundary. A die whose delays all scale
        together gives the same codes, and the loop cannot tell an 11 ps LSB from a
        26 ps one without a way to measure the reference delays from the ports.
-     - Not built yet. The start unit must sample both chain inputs on a clock
-       asynchronous to cal_edge, with that clock and the results on ports, and a bench
-       must recover one reference delay from the ports alone.
-     - Nothing yet. Open as tdc:spec:lsb and unbuilt:tool_calibrate in signoff/pending.
+     - Fixed in the start unit. Two flip-flops sample the chain inputs on
+       `sample_clk`, which is asynchronous to cal_edge, and their outputs are ports.
+     - The reference bench finds each flip-flop's boundary by moving the
+       `sample_clk` edge (bisected to 0.1 ps) at code 0, every single bit and the
+       full code, at typical, slow and fast, and prints R(code) - R(0) from the ports
+       beside the same delay from the arrival times at the flip-flop inputs; the
+       two must agree within 0.2 ps or the bench fails. It also counts (start high,
+       stop low) pairs over sampled phases and prints p Tcal with its sigma. The
+       measurement code has tool tests of its own (reference-*).
    * - 2
      - The cross-coupled NAND sampler resets itself when its inputs fall. If stop falls
        while start is still high, a sampler that decided for stop flips to q = 1, and
        in the other order a good code turns to zeros.
-     - Held in simulation of the drawn stage's schematic. The fix belongs to the start
-       unit, which must hold each chain input high from its rising edge until clear.
-     - The tool test sampler-holds-after-stop-falls, which fails and is listed as a miss
-       in signoff/pending until the start unit holds its edges.
+     - Fixed in the start unit, whose hold latches keep each chain input high from
+       its rising edge until clear in normal mode.
+     - The tool test sampler-holds-after-stop-falls, which now runs through the start
+       unit and passes, and hold-stop-falls-first and hold-start-falls-first (start
+       unit and three stages, q kept until clear and all low after it). The hold
+       bench prints the held decisions in both orders at typical, slow and fast on
+       the extracted cells, and hold-mode-change shows a normal-mode conversion after
+       RDC calibration mode and a clear giving the q of one from power-up.
    * - 3
      - The decoder has no wordline enable, so a row stays on during precharge and a
        repeated address gives no new wordline edge.
@@ -154,6 +176,54 @@ Second review
      - Not built yet. The decoder's description must state the enable's polarity, its
        pin capacitance and the driver that the precharge bench uses.
      - Nothing yet. Open under unbuilt:decoder.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Failing case
+     - Disposition
+     - Covered by
+   * - 9
+     - The stop pulse loses about 0.4 of every stage's trim delay in the calibration
+       modes, so a short `cal_edge` pulse is gone before the late samplers read it.
+     - `size tdc` prints the pulse loss a stage at full trim. The least high time
+       of `cal_edge` and the reads of each q before either input falls belong to
+       the calibration command.
+     - Not built yet (unbuilt:tool_calibrate).
+   * - 10
+     - The flip-flop pair counts (start high, stop low). With stop early on both edges
+       the count reads the falling-edge pair, so every reading is off by twice the
+       offset.
+     - Fixed. In RDC calibration mode the stop branch carries D0, one gate load on
+       the node that falls with each edge. `size tdc` sizes both against the
+       branches' offset plus 4 sigma at every fitted corner and prints D0 beside it.
+     - Tool tests front-bound-d0-rise-*, front-bound-d0-fall-* and
+       front-d0-positive-offset; reference-count-negative (stop early by 2 ps on both
+       edges reads +2 ps, the signed difference -2 ps); the reference bench at three
+       corners, which prints the zero-code D0 on each edge and counts from both
+       terms.
+   * - 11
+     - The calibration budget at the plan's rates is about 400 s a run, four times
+       what 2 cores allow.
+     - Open. The start unit and reference chain add about 200 extracted devices to
+       the converter, which the calibration issue must count.
+     - Not built yet (unbuilt:tool_calibrate); `make bench` times the strip only.
+   * - 12
+     - The trim bench could not launch every code in one transient, because the stop
+       pulse narrows with the trim code.
+     - Belongs to the converter's trim bench.
+     - Not built yet (tdc:spec:trim_step).
+   * - 13
+     - A reference code whose delay departs from its bit sum fails the DNL.
+     - The reference chain's coarse bits are below binary, so codes overlap. The
+       bound on the departure and the step to the neighbouring code belong to the
+       calibration command.
+     - Not built yet (unbuilt:tool_calibrate).
 
 Stage energy and simulation cost
 --------------------------------

@@ -302,3 +302,316 @@ stages at slow, which the calibration clock's high time must cover.
 
 doc/crossings.rst gives the stage and strip benches at slow and cold and at fast and
 hot.
+
+Start unit
+==========
+
+The start unit feeds the two chains. In normal mode it passes `start` to the slow
+chain and `stop` to the fast chain and holds each chain input high from its rising
+edge until `clear`. In the calibration modes it sends `cal_edge` down both branches,
+through the reference delay chain (RDC) in the stop branch and through a replica of
+the RDC's zero-code path in the start branch, so that the input time is
+R(code) - R(0) plus a small fixed offset. Two flip-flops sample both chain inputs on
+`sample_clk`, so that the RDC's delays can be measured from the ports (In Situ
+Delay-Slack Monitor, section "TDC Calibration": statistical sampling provides
+relative delay measurements).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - start, stop
+     - in
+     - data and clock edges, normal mode
+   * - cal, rdc_cal
+     - in
+     - mode select (table below)
+   * - cal_edge
+     - in
+     - periodic calibration clock
+   * - sample_clk
+     - in
+     - clock of the two flip-flops, asynchronous to cal_edge
+   * - clear
+     - in
+     - high to release the hold latches
+   * - rdc_in, rdc_out
+     - out, in
+     - to and from the RDC
+   * - s_out, f_out
+     - out
+     - slow and fast chain inputs of stage 0
+   * - cal_start_q, cal_stop_q
+     - out
+     - the flip-flops' samples of s_out and f_out
+   * - vdd, vss
+     - supply
+     - rails along the top and bottom edges
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - cal
+     - rdc_cal
+     - Chain inputs
+   * - normal
+     - 0
+     - 0
+     - `start` and `stop`, each held high from its rising edge until `clear`
+   * - VC calibration
+     - 1
+     - 0
+     - `cal_edge` through the replica and the RDC
+   * - RDC calibration
+     - 1
+     - 1
+     - as VC calibration, with the stop branch late by D0
+
+Circuit
+-------
+
+Each branch has an input inverter, a NOR2 that masks the pin while `cal` is high, a
+hold latch of two NOR3 gates and a driver into its chain. The latch output qb falls
+with the first rising input and is held low by its partner q until `clear` or `cal`
+resets q, so a chain input that has risen stays high whatever its pin does
+afterwards. With `cal` high q is held low, the latch is transparent and the chain
+input follows the calibration path. The drivers are half the size of the first
+inverter of their chain.
+
+`cal_edge` enters through a NAND2 with `cal`, so the RDC and the replica hold still
+in normal mode, and one inverter drives both. The replica repeats the RDC's five
+cells with the same inverters, and each of its nodes carries the idle width of the
+RDC's loads on the same node, at the same length, in as few fingers as fit. Only
+the total width counts, because every finger is a device of its own after
+extraction.
+
+Behind the RDC and the replica each branch has a pair of inverters with gate loads
+on its inner node. The stop branch's load D0 is switched in by `rdc_cal` (its line is
+the inverse of `rdc_cal`). The start branch carries the idle twin of D0 and a small
+bias load that is always in, so that in both calibration modes the start edge is a
+little late.
+
+The flip-flops are true single-phase clock flip-flops, each with an output inverter.
+They sample on the rising edge of `sample_clk`.
+
+Layout
+~~~~~~
+
+The start unit is one row of the stage's height with the same rails, so that the
+converter can abut it, the reference chain and the strip of stages in one row. From
+the left: the NAND and the inverter that drive rdc_in, the replica of the RDC's
+zero-code path (its five cells, loads tied to vdd), and the rdc_cal inverter. Then
+the two branches, interleaved part by part at one pitch: D0 front, its loads (the idle
+twin and the bias on x_s, D0 on x_f), D0 back and the loads on e, input inverter,
+mask NOR2, the two latch NOR3 gates and the driver, each start part followed one pitch
+later by its stop twin, so that twin wires are equally long. The two flip-flops come
+last, the start one mirrored so that both d wires are equal. Wiring between parts runs
+on metal2 levels 0.51 um apart, chosen by a small router in the generator, with metal3
+where no metal2 level is free. cal, clear and sample_clk run on metal3 along the cell
+and are labelled there; rdc_in and rdc_out are on the left edge at the reference
+chain's heights, s_out and f_out on the right edge at the stage's s_in and f_in
+tracks, start, stop, cal_edge and rdc_cal on the bottom edge and the flip-flop outputs
+on the top edge. The generator prints the length of every twin wire to its log.
+
+rdc_out runs about 55 um across the cell to the stop branch, against about 2 um for
+the replica's output, so the sizing takes the wiring of both from the extracted
+netlists.
+
+Offsets, D0 and the bias
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RDC and the replica are long paths (about 630 ps at slow), so their mismatch
+sets the spread of the offset between the branches. `size tdc` estimates its sigma
+by giving each inverter of both branches the fast chain's relative spread from the
+mismatch sample of the drawn stage, per inverter and scaled by 1/sqrt(W L) of its
+nmos, and adds each flip-flop as one inverter of its size.
+
+Stage 0's boundary at code 0, T0, is the stage's raw LSB less the offset of the stop
+branch against the start branch. Where the offset spread exceeds the raw LSB, a
+mismatch sample could put stage 0's boundary below code 0, and the calibration
+could not bracket it (first review, finding 1). The bias load is therefore sized
+so that T0 clears 4 sigma at every fitted corner.
+
+D0 makes the stop branch late on both edges in RDC calibration mode, so that the
+count of (start high, stop low) pairs is linear in the code (review of the changed
+plan, finding 10). It is sized to clear the offset, which includes the bias, and
+4 sigma of it at every fitted corner on both edges, with a 10% margin. A gate load on
+a node that falls during the rising edge adds less on the falling edge, so the
+falling edge sets its size.
+
+Timing of q and clear
+---------------------
+
+In normal mode q is valid from the stop edge plus the start unit's delay, the chain
+delay to the last stage that decides and that sampler's resolution, until `clear` is
+asserted. `clear` resets both hold latches once it has been high for a few gate
+delays, and the chains then fall on their own. The next conversion must wait until
+both falling edges have left the last stage and every sampler has reset.
+
+The hold bench (benches/hold.sp) drives the extracted start unit, the reference chain
+at code 0 on a supply of its own and three extracted stages in normal mode with an
+input time of 80 ps, and prints:
+
+- the start unit's supply energy for one conversion and its reset;
+- the time from the stop pin's rising edge until the last of the three q outputs is
+  past 80% or under 20% of vdd and stays there;
+- the shortest `clear` pulse, bisected to 1 ps, after which both chain inputs stay
+  low and a second conversion gives the first one's q;
+- the time from `clear` until both falling edges have left the third stage and every
+  q is low;
+- each q before and after the inputs fall, in both orders, 1.4 ns apart and 1.4 ns
+  before `clear` (stop first, then start first), with the input time moved per corner
+  so that the code is 1 1 0.
+
+Figures of `make -j3 hold` on the committed cells, run on 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Start unit energy, conversion and reset
+     - 0.171 pJ
+     - 0.137 pJ
+     - 0.212 pJ
+   * - Stop edge to valid q (three stages)
+     - 412 ps
+     - 842 ps
+     - 339 ps
+   * - Shortest clear pulse
+     - 77 ps
+     - 125 ps
+     - 52 ps
+   * - Clear to idle (three stages)
+     - 638 ps
+     - 1009 ps
+     - 420 ps
+   * - q kept through both orders of falling inputs, all low after clear
+     - yes
+     - yes
+     - yes
+
+For the datasheet at the slow corner: q is valid 842 ps after the stop edge with three
+stages, and each further stage adds its fast-chain delay (161 ps predicted at slow), so
+about 2.9 ns with 16 stages; the time grows where an input lies close to a stage's
+boundary, because that sampler resolves slowly. A `clear` pulse of 125 ps releases
+the latches, and the next conversion must wait until both falling edges have left
+the last stage: 1009 ps with three stages, about 3.7 ns with 16, adding 208.9 ps
+a stage (the slow stage's delay at slow, predicted).
+
+The sizing report's energy of the start unit reads 25% under the hold bench at every
+corner (0.129, 0.103 and 0.159 pJ predicted), because it takes each NOR gate as an
+inverter and leaves out the inner nodes of its stacks. `make size-check` holds that
+comparison within a limit of its own, 35%, which still catches a factor of two. At
+0.21 pJ at fast the start unit is well inside the 0.7 pJ it shares with the
+reference chain, which holds still in normal mode.
+
+Sampling
+--------
+
+Over N samples at random phases of `cal_edge`, the fraction p of (start high, stop
+low) pairs gives
+
+    p Tcal = max(D0 + R(code) - R(0) + d, 0) + max(-(D0 + Rf(code) - Rf(0) + df), 0)
+
+where Tcal is the period of `cal_edge`, d and df the offsets of the flip-flops and
+branches on the rising and falling edges, and Rf the RDC's falling-edge delay. With
+D0 beyond both offsets only the first term remains, and the difference of two codes
+gives R(code) - R(0). The count is binomial, so
+
+    sigma(p Tcal) = Tcal sqrt(p (1 - p) / N)
+
+and a difference of two codes carries the spread of both. For a wanted sigma s of one
+reading, N = p (1 - p) (Tcal / s)^2. With a 10 ns `cal_edge` period and p Tcal near
+70 ps (D0 and the offset at code 0), p is 0.007 and a sigma of 0.1 ps takes about
+70 million samples (0.007 x 0.993 x 10^10); a full-code reading near 300 ps needs
+about 4 times as many for the same sigma.
+
+
+Reference delay chain
+=====================
+
+The RDC delays the stop branch by a programmable amount in the calibration modes.
+It is five cells of two inverters each, and the first inverter of every cell drives
+a node that falls during the rising edge, where its switched nmos gate loads act
+most. A low line switches a load in, as in the trim bank. The RDC is measured from
+the ports by statistical sampling, so it need not be linear, only fine enough: every
+delay between code 0 and full code must lie within one step of some code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - in, out
+     - in, out
+     - rising edge in, delayed rising edge out
+   * - rdcb0 .. rdcb9
+     - in
+     - code lines; a low line switches its bit in
+   * - vdd, vss
+     - supply
+     - rails along the top and bottom edges
+
+Cell 1 has the fast chain's inverters (1.5/3.0 um) and carries bits 0 to 5, binary in
+switched capacitance as in the trim bank, with a unit finger of 0.3 um at the length
+that `size tdc` bisects for the fine unit. Cells 2 to 5 have 1.0/2.0 um inverters and
+carry the coarse bits at L 0.35: bits 6 and 7 on cell 2, bit 8 on cell 3 and bit 9
+split over cells 4 and 5, so that no node carries more than about a quarter of the
+range. Each coarse bit is a fraction below one of 2^b fine units, so every coarse bit
+is smaller than the bits below it add up to, and the delays of all codes overlap
+instead of leaving a gap at each coarse carry. The cost is range, which the fraction
+is chosen to keep.
+
+Layout
+------
+
+The RDC is one row of the stage's height with the same rails. Its nmos stand on the
+floor above the vss rail and its pmos hang from the top of the p row, which leaves the
+channel between them for pads and wiring. The five cells run left to right, each as
+its first inverter, the loads on its inner node, then its second inverter. Every load
+finger is a single-finger device of its own; two devices of the same finger count
+share a column where both fit, as in the trim bank. Each device's drains and sources
+join on a metal1 bar at its foot and drop in metal2 to its rdcb pin on the bottom
+edge, and the two halves of bit 9 join along that edge. in and out are metal2 tracks
+on the right edge, where the start unit abuts, so the converter's row reads RDC,
+start unit, then the 16 stages. A load finger taller than the row's n
+room (2.4 um now) would raise the nwell inside the cell and keep the row's level on a
+1 um tab at each edge; the generator takes fingers up to 4.4 um.
+
+Sizing
+------
+
+`size tdc` sizes the RDC and the start unit after the stage, from the same models.
+The delay of a code is predicted along the whole stop branch, from the inverter that
+drives both the RDC and the replica to the chain input, with every load of the code
+switched in or out and the wiring of the extracted RDC and start unit. Its bounds
+are held at every fitted corner, the crossings included:
+
+- Step: the largest gap between neighbours among the delays of all 1024 codes, each
+  built from the single-bit delays, at most 1 ps. The fine unit is bisected for
+  0.7 ps at the corner of the largest unit (a 10 nm grid of lengths sets how close
+  it comes), which leaves room for the model, the wiring and mismatch of the bits.
+- Range: full code less code 0, at least (T0 + 165 ps) x 1.1, where T0 is stage 0's
+  boundary at code 0. The least coarse fraction from 0.5 to 0.9 that holds the range
+  with 5% to spare at every corner is kept.
+- T0 at least 4 sigma of the branches' offset, and D0 at least the offset plus
+  4 sigma on both edges (section Start unit).
+- The energy of the RDC and the start unit in one normal-mode conversion at most
+  0.7 pJ.
+
+The tool prints the delay at code 0, the fine unit, the step, the range and T0 at
+every corner, the single-bit delays at the slowest corner, and the offset, its sigma
+and D0 on each edge beside the energy.

@@ -375,7 +375,7 @@ C {lab_pin.sym} 40 1100 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 40 1320 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1210 0 0 {name=MDS
 l=0.35u
-w=4.1u
+w=3.6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -424,7 +424,7 @@ C {lab_pin.sym} 740 1100 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 740 1320 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1210 0 0 {name=MDF
 l=0.35u
-w=13.2u
+w=14.1u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1494,7 +1494,7 @@ N 2230 2260 2230 2320 {}
 N 2230 2320 2260 2320 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1360 0 0 {name=MDT
 l=0.35u
-w=13.2u
+w=14.1u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1510,7 +1510,7 @@ N 540 1360 570 1360 {}
 N 540 1390 540 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1360 0 0 {name=MDTE
 l=0.35u
-w=10.5u
+w=11.75u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -1526,7 +1526,7 @@ N 700 1360 730 1360 {}
 N 700 1390 700 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1360 0 0 {name=MDFE
 l=0.35u
-w=10.5u
+w=11.75u
 ng=5
 m=1
 model=sg13_lv_nmos

@@ -12,9 +12,14 @@ namespace eval ::vernier::reference {
     variable spread 32.0        ;# first probes either side of the arrival at code 0
     variable seed 1             ;# of the count's sample phases
 
-    # A read between these fractions of vdd is unresolved
-    variable low 0.2
-    variable high 0.8
+    # A read between these fractions of vdd is unresolved. The extracted
+    # flip-flops resolve slowly near their boundary (their output still crosses
+    # the 20% to 80% band over about 5 ps of sample time at typical, read 250 ps
+    # after the edge), so each read is decided against vdd/2, as the next logic
+    # stage would; a flip-flop stuck near the middle still never changes its
+    # decision over the search, which fails.
+    variable low 0.5
+    variable high 0.5
 
     # Nets driven by the bench's sources, left out of the nodesets
     variable driven {vdd cal rdc_cal start stop clear cal_edge sample_clk
@@ -85,7 +90,8 @@ proc ::vernier::reference::next {search} {
         return [list [list $time] $search]
     }
 
-    # An unresolved read is closed in from both sides within the resolution
+    # An unresolved read is closed in by reads half the resolution either side of
+    # it; another unresolved read fails
     set unresolved [dict get $search unresolved]
     if {$unresolved ne ""} {
         set times {}

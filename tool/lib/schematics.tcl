@@ -89,14 +89,16 @@ proc ::vernier::schematics::table {params} {
     }
 
     # SAMPLING FLIP-FLOP
-    foreach name {MP1 MP2 MP3 MP4} {
+    foreach name {MIP MCP MT1P MTF1P MM1P MT2P MTF2P MS1P} {
         lappend rows [list sample_ff.sch $name {$ff_wp} 0.13 1]
     }
-    foreach name {MN1 MN2 MN3 MN4 MN5} {
+    foreach name {MIN MCN MT1N MTF1N MM1N MT2N MTF2N MS1N} {
         lappend rows [list sample_ff.sch $name {$ff_wn} 0.13 1]
     }
-    lappend rows [list sample_ff.sch MQP {$out_wp} {$out_l} 1]
-    lappend rows [list sample_ff.sch MQN {$out_wn} {$out_l} 1]
+    foreach name {MF1 MF2 MQ} {
+        lappend rows [list sample_ff.sch ${name}P {$out_wp} 0.13 1]
+        lappend rows [list sample_ff.sch ${name}N {$out_wn} 0.13 1]
+    }
     return $rows
 }
 

@@ -27,7 +27,7 @@ namespace eval ::vernier::size {
     variable rdc_coarse_l 0.35
     variable front_fixed {
         in_wn 1.0 in_wp 2.0 gate_wn 0.5 gate_wp 1.0 latch_wn 0.5 latch_wp 1.5
-        d0_wn 1.0 d0_wp 2.0 d0_l 0.35 ff_wn 0.5 ff_wp 1.0
+        d0_wn 1.0 d0_wp 2.0 d0_l 0.35 ff_wn 1.0 ff_wp 2.0
     }
     # Each driver is sized for a fanout of two onto its chain's first inverter
     variable drive_fanout 2.0
@@ -228,20 +228,31 @@ proc ::vernier::size::front_sigma {model params stop start} {
         }
     }
     set ffWn [{*}$get $params ff_wn]
-    lassign [::vernier::model::inverter $model $ffWn [{*}$get $params ff_wp] \
-        [list [list inverter $ffWn 0.0]] fall [::vernier::model::launch_slew]] ffDelay
+    set ffWp [{*}$get $params ff_wp]
+    lassign [::vernier::model::inverter $model $ffWn $ffWp [FlopInput $params] \
+        fall [::vernier::model::launch_slew]] ffDelay
     set total [expr {$total + 2.0 * ($relative * $ffDelay / sqrt($ffWn * 0.13)) ** 2}]
     return [expr {sqrt($total)}]
+}
+
+# Loads of a flip-flop's input inverter: the master's inverter behind the open
+# transmission gate, and the diffusion of both of its gates.
+proc ::vernier::size::FlopInput {params} {
+    set ffWn [::vernier::params::get $params ff_wn]
+    set ffWp [::vernier::params::get $params ff_wp]
+    return [list [list inverter $ffWn $ffWp] [list diffusion_n [expr {2.0 * $ffWn}]] \
+        [list diffusion_p [expr {2.0 * $ffWp}]]]
 }
 
 # ENERGY
 # Charge (fC) of one normal-mode conversion and its reset in the start unit: each
 # node that switches is charged once, with its driver's own share. The RDC and the
-# replica hold still, because cal gates cal_edge.
+# replica hold still, because cal gates cal_edge. sample_clk is taken low, so each
+# flip-flop's master follows its input.
 proc ::vernier::size::front_charge {model params wires} {
     set get ::vernier::params::get
     foreach name {gate_wn gate_wp latch_wn latch_wp ff_wn ff_wp slow_wn slow_wp fast_wn fast_wp
-                  drive_s_wn drive_s_wp drive_f_wn drive_f_wp} {
+                  drive_s_wn drive_s_wp drive_f_wn drive_f_wp out_wn out_wp} {
         set $name [{*}$get $params $name]
     }
     set gate [list inverter $gate_wn $gate_wp]
@@ -258,7 +269,9 @@ proc ::vernier::size::front_charge {model params wires} {
             [list $latch_wn [expr {$latch_wp / 3.0}] [list [linsert $drive 0 inverter] $latch \
                 [list diffusion_n [expr {2.0 * $latch_wn}]] [Wire $wires qb_$tag]] 0.13] \
             [list {*}$drive [list $chain $ff [Wire $wires ${tag}_out]] 0.13] \
-            [list $ff_wn [expr {$ff_wp / 2.0}] [list [list inverter $ff_wn 0.0]] 0.13]]
+            [list $ff_wn $ff_wp [FlopInput $params] 0.13] \
+            [list $ff_wn $ff_wp [list [list inverter $out_wn $out_wp] \
+                [list diffusion_n $ff_wn] [list diffusion_p $ff_wp]] 0.13]]
         set results [::vernier::model::path $model rise [::vernier::model::launch_slew] $stages]
         set slewIn [::vernier::model::launch_slew]
         foreach stage $stages result $results {
@@ -688,6 +701,37 @@ proc ::vernier::size::compare_rdc {report benches} {
             lappend rows [list $corner [string range $figure 0 end-3] $value $simulated \
                 [expr {100.0 * ($value - $simulated) / $simulated}]]
         }
+    }
+    return $rows
+}
+
+# The sizing report's energy of the RDC and start unit at each corner against the
+# hold bench's start unit energy (unit_energy_pj) of the same corner.
+proc ::vernier::size::compare_energy {report benches} {
+    set text [::vernier::params::text $report "size: cannot read the sizing report $report"]
+    set predicted [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^start (\w+): .*energy_pj=([-0-9.eE+]+)} $line -> corner value]} {
+            dict set predicted $corner $value
+        }
+    }
+    set rows {}
+    foreach bench $benches {
+        set text [::vernier::params::text $bench "size: cannot read the hold bench output $bench"]
+        if {![regexp -line {^hold (\w+): (.*)$} $text -> corner figures]} {
+            error "size: $bench holds no hold bench line"
+        }
+        if {![dict exists $predicted $corner]} {
+            error "size: the sizing report has no start unit energy for $corner"
+        }
+        if {![regexp {(?:^|,\s*)unit_energy_pj=([-0-9.eE+]+)} $figures -> simulated]} {
+            error "size: $bench prints no unit_energy_pj"
+        }
+        if {$simulated <= 0} {
+            error "size: $bench gives a start unit energy of $simulated pJ"
+        }
+        set value [dict get $predicted $corner]
+        lappend rows [list $corner energy $value $simulated [expr {100.0 * ($value - $simulated) / $simulated}]]
     }
     return $rows
 }

@@ -133,3 +133,19 @@ test front-check-limit {the check script fails past its limit and passes inside 
     set bench [file join $cases reference_typical.txt]
     list [catch {exec tclsh $script $report 19 $bench}] [catch {exec tclsh $script $report 21 $bench}]
 } -result {1 0}
+
+test front-energy-worked {the start unit's energy against the hold bench, worked out below} -body {
+    # 0.13 against 0.2: -35%; 0.10 against 0.08: +25%
+    set rows [::vernier::size::compare_energy [file join $cases report.txt] \
+        [list [file join $cases hold_typical.txt] [file join $cases hold_slow.txt]]]
+    lmap row $rows {list [lindex $row 0] [format %.1f [lindex $row 4]]}
+} -result {{typical -35.0} {slow 25.0}}
+test front-energy-no-figure {a hold line without unit_energy_pj fails} -body {
+    ::vernier::size::compare_energy [file join $cases report.txt] [list [file join $cases hold_no_energy.txt]]
+} -returnCodes error -match glob -result {size: *hold_no_energy.txt prints no unit_energy_pj}
+test front-energy-limit {the energy check fails past its limit and passes inside it} -body {
+    set script [file join $root tool check_reference.tcl]
+    set report [file join $cases report.txt]
+    set bench [file join $cases hold_typical.txt]
+    list [catch {exec tclsh $script --energy $report 34 $bench}] [catch {exec tclsh $script --energy $report 36 $bench}]
+} -result {1 0}

@@ -13,9 +13,9 @@ Tcl, and signed off after extraction at the three corners of the specification
     make         # netlists every schematic and draws every layout into build/
     make test    # runs the tool's tests and the model check
 
-`make` also extracts the stage with `signoff extract` and rebuilds the generated
-params file and schematics into build/rebuilt/, which sign-off compares with the
-committed ones.
+`make` also extracts the stage, the start unit and the reference delay chain with
+`signoff extract` and rebuilds the generated params file and schematics into
+build/rebuilt/, which sign-off compares with the committed ones.
 
 The build needs ngspice, xschem, Magic, netgen and KLayout on PATH, the IHP SG13G2 kit
 in $PDK_ROOT (default /opt/pdk), and tcllib. xschem needs a folder $HOME/.xschem.
@@ -30,6 +30,11 @@ are written by the sizing tool and are not edited directly:
     tool/vernier size tdc        # needs the extracted stage: make, then signoff extract
     tool/vernier schematics
 
+`size tdc` sizes the reference delay chain and the start unit after the stage, with
+the wiring of their extracted netlists (build/extracted/rdc.spice and
+start_unit.spice), so after a redraw of either it is run again until the params
+file reproduces itself.
+
 The extracted characterisation samples the mismatch of the drawn stage
 (build/extracted/vernier_stage.spice), so after a redraw it is run again with
 `--only sigma`, which keeps the other fits, and the stage is sized once more.
@@ -42,6 +47,9 @@ The project is signed off by the `signoff` command, which must be installed on t
 machine:
 
     signoff run signoff/tdc.toml
+
+`make size-check` runs the stage, strip, reference and hold benches on the extracted
+cells at the three corners and compares their figures with the sizing report.
 
 Only a run whose last line is SIGNOFF PASS is signed off. Items that are still open
 are listed with their reasons in signoff/pending, and while it holds a row the verdict
