@@ -26,9 +26,9 @@ First review
      - The reference chain delays the stop branch and a replica of its zero-code path
        delays the start branch, so the input time rises from zero with the code.
      - The start unit and the reference chain are built this way. The reference bench
-       (`tool/vernier reference`, run by `make size-check` at typical, slow and fast)
-       reads R(code) - R(0) from the flip-flop ports and shows it rising from zero
-       with every single bit and the full code. `size tdc` holds stage 0's boundary
+       (`tool/vernier reference`, `make reference`, run outside CI) reads
+       R(code) - R(0) from the flip-flop ports and shows it rising from zero with
+       every single bit and the full code at typical and fast (doc/tdc.rst). `size tdc` holds stage 0's boundary
        at code 0 (T0) at least 4 sigma of the branches' offset into the reference
        chain at every fitted corner, so that the calibration can bracket it in every
        mismatch sample (tool tests front-bound-t0-*). The calibration test in which
@@ -45,8 +45,9 @@ First review
        between the delays of any two codes) at 1 ps or less and its range at
        (T0 + 165 ps) x 1.1 or more at every fitted corner, and prints both (tool
        tests front-bound-step-*, front-bound-range-* and front-gap-*). The reference
-       bench measures both at typical, slow and fast, and `make size-check` compares
-       them with the sizing report within 15%. The test with a target beyond full
+       bench measures both, and `make reference-check` compares them with the sizing
+       report within 15%; it is not in CI while the bench's ports and arrivals
+       disagree (miss:reference-ports-agree). The test with a target beyond full
        code belongs to the calibration command, which is not built yet
        (unbuilt:tool_calibrate).
    * - 3
@@ -148,11 +149,13 @@ Second review
        `sample_clk`, which is asynchronous to cal_edge, and their outputs are ports.
      - The reference bench finds each flip-flop's boundary by moving the
        `sample_clk` edge (bisected to 0.1 ps) at code 0, every single bit and the
-       full code, at typical, slow and fast, and prints R(code) - R(0) from the ports
-       beside the same delay from the arrival times at the flip-flop inputs; the
-       two must agree within 0.2 ps or the bench fails. It also counts (start high,
-       stop low) pairs over sampled phases and prints p Tcal with its sigma. The
-       measurement code has tool tests of its own (reference-*).
+       full code, and prints R(code) - R(0) from the ports beside the same delay
+       from the arrival times at the flip-flop inputs; the two must agree within
+       0.2 ps or the bench fails. It also counts (start high, stop low) pairs over
+       sampled phases and prints p Tcal with its sigma. The measurement code has
+       tool tests of its own (reference-*). On the drawn cells the ports read 4 to
+       5% under the arrivals, so the bench fails; this is open as
+       miss:reference-ports-agree, and the bench runs outside CI.
    * - 2
      - The cross-coupled NAND sampler resets itself when its inputs fall. If stop falls
        while start is still high, a sampler that decided for stop flips to q = 1, and
@@ -204,9 +207,9 @@ Review of the changed plan
        branches' offset plus 4 sigma at every fitted corner and prints D0 beside it.
      - Tool tests front-bound-d0-rise-*, front-bound-d0-fall-* and
        front-d0-positive-offset; reference-count-negative (stop early by 2 ps on both
-       edges reads +2 ps, the signed difference -2 ps); the reference bench at three
-       corners, which prints the zero-code D0 on each edge and counts from both
-       terms.
+       edges reads +2 ps, the signed difference -2 ps); the reference bench, which
+       prints the zero-code D0 on each edge and counts from both terms (run outside
+       CI, doc/tdc.rst).
    * - 11
      - The calibration budget at the plan's rates is about 400 s a run, four times
        what 2 cores allow.

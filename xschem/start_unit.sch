@@ -375,7 +375,7 @@ C {lab_pin.sym} 40 1100 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 40 1320 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1210 0 0 {name=MDS
 l=0.35u
-w=3.6u
+w=4.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -424,7 +424,7 @@ C {lab_pin.sym} 740 1100 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 740 1320 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1210 0 0 {name=MDF
 l=0.35u
-w=14.1u
+w=12.3u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -615,7 +615,7 @@ C {lab_pin.sym} 1440 1940 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 1970 1820 0 1 {name=l101 lab=q_s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1560 0 0 {name=MDRSP
 l=0.13u
-w=0.75u
+w=1.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -623,7 +623,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1660 0 0 {name=MDRSN
 l=0.13u
-w=0.4u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -814,7 +814,7 @@ C {lab_pin.sym} 1440 2540 0 0 {name=l138 lab=vss}
 C {lab_pin.sym} 1970 2420 0 1 {name=l139 lab=q_f}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 2160 0 0 {name=MDRFP
 l=0.13u
-w=1.5u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -822,7 +822,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2260 0 0 {name=MDRFN
 l=0.13u
-w=0.75u
+w=1.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1494,7 +1494,7 @@ N 2230 2260 2230 2320 {}
 N 2230 2320 2260 2320 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1360 0 0 {name=MDT
 l=0.35u
-w=14.1u
+w=12.3u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1510,8 +1510,8 @@ N 540 1360 570 1360 {}
 N 540 1390 540 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1360 0 0 {name=MDTE
 l=0.35u
-w=11.75u
-ng=5
+w=9.2u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1526,8 +1526,8 @@ N 700 1360 730 1360 {}
 N 700 1390 700 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1360 0 0 {name=MDFE
 l=0.35u
-w=11.75u
-ng=5
+w=9.2u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

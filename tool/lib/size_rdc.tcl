@@ -29,7 +29,8 @@ namespace eval ::vernier::size {
         in_wn 1.0 in_wp 2.0 gate_wn 0.5 gate_wp 1.0 latch_wn 0.5 latch_wp 1.5
         d0_wn 1.0 d0_wp 2.0 d0_l 0.35 ff_wn 1.0 ff_wp 2.0
     }
-    # Each driver is sized for a fanout of two onto its chain's first inverter
+    # Each driver is sized for a fanout of two onto its chain's first inverter and
+    # its flip-flop
     variable drive_fanout 2.0
 }
 
@@ -80,7 +81,8 @@ proc ::vernier::size::net_caps {netlist nets} {
 proc ::vernier::size::front_caps {rdcNetlist unitNetlist} {
     set rdc [net_caps $rdcNetlist {in c1 c2 c3 c4 c5 d1 d2 d3 d4 out}]
     set unit [net_caps $unitNetlist {rdc_in rc1 rc2 rc3 rc4 rc5 rd1 rd2 rd3 rd4 rep_out rdc_out
-        x_s x_f e_s e_f qb_s qb_f q_s q_f start_b stop_b sm pm s_out f_out}]
+        x_s x_f e_s e_f qb_s qb_f q_s q_f start_b stop_b sm pm s_out f_out
+        xfs_a xfs_m1 xfs_m2 xfs_m3 xff_a xff_m1 xff_m2 xff_m3}]
     set caps $unit
     dict for {net value} $rdc {
         switch -- $net {
@@ -248,7 +250,7 @@ proc ::vernier::size::FlopInput {params} {
 # Charge (fC) of one normal-mode conversion and its reset in the start unit: each
 # node that switches is charged once, with its driver's own share. The RDC and the
 # replica hold still, because cal gates cal_edge. sample_clk is taken low, so each
-# flip-flop's master follows its input.
+# flip-flop's master, its feedback inverter too, follows its input.
 proc ::vernier::size::front_charge {model params wires} {
     set get ::vernier::params::get
     foreach name {gate_wn gate_wp latch_wn latch_wp ff_wn ff_wp slow_wn slow_wp fast_wn fast_wp
@@ -260,7 +262,7 @@ proc ::vernier::size::front_charge {model params wires} {
     set ff [list inverter $ff_wn $ff_wp]
     set vdd [dict get $model vdd]
     set charge 0.0
-    foreach tag {s f} pin {start_b stop_b} mask {sm pm} chain [list \
+    foreach tag {s f} flop {fs ff} pin {start_b stop_b} mask {sm pm} chain [list \
             [list inverter $slow_wn $slow_wp] [list inverter $fast_wn $fast_wp]] \
             drive [list [list $drive_s_wn $drive_s_wp] [list $drive_f_wn $drive_f_wp]] {
         set stages [list \
@@ -269,9 +271,12 @@ proc ::vernier::size::front_charge {model params wires} {
             [list $latch_wn [expr {$latch_wp / 3.0}] [list [linsert $drive 0 inverter] $latch \
                 [list diffusion_n [expr {2.0 * $latch_wn}]] [Wire $wires qb_$tag]] 0.13] \
             [list {*}$drive [list $chain $ff [Wire $wires ${tag}_out]] 0.13] \
-            [list $ff_wn $ff_wp [FlopInput $params] 0.13] \
+            [list $ff_wn $ff_wp [concat [FlopInput $params] [list [Wire $wires x${flop}_a] \
+                [Wire $wires x${flop}_m1]]] 0.13] \
             [list $ff_wn $ff_wp [list [list inverter $out_wn $out_wp] \
-                [list diffusion_n $ff_wn] [list diffusion_p $ff_wp]] 0.13]]
+                [list diffusion_n $ff_wn] [list diffusion_p $ff_wp] [Wire $wires x${flop}_m2]] 0.13] \
+            [list $out_wn $out_wp [list [list diffusion_n $ff_wn] [list diffusion_p $ff_wp] \
+                [Wire $wires x${flop}_m3]] 0.13]]
         set results [::vernier::model::path $model rise [::vernier::model::launch_slew] $stages]
         set slewIn [::vernier::model::launch_slew]
         foreach stage $stages result $results {
@@ -385,7 +390,8 @@ proc ::vernier::size::front {models wires stage lsbs} {
     dict set params rdc_coarse_l $rdc_coarse_l
     foreach chain {slow fast} tag {s f} {
         foreach type {wn wp} {
-            dict set params drive_${tag}_$type [Round [expr {[{*}$get $stage ${chain}_$type] / $drive_fanout}] 0.05]
+            dict set params drive_${tag}_$type [Round [expr {([{*}$get $stage ${chain}_$type]
+                + [dict get $front_fixed ff_$type]) / $drive_fanout}] 0.05]
         }
     }
     for {set bit 0} {$bit < $rdc_bits} {incr bit} {
