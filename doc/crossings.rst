@@ -2,9 +2,9 @@ Crossings
 =========
 
 Before the corners are closed, each block's shortest bench is run once outside CI at
-the crossings of the specification's range that no locked corner covers. Only the
-Vernier stage is drawn so far, and its benches were run on its extracted layout on
-2026-12-22 with `signoff sim`: the slow corner at -40 C gives slow and cold (ss,
+the crossings of the specification's range that no locked corner covers. The
+Vernier stage's benches were run on its extracted layout on 2026-12-22 with
+`signoff sim`: the slow corner at -40 C gives slow and cold (ss,
 1.08 V, -40 C), and the fast corner at 125 C and 1.08 V gives fast and hot at low
 supply (ff, 1.08 V, 125 C):
 
@@ -59,3 +59,40 @@ now holds the raw LSB at both crossings.
 
 The start unit, the reference chain, the converter and the decoder are not built yet
 and have not been run at the crossings.
+
+Start unit and reference chain
+------------------------------
+
+The hold bench (benches/hold.sp: the extracted start unit, the reference chain at
+code 0 and three extracted stages in normal mode) was run at both crossings on
+commit 5490977 on 2026-12-23:
+
+    signoff sim signoff/tdc.toml hold --corner slow --at temp=-40
+    signoff sim signoff/tdc.toml hold --corner fast --at temp=125 --at vdd=1.08
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow and cold
+     - Fast and hot
+   * - Start unit energy, conversion and reset
+     - 0.232 pJ
+     - 0.243 pJ
+   * - Stop edge to valid q (three stages)
+     - 713 ps
+     - 554 ps
+   * - Shortest clear pulse
+     - 129 ps
+     - 86 ps
+   * - Clear to idle (three stages)
+     - 1005 ps
+     - 630 ps
+   * - q kept through both orders of falling inputs, all low after clear
+     - yes
+     - yes
+
+The sizing report holds the reference chain's step and range, T0 and D0 at both
+crossings as well (build/rebuilt/size_tdc.txt). The reference bench itself was not
+run at the crossings. Passives against transistors do not bear on these cells either,
+since they hold no kit resistor or capacitor.

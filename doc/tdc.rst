@@ -400,8 +400,17 @@ the inverse of `rdc_cal`). The start branch carries the idle twin of D0 and a sm
 bias load that is always in, so that in both calibration modes the start edge is a
 little late.
 
-The flip-flops are true single-phase clock flip-flops, each with an output inverter.
-They sample on the rising edge of `sample_clk`.
+The flip-flops are static master-slave flip-flops with transmission gates, an input
+inverter that gives the chain input one fixed gate load, and an output inverter. They
+sample on the rising edge of `sample_clk`. A first drawing as true single-phase clock
+flip-flops was replaced, because they have no regenerating stage and left their output
+at a middle level over 0.5 to 2 ps of sample time. The master-slave flip-flops resolve
+slowly too: read 250 ps after the clock edge, the output of the extracted flip-flop
+lies between 20% and 80% of vdd over 1.3 to 1.6 ps of sample time at typical and 9 to
+14 ps at slow (a sweep of the clock edge on the extracted start unit), against 27 ps
+for the time constant of a bare pair of 0.5/1.0 um inverters. The clock inverter's
+slow edge keeps the input gate partly open after the clock edge, and the wiring adds
+2 to 5 fF to each inner node. This stands as miss:sample-ff-resolution.
 
 Layout
 ~~~~~~
@@ -472,7 +481,8 @@ input time of 80 ps, and prints:
   before `clear` (stop first, then start first), with the input time moved per corner
   so that the code is 1 1 0.
 
-Figures of `make -j3 hold` on the committed cells, run on 2026-12-23:
+Figures of the hold bench in the CI run of commit 5490977 (`make -j3 size-check`,
+2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -482,40 +492,40 @@ Figures of `make -j3 hold` on the committed cells, run on 2026-12-23:
      - Slow
      - Fast
    * - Start unit energy, conversion and reset
-     - 0.171 pJ
-     - 0.137 pJ
-     - 0.212 pJ
+     - 0.290 pJ
+     - 0.233 pJ
+     - 0.356 pJ
    * - Stop edge to valid q (three stages)
-     - 412 ps
-     - 842 ps
-     - 339 ps
+     - 553 ps
+     - 693 ps
+     - 458 ps
    * - Shortest clear pulse
-     - 77 ps
-     - 125 ps
-     - 52 ps
+     - 82 ps
+     - 132 ps
+     - 56 ps
    * - Clear to idle (three stages)
-     - 638 ps
-     - 1009 ps
-     - 420 ps
+     - 634 ps
+     - 998 ps
+     - 476 ps
    * - q kept through both orders of falling inputs, all low after clear
      - yes
      - yes
      - yes
 
-For the datasheet at the slow corner: q is valid 842 ps after the stop edge with three
+For the datasheet at the slow corner: q is valid 693 ps after the stop edge with three
 stages, and each further stage adds its fast-chain delay (161 ps predicted at slow), so
-about 2.9 ns with 16 stages; the time grows where an input lies close to a stage's
-boundary, because that sampler resolves slowly. A `clear` pulse of 125 ps releases
+about 2.8 ns with 16 stages; the time grows where an input lies close to a stage's
+boundary, because that sampler resolves slowly. A `clear` pulse of 132 ps releases
 the latches, and the next conversion must wait until both falling edges have left
-the last stage: 1009 ps with three stages, about 3.7 ns with 16, adding 208.9 ps
+the last stage: 998 ps with three stages, about 3.7 ns with 16, adding 208.9 ps
 a stage (the slow stage's delay at slow, predicted).
 
-The sizing report's energy of the start unit reads 25% under the hold bench at every
-corner (0.129, 0.103 and 0.159 pJ predicted), because it takes each NOR gate as an
+The sizing report's energy of the start unit reads 19% under the hold bench at every
+corner (0.235, 0.189 and 0.287 pJ predicted), because it takes each NOR gate as an
 inverter and leaves out the inner nodes of its stacks. `make size-check` holds that
 comparison within a limit of its own, 35%, which still catches a factor of two. At
-0.21 pJ at fast the start unit is well inside the 0.7 pJ it shares with the
-reference chain, which holds still in normal mode.
+0.36 pJ at fast the start unit is inside the 0.7 pJ it shares with the reference
+chain, which holds still in normal mode.
 
 Sampling
 --------
@@ -615,3 +625,74 @@ are held at every fitted corner, the crossings included:
 The tool prints the delay at code 0, the fine unit, the step, the range and T0 at
 every corner, the single-bit delays at the slowest corner, and the offset, its sigma
 and D0 on each edge beside the energy.
+
+Reference bench
+---------------
+
+`tool/vernier reference` (`make reference`, about 8 to 10 minutes of one core a
+corner) runs the extracted start unit and RDC in RDC calibration mode with one
+extracted stage on the chain inputs. For code 0, every single bit and the full code
+it bisects the `sample_clk` edge to 0.1 ps for the boundary of each flip-flop on the
+rising and the falling edge of `cal_edge`, deciding each read of a flip-flop 250 ps
+after its clock edge against vdd/2 (miss:sample-ff-resolution). It prints
+R(code) - R(0) from the ports beside the same delay from the arrival times at the
+flip-flop inputs, the zero-code D0 on each edge, and the count of (start high, stop
+low) pairs over 100,000 phases of a 10 ns `cal_edge` (seed 1), decided from all four
+boundaries of each code. The tool tests (reference-*) hold its search, the
+unresolved-read rule and the count, among them the count at a negative offset.
+
+Figures of `make reference-bench-typical` and `reference-bench-fast` on commit
+5490977 (2026-12-23), with the sizing report's prediction where it has one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Fast
+   * - bit 0, ports / arrivals
+     - 0.580 / 0.580 ps
+     - 0.440 / 0.440 ps
+   * - bit 9, ports / arrivals
+     - 164.3 / 166.8 ps
+     - 120.5 / 121.7 ps
+   * - full code, ports / arrivals / count
+     - 347.0 / 349.2 / 351.8 ps
+     - 252.0 / 253.1 / 254.3 ps
+   * - largest disagreement of ports and arrivals
+     - 3.19 ps
+     - 1.63 ps
+   * - range from the ports, predicted
+     - 347.0, 321.9 ps
+     - 252.0, 235.3 ps
+   * - step from the ports (from the arrivals), predicted
+     - 0.99 (0.58), 0.58 ps
+     - 0.44, 0.43 ps
+   * - zero-code D0 and offset, rising / falling edge
+     - 75.0 / 81.2 ps
+     - 54.4 / 57.0 ps
+   * - the same, predicted
+     - 57.5 / 58.5 ps
+     - 41.2 / 43.2 ps
+   * - p Tcal at code 0 and its sigma
+     - 75.5, 2.7 ps
+     - 59.2, 2.4 ps
+
+The ports read 1 to 1.5% under the arrivals on the large bits, against the 0.2 ps the
+bench allows, so it exits non-zero (miss:reference-ports-agree). The cause is not
+found; the same run with the start unit's weaker drivers of an earlier sizing read
+4 to 5% under. The step from the ports at typical is a gap at the carry into bit 9:
+from the ports bit 9 is 1.0 ps longer than bits 0 to 8 together, from the arrivals
+3.3 ps shorter. Either way bit 9 lies within 2% of the lower bits' sum, where the
+sizing meant 1%, so the coarse fraction of 0.9 leaves too little overlap
+(miss:rdc-carry-overlap). The stop branch is late by 54 to 81 ps at code 0 on both
+edges, more than the sizing predicts, so the count takes only its first term. The
+range at fast is 252 ps against the 225 ps it needs. The slow corner was started and
+had not finished when these notes were written.
+
+The sigma of the branches' offset is an estimate. A 20-seed mismatch sample of the
+first drawing of the start unit and RDC (before D0 was split over two nodes), run
+outside the tool on their extracted netlists, gave 7.1, 12.8 and 4.2 ps at typical,
+slow and fast on the rising edge, where the estimate for that drawing was 8.4, 14.7
+and 5.1 ps, and mean offsets of 10.7, 18.5 and 6.3 ps against 10.3, 17.4 and 6.0 ps
+predicted.
