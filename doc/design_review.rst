@@ -28,10 +28,10 @@ First review
      - The start unit and the reference chain are built this way. The reference bench
        (`tool/vernier reference`, `make reference`, run outside CI) reads
        R(code) - R(0) from the flip-flop ports and shows it rising from zero with
-       every single bit and the full code at typical and fast (doc/tdc.rst). `size tdc` holds stage 0's boundary
-       at code 0 (T0) at least 4 sigma of the branches' offset into the reference
-       chain at every fitted corner, so that the calibration can bracket it in every
-       mismatch sample (tool tests front-bound-t0-*). The calibration test in which
+       every single bit and the full code at typical, slow and fast (doc/tdc.rst).
+       `size tdc` holds stage 0's boundary at code 0 (T0) at least 4 sigma of the
+       branches' offset into the reference chain at every fitted corner, so that the
+       calibration can bracket it in every mismatch sample (tool tests front-bound-t0-*). The calibration test in which
        step 2 fails when no code brackets stage 0 is not built yet
        (unbuilt:tool_calibrate).
    * - 2

@@ -641,54 +641,66 @@ low) pairs over 100,000 phases of a 10 ns `cal_edge` (seed 1), decided from all 
 boundaries of each code. The tool tests (reference-*) hold its search, the
 unresolved-read rule and the count, among them the count at a negative offset.
 
-Figures of `make reference-bench-typical` and `reference-bench-fast` on commit
-5490977 (2026-12-23), with the sizing report's prediction where it has one:
+Figures of `make reference-bench-typical`, `-slow` and `-fast` on commit 5490977
+(2026-12-23), with the sizing report's prediction where it has one:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Typical
+     - Slow
      - Fast
    * - bit 0, ports / arrivals
      - 0.580 / 0.580 ps
+     - 0.736 / 0.798 ps
      - 0.440 / 0.440 ps
    * - bit 9, ports / arrivals
      - 164.3 / 166.8 ps
+     - 248.4 / 249.1 ps
      - 120.5 / 121.7 ps
    * - full code, ports / arrivals / count
      - 347.0 / 349.2 / 351.8 ps
+     - 519.2 / 522.7 / 519.9 ps
      - 252.0 / 253.1 / 254.3 ps
    * - largest disagreement of ports and arrivals
      - 3.19 ps
+     - 3.63 ps
      - 1.63 ps
    * - range from the ports, predicted
      - 347.0, 321.9 ps
+     - 519.2, 480.3 ps
      - 252.0, 235.3 ps
    * - step from the ports (from the arrivals), predicted
      - 0.99 (0.58), 0.58 ps
+     - 7.38 (0.80), 0.83 ps
      - 0.44, 0.43 ps
    * - zero-code D0 and offset, rising / falling edge
      - 75.0 / 81.2 ps
+     - 109.2 / 120.4 ps
      - 54.4 / 57.0 ps
    * - the same, predicted
      - 57.5 / 58.5 ps
+     - 85.5 / 88.4 ps
      - 41.2 / 43.2 ps
    * - p Tcal at code 0 and its sigma
      - 75.5, 2.7 ps
+     - 106.8, 3.3 ps
      - 59.2, 2.4 ps
 
-The ports read 1 to 1.5% under the arrivals on the large bits, against the 0.2 ps the
-bench allows, so it exits non-zero (miss:reference-ports-agree). The cause is not
+The ports read under the arrivals, by 0.3 to 1.5% on the large bits and by up to 8%
+on bit 0 at slow, against the 0.2 ps the bench allows, so it exits non-zero
+(miss:reference-ports-agree). The slow corner took 18 minutes of one core, with 437
+runs and 919 ns simulated. The cause is not
 found; the same run with the start unit's weaker drivers of an earlier sizing read
 4 to 5% under. The step from the ports at typical is a gap at the carry into bit 9:
 from the ports bit 9 is 1.0 ps longer than bits 0 to 8 together, from the arrivals
-3.3 ps shorter. Either way bit 9 lies within 2% of the lower bits' sum, where the
-sizing meant 1%, so the coarse fraction of 0.9 leaves too little overlap
-(miss:rdc-carry-overlap). The stop branch is late by 54 to 81 ps at code 0 on both
+3.3 ps shorter. At slow the carry gap from the ports is 7.4 ps, from the arrivals
+bit 9 is only 1.0 ps shorter than bits 0 to 8 together and the step is 0.80 ps. The
+coarse fraction of 0.9 leaves too little overlap for the spread between prediction
+and measurement (miss:rdc-carry-overlap). The stop branch is late by 54 to 81 ps at code 0 on both
 edges, more than the sizing predicts, so the count takes only its first term. The
-range at fast is 252 ps against the 225 ps it needs. The slow corner was started and
-had not finished when these notes were written.
+range at fast is 252 ps against the 225 ps it needs.
 
 The sigma of the branches' offset is an estimate. A 20-seed mismatch sample of the
 first drawing of the start unit and RDC (before D0 was split over two nodes), run
