@@ -1,3 +1,6 @@
+# the RDC step as the sizing computes it
+source [file join [file dirname [file normalize [info script]]] size_rdc.tcl]
+
 namespace eval ::vernier::reference {
     variable decks [file join [file dirname [file dirname [file normalize [info script]]]] decks]
     variable bits 10
@@ -317,21 +320,6 @@ proc ::vernier::reference::sampled {count samples period} {
         [expr {$period * sqrt($fraction * (1.0 - $fraction) / $samples)}]]
 }
 
-# Largest gap between neighbours among the delays of every code, each the sum of
-# the single-bit delays of its bits.
-proc ::vernier::reference::largest_gap {delays} {
-    set sums {0.0}
-    foreach delay $delays {
-        set sums [concat $sums [lmap sum $sums {expr {$sum + $delay}}]]
-    }
-    set sums [lsort -real $sums]
-    set gap 0.0
-    foreach low [lrange $sums 0 end-1] high [lrange $sums 1 end] {
-        set gap [expr {max($gap, $high - $low)}]
-    }
-    return $gap
-}
-
 # FIGURES
 # {name value} pairs in print order, from a measurement.
 proc ::vernier::reference::figures {measurement samples seed} {
@@ -368,7 +356,7 @@ proc ::vernier::reference::figures {measurement samples seed} {
     }
     lappend figures zero_rise_ps $zeroPorts \
         zero_fall_ps [expr {[dict get $boundaries zero fall stop] - [dict get $boundaries zero fall start]}] \
-        agree_max_ps $agree step_ps [largest_gap $bitDelays] range_ps $range
+        agree_max_ps $agree step_ps [::vernier::size::largest_gap $bitDelays] range_ps $range
     return $figures
 }
 

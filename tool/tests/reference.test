@@ -331,7 +331,7 @@ test reference-sigma-hand {the binomial sigma of 2000 in 100000 samples over 100
 
 # STEP
 test reference-step-both-orders {the largest gap between code sums whichever bit is larger} -body {
-    list [::vernier::reference::largest_gap {1.0 3.0}] [::vernier::reference::largest_gap {3.0 1.0}]
+    list [::vernier::size::largest_gap {1.0 3.0}] [::vernier::size::largest_gap {3.0 1.0}]
 } -result {2.0 2.0}
 
 # NGSPICE OUTPUT
