@@ -75,15 +75,21 @@ $(foreach bench,$(FRONT_BENCHES),$(addprefix $(bench)-bench-,$(STAGE_CORNERS))):
 	bench=$(word 1,$(subst -bench-, ,$@)); corner=$(word 2,$(subst -bench-, ,$@)); \
 	signoff sim signoff/tdc.toml $$bench --corner $$corner --out build/$$bench/$$corner \
 	    > build/$$bench-$$corner.txt 2>&1 || { cat build/$$bench-$$corner.txt >&2; exit 1; }; \
-	grep "^$$bench $$corner:" build/$$bench-$$corner.txt
+	grep "^$$bench $$corner:" build/$$bench-$$corner.txt; \
+	if [ $$bench = reference ]; then \
+	    awk -F ' = ' -v corner=$$corner 'NF == 2 {printf "%s%s=%s", (n++ ? ", " : "reference " corner ": "), $$1, $$2} \
+	        END {if (n) print ""; else exit 1}' build/$$bench/$$corner/spec/reference/$$corner/command.log \
+	        > build/$$bench-$$corner.figures; \
+	fi
 
-# The RDC's step and range from the reference bench against the sizing report. Not
-# in CI yet: the bench's ports and arrivals disagree (miss:reference-ports-agree in
-# signoff/pending), so it exits non-zero, and it takes about 10 minutes a corner.
+# The RDC's step and range from the reference bench against the sizing report, read
+# from the bench's whole list of figures (signoff sim prints only the first few). Not
+# in CI: the bench takes 12 to 20 minutes a corner on 8 cores, more than CI's budget
+# on 2 cores leaves.
 .PHONY: reference-check
 reference-check: build/rebuilt/design/tdc.params reference
 	tclsh tool/check_reference.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
-	    $(foreach corner,$(STAGE_CORNERS),build/reference-$(corner).txt)
+	    $(foreach corner,$(STAGE_CORNERS),build/reference-$(corner).figures)
 
 # BENCHMARK
 # CPU time of one 10 ns transient of the strip on the extracted stage at tt. Never fails

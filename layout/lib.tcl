@@ -86,6 +86,13 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
 }
 
+# Via3 with its metal3 and metal4 pads
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
 # Poly contact with its poly and metal1 pads, centred at x y.
 proc polycontact {x y} {
     set half [expr {$::rule_cut / 2}]

@@ -396,6 +396,10 @@ foreach branch {s f} source {rep_out rdc_out} edge {start stop} edge_b {start_b 
 # FLIP-FLOPS
 # The start flip-flop is mirrored, so that its d pad faces the stop one's and both d
 # wires are as long, the stop one's d pad being one pitch right of the start one's.
+# The start flip-flop's output strip stands this far from the stop driver's output
+# strip, which carries f_out: at the row gap the two ran side by side across the row
+# and coupled 1 fF of f_out into cal_start_q.
+set x [expr {$x + 1.0}]
 set drawing 0
 set trial [sample_ff 0 trial]
 set drawing 1
@@ -424,6 +428,17 @@ set width [on_grid [expr {[dict get $flop_f right] + $margin}]]
 foreach net {cal clear sample_clk} {
     dict set layers $net metal3
 }
+# The chain outputs run on metal4 from their drivers to the right edge, over the
+# flip-flops: on metal2 f_out's edges moved the start flip-flop's boundary (by 1.2 ps
+# between codes 0 and 256 at typical through 1.2 fF to its clkb and 1 fF to
+# cal_start_q, and by 0.8 ps more through 1 fF to s_out, in the drawing of commit
+# f8438b5 with its twins apart), and
+# s_out passes over the stop flip-flop. Each comes down to metal2 at its pins and
+# just inside the right edge, where the stage takes it.
+foreach net {s_out f_out} {
+    dict set layers $net metal4
+}
+set edge_stack 0.6              ;# from the right edge to a chain output's last via stack
 dict set ports rdc_in [list left $rdc_in_y output]
 dict set ports rdc_out [list left $rdc_out_y input]
 dict set ports s_out [list right $y_a output]
@@ -472,6 +487,19 @@ proc level_free {layer level x0 x1 net} {
     return 1
 }
 
+# Metal2 (and metal3) landing of a net's pin at x: centred, but a chain output's
+# starts at its leftmost pin and runs right, clear of the wire that ends at that
+# pin's gate.
+proc landing_span {net x} {
+    if {$net in {s_out f_out}} {
+        set left [tcl::mathfunc::min {*}[lmap pin [dict get $::nets $net] {pin_x $pin}]]
+        if {abs($x - $left) < 1e-9} {
+            return [list [expr {$x - 0.1}] [expr {$x - 0.1 + 2.0 * $::landing}]]
+        }
+    }
+    return [list [expr {$x - $::landing}] [expr {$x + $::landing}]]
+}
+
 # Shapes a net takes on level index i, or "" where a pin cannot reach it
 proc net_shapes {net i} {
     set y [lindex $::levels $i]
@@ -497,9 +525,18 @@ proc net_shapes {net i} {
         }
     }
     set shapes [list [list $layer $i $x0 $x1]]
+    if {$layer eq "metal4"} {
+        set stack [expr {$::width - $::edge_stack}]
+        lappend xs $stack
+        set shapes [list [list $layer $i $x0 [expr {$stack + 0.1}]] [list metal2 $i $stack $::width]]
+    }
     if {$layer ne "metal2"} {
         foreach x $xs {
-            lappend shapes [list metal2 $i [expr {$x - $::landing}] [expr {$x + $::landing}]]
+            lassign [landing_span $net $x] lo hi
+            lappend shapes [list metal2 $i $lo $hi]
+            if {$layer eq "metal4"} {
+                lappend shapes [list metal3 $i $lo $hi]
+            }
         }
     }
     return $shapes
@@ -513,6 +550,35 @@ proc shapes_free {shapes net} {
         }
     }
     return 1
+}
+
+# COUPLING
+# A start net and its stop twin that run side by side on neighbouring levels move
+# each other's edges by an amount that changes with the time between them, so with
+# the RDC code. Such pairs keep a level between them where they overlap.
+set start_nets {rep_out x_s e_s start_b sm qb_s s_out}
+set stop_nets {rdc_out x_f e_f stop_b pm qb_f f_out}
+
+proc apart {a b} {
+    return [expr {($a in $::start_nets && $b in $::stop_nets) || ($a in $::stop_nets && $b in $::start_nets)}]
+}
+
+proc coupled {shapes net} {
+    foreach shape $shapes {
+        lassign $shape layer i x0 x1
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {![dict exists $::used $layer,$j]} {
+                continue
+            }
+            foreach item [dict get $::used $layer,$j] {
+                lassign $item a b other
+                if {$x0 < $b && $x1 > $a && [apart $net $other]} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
 }
 
 # Stub shapes from level i at x to the net's edge
@@ -532,7 +598,7 @@ proc stub_shapes {net i x} {
 proc assign {net order} {
     foreach i $order {
         set shapes [net_shapes $net $i]
-        if {$shapes eq "" || ![shapes_free $shapes $net]} {
+        if {$shapes eq "" || ![shapes_free $shapes $net] || [coupled $shapes $net]} {
             continue
         }
         if {[dict exists $::ports $net] && [lindex [dict get $::ports $net] 0] in {top bottom}} {
@@ -616,6 +682,12 @@ foreach order $orders {
             set failed $net
         }
     }
+    # the twins that must keep apart, before the other nets take their levels
+    foreach net {x_s x_f e_s e_f qb_s qb_f} {
+        if {$failed eq "" && ![dict exists $assigned $net] && ![assign $net $downward]} {
+            set failed $net
+        }
+    }
     dict for {net port} $ports {
         if {$failed eq "" && ![dict exists $assigned $net]
             && ![assign $net [expr {[lindex $port 0] eq "top" ? $upward : $downward}]]} {
@@ -623,7 +695,7 @@ foreach order $orders {
         }
     }
     foreach item $order {
-        if {$failed eq "" && ![assign [lindex $item 0] $downward]} {
+        if {$failed eq "" && ![dict exists $assigned [lindex $item 0]] && ![assign [lindex $item 0] $downward]} {
             set failed [lindex $item 0]
         }
     }
@@ -657,11 +729,23 @@ dict for {net i} $assigned {
             }
             loadbar {draw_load_bar [dict get $pin group] $y}
         }
-        if {$layer eq "metal3"} {
+        if {$layer in {metal3 metal4}} {
             set x [pin_x $pin]
+            lassign [landing_span $net $x] lo hi
             via2 $x $y
-            rect metal2 [expr {$x - $landing}] [expr {$y - $tx}] [expr {$x + $landing}] [expr {$y + $tx}]
+            rect metal2 $lo [expr {$y - $tx}] $hi [expr {$y + $tx}]
         }
+        if {$layer eq "metal4"} {
+            via3 $x $y
+            rect metal3 $lo [expr {$y - $tx}] $hi [expr {$y + $tx}]
+        }
+    }
+    if {$layer eq "metal4"} {
+        set x [expr {$width - $edge_stack}]
+        via2 $x $y
+        via3 $x $y
+        rect metal3 [expr {$x - $landing}] [expr {$y - $tx}] [expr {$x + $landing}] [expr {$y + $tx}]
+        rect metal2 [expr {$x - $landing}] [expr {$y - $tx}] $width [expr {$y + $tx}]
     }
     lassign [lindex [net_shapes $net $i] 0] - - x0 x1
     rect $layer $x0 [expr {$y - $tx}] $x1 [expr {$y + $tx}]

@@ -8,21 +8,21 @@ namespace eval ::vernier::reference {
     # TIMING (ps)
     variable edge 20.0          ;# 50% point of cal_edge in every run
     variable ramp 20.0          ;# full swing of cal_edge and sample_clk
-    variable read 250.0         ;# from the sample edge to the read of both flip-flops
+    variable read 2000.0        ;# from the sample edge to the read of both flip-flops
     variable step 5.0           ;# largest time step
     variable resolution 0.1     ;# closed bracket of a boundary
     variable agreement 0.2      ;# ports against arrivals
     variable spread 32.0        ;# first probes either side of the arrival at code 0
     variable seed 1             ;# of the count's sample phases
 
-    # A read between these fractions of vdd is unresolved. The extracted
-    # flip-flops resolve slowly near their boundary (their output still crosses
-    # the 20% to 80% band over about 5 ps of sample time at typical, read 250 ps
-    # after the edge), so each read is decided against vdd/2, as the next logic
-    # stage would; a flip-flop stuck near the middle still never changes its
-    # decision over the search, which fails.
-    variable low 0.5
-    variable high 0.5
+    # A read between these fractions of vdd is unresolved. Near its boundary the
+    # extracted flip-flop's master takes hundreds of ps to resolve (its clock-to-q
+    # delay grows by about 170 ps per decade closer to the boundary at typical, from
+    # its schematic, and read 1 ns after the edge it still left two reads 0.05 ps
+    # apart unresolved at slow), so the read waits 2 ns, as the bus that reads the
+    # flip-flops would, and an unresolved read must lie inside a closed bracket.
+    variable low 0.2
+    variable high 0.8
 
     # Nets driven by the bench's sources, left out of the nodesets
     variable driven {vdd cal rdc_cal start stop clear cal_edge sample_clk

@@ -5,10 +5,15 @@ namespace eval ::vernier::size {
     # REFERENCE DELAY CHAIN BOUNDS (ps unless named)
     variable rdc_bits 10
     variable rdc_step_max 1.0        ;# largest gap between the delays of two codes
-    variable rdc_unit_target 0.75    ;# fine unit at the corner of the largest unit
+    variable rdc_unit_target 0.85    ;# fine unit at the corner of the largest unit
     variable rdc_window 165.0        ;# 15 calibrated LSBs of 11 ps
     variable rdc_range_margin 0.1    ;# full code over T0 + 15 LSBs
     variable rdc_model_margin 0.05   ;# on the range when the coarse weights are picked
+    # Least overlap of each coarse bit with the bits under it, as a fraction of the
+    # bit. Bit 9 of the drawing of commit f8438b5 read 9% longer than predicted at
+    # slow (249.1 against 227.7 ps from the reference bench's arrivals), which left
+    # 1 ps of a predicted 25 ps overlap, so the overlap covers that error and 3% more.
+    variable rdc_carry_margin 0.12
     variable front_energy_max 0.7    ;# pJ, RDC and start unit, one normal-mode conversion
     variable d0_margin 0.1           ;# D0 over the offset it must beat
 
@@ -194,9 +199,29 @@ proc ::vernier::size::BranchDelay {model params wires branch code rdcCal edge} {
     return [list [::tcl::mathop::+ {*}$delays] $delays [lmap stage $stages {lindex $stage 0}]]
 }
 
+# The RDC's delay at a code: its ten inverters and the stop branch's D0 front
+# inverter, whose delay follows the slope of rdc_out, which a load on cell 5 slows.
 proc ::vernier::size::RdcDelay {model params wires code} {
     lassign [BranchDelay $model $params $wires stop $code 0 rise] - delays
-    return [::tcl::mathop::+ {*}[lrange $delays 1 10]]
+    return [::tcl::mathop::+ {*}[lrange $delays 1 11]]
+}
+
+# Least overlap of a coarse bit with the bits under it, as a fraction of the bit:
+# (sum of the bits under it - the bit) / the bit, over bits first to the last.
+proc ::vernier::size::carry_overlap {bits first} {
+    set least ""
+    for {set bit $first} {$bit < [llength $bits]} {incr bit} {
+        set under [::tcl::mathop::+ 0.0 {*}[lrange $bits 0 [expr {$bit - 1}]]]
+        set delay [lindex $bits $bit]
+        if {$delay <= 0.0} {
+            error "size: RDC bit $bit has no delay ($delay ps)"
+        }
+        set overlap [expr {($under - $delay) / $delay}]
+        if {$least eq "" || $overlap < $least} {
+            set least $overlap
+        }
+    }
+    return $least
 }
 
 # Largest gap between neighbours among the delays of every code, built as the
@@ -235,6 +260,26 @@ proc ::vernier::size::front_sigma {model params stop start} {
         fall [::vernier::model::launch_slew]] ffDelay
     set total [expr {$total + 2.0 * ($relative * $ffDelay / sqrt($ffWn * 0.13)) ** 2}]
     return [expr {sqrt($total)}]
+}
+
+# Capture time (ps) of a flip-flop for an edge of its input: its input inverter,
+# master inverter and feedback inverter, after which the master's loop is closed
+# around the sampled level. The extracted drawing of commit f8438b5 had its
+# boundary 91 ps after its input's crossing at typical, where this gives 121 ps on
+# the rising edge.
+proc ::vernier::size::flop_capture {model params edge} {
+    set get ::vernier::params::get
+    foreach name {ff_wn ff_wp out_wn out_wp} {
+        set $name [{*}$get $params $name]
+    }
+    set stages [list \
+        [list $ff_wn $ff_wp [FlopInput $params] 0.13] \
+        [list $ff_wn $ff_wp [list [list inverter $out_wn $out_wp] [list inverter $ff_wn $ff_wp] \
+            [list diffusion_n $ff_wn] [list diffusion_p $ff_wp]] 0.13] \
+        [list $out_wn $out_wp [list [list inverter $ff_wn $ff_wp] [list diffusion_n [expr {2.0 * $ff_wn}]] \
+            [list diffusion_p [expr {2.0 * $ff_wp}]]] 0.13]]
+    set results [::vernier::model::path $model $edge [::vernier::model::launch_slew] $stages]
+    return [::tcl::mathop::+ {*}[lmap result $results {lindex $result 0}]]
 }
 
 # Loads of a flip-flop's input inverter: the master's inverter behind the open
@@ -318,19 +363,22 @@ proc ::vernier::size::front_figures {model params wires lsb} {
         set late($edge) [BranchDelay $model $params $wires stop 0 [dict get {rise x fall e} $edge] $edge]
         set offset($edge) [expr {[lindex $stop($edge) 0] - [lindex $start($edge) 0]}]
         set d0($edge) [expr {[lindex $late($edge) 0] - [lindex $stop($edge) 0]}]
+        set capture($edge) [flop_capture $model $params $edge]
     }
     set sigma [front_sigma $model $params $stop(rise) $start(rise)]
     set t0 [expr {$lsb - $offset(rise)}]
     return [dict create zero $zero bits $bits range $range unit [expr {$fine / 63.0}] \
-        step [largest_gap $bits] t0 $t0 need [expr {(1.0 + $::vernier::size::rdc_range_margin) * ($t0 + $rdc_window)}] \
+        step [largest_gap $bits] carry [carry_overlap $bits $::vernier::size::rdc_fine_bits] \
+        t0 $t0 need [expr {(1.0 + $::vernier::size::rdc_range_margin) * ($t0 + $rdc_window)}] \
         offset_rise $offset(rise) offset_fall $offset(fall) sigma $sigma \
-        d0_rise $d0(rise) d0_fall $d0(fall) \
+        d0_rise $d0(rise) d0_fall $d0(fall) capture_rise $capture(rise) capture_fall $capture(fall) \
         energy [expr {[front_charge $model $params $wires] * [dict get $model vdd] * 1e-3}]]
 }
 
 # BOUNDS
-# Step and range at every fitted corner, D0 over the offset on both edges at every
-# corner, and the energy at every corner.
+# Step, the coarse bits' overlap with the bits under them and range at every
+# fitted corner, D0 over the offset and over the start flip-flop's capture on both
+# edges at every corner, and the energy at every corner.
 proc ::vernier::size::front_check {corners} {
     variable rdc_step_max
     variable front_energy_max
@@ -338,6 +386,8 @@ proc ::vernier::size::front_check {corners} {
     set rows {}
     lassign [Worst $corners {list $rdc_step_max [dict get $figures step]}] name limit value
     lappend rows [Row "RDC step (largest gap between codes) at $name <= $rdc_step_max ps" $value $limit <=]
+    lassign [Worst $corners {list [dict get $figures carry] $::vernier::size::rdc_carry_margin}] name value need
+    lappend rows [Row "RDC least carry overlap at $name >= $need of the bit" $value $need >=]
     lassign [Worst $corners {list [dict get $figures range] [dict get $figures need]}] name value need
     lappend rows [Row "RDC range at $name >= (T0 + 165 ps) x 1.1" $value $need >=]
     lassign [Worst $corners {
@@ -350,6 +400,11 @@ proc ::vernier::size::front_check {corners} {
                 [expr {abs([dict get $figures offset_$edge]) + $sigmas * [dict get $figures sigma]}]
         }] name value need
         lappend rows [Row "D0 at $name, $edge edges >= |offset| + 4 sigma" $value $need >=]
+        lassign [Worst $corners {
+            list [dict get $figures d0_$edge] \
+                [expr {[dict get $figures capture_$edge] - [dict get $figures offset_$edge]}]
+        }] name value need
+        lappend rows [Row "D0 at $name, $edge edges >= flip-flop capture - offset" $value $need >=]
     }
     lassign [Worst $corners {list $front_energy_max [dict get $figures energy]}] name limit value
     lappend rows [Row "RDC and start unit energy at $name <= $front_energy_max pJ" $value $limit <=]
@@ -590,7 +645,7 @@ proc ::vernier::size::Fingers {params prefix total} {
 proc ::vernier::size::D0 {models params wires} {
     variable trim_finger_max
     foreach prefix {d0 d0e} edge {rise fall} load {x e} {
-        set total [Bisect 0.6 [expr {8 * $trim_finger_max}] 0.1 {
+        set total [Bisect 0.6 [expr {16 * $trim_finger_max}] 0.1 {
             set params [Fingers $params $prefix $x]
             D0Margin $models $params $wires $edge $load
         } 0.0]
@@ -600,7 +655,13 @@ proc ::vernier::size::D0 {models params wires} {
 }
 
 # Least margin over the corners of D0 on one edge, with one of its loads in, over
-# the offset and 4 sigma with the margin.
+# the offset and 4 sigma with the margin, and over the start flip-flop's capture
+# time less the offset, so that at code 0 the stop edge reaches f_out only after
+# the start flip-flop has captured its own edge. In an extracted drawing with f_out
+# still on metal2, where the stop edge came at that flip-flop's boundary (88 ps after
+# s_out against a capture of about 91 ps at typical), it moved the boundary by 2 ps
+# between codes 0 and 256; 155 ps after s_out it moved it by 0.6 ps (each bisected
+# with a read 1 ns after the sample edge).
 proc ::vernier::size::D0Margin {models params wires edge load} {
     variable d0_margin
     variable sigmas
@@ -611,7 +672,9 @@ proc ::vernier::size::D0Margin {models params wires edge load} {
         set late [BranchDelay $model $params $wires stop 0 $load $edge]
         set sigma [front_sigma $model $params [BranchDelay $model $params $wires stop 0 0 rise] \
             [BranchDelay $model $params $wires start 0 0 rise]]
-        set need [expr {(1.0 + $d0_margin) * (abs([lindex $stop 0] - [lindex $start 0]) + $sigmas * $sigma)}]
+        set offset [expr {[lindex $stop 0] - [lindex $start 0]}]
+        set need [expr {max((1.0 + $d0_margin) * (abs($offset) + $sigmas * $sigma),
+            [flop_capture $model $params $edge] - $offset)}]
         set margin [expr {[lindex $late 0] - [lindex $stop 0] - $need}]
         if {$least eq "" || $margin < $least} {
             set least $margin
@@ -648,7 +711,8 @@ proc ::vernier::size::front_text {result} {
 # START UNIT
 # Replica node k holds the idle width of RDC node k. The bias load on x_s puts
 # stage 0's boundary at code 0 [format %.1f $t0] ps into the RDC at $t0At, over 4 sigma ([format %.1f $t0Need] ps).
-# D0 clears the offset and 4 sigma on both edges at every corner.
+# D0 clears the offset and 4 sigma on both edges at every corner, and puts the
+# stop edge after the start flip-flop's capture at code 0.
 "
     for {set node 1} {$node <= 5} {incr node} {
         append text "rep_w$node [{*}$value $params rep_w$node]\nrep_ng$node [{*}$value $params rep_ng$node]\n"

@@ -9,8 +9,9 @@ set cases [file join $root tests cases front]
 
 # Figures of one corner that meet every bound of the RDC and the start unit.
 proc front_figures {args} {
-    set figures [dict create zero 300.0 bits {} range 250.0 unit 0.6 step 0.7 t0 40.0 need 225.0 \
-        offset_rise -8.0 offset_fall -1.0 sigma 5.0 d0_rise 60.0 d0_fall 40.0 energy 0.1]
+    set figures [dict create zero 300.0 bits {} range 250.0 unit 0.6 step 0.7 carry 0.3 t0 40.0 need 225.0 \
+        offset_rise -8.0 offset_fall -1.0 sigma 5.0 d0_rise 60.0 d0_fall 40.0 \
+        capture_rise 10.0 capture_fall 10.0 energy 0.1]
     foreach {name value} $args {
         dict set figures $name $value
     }
@@ -23,15 +24,17 @@ proc front_verdicts {corners} {
 
 # BOUNDS
 # Each bound once just inside and once just past its limit, on the second corner.
-# Rows: step, range, T0, D0 on rising edges, D0 on falling edges, energy. With
-# sigma 5 and offsets -8 and -1, T0 needs 20 ps and D0 28 and 21 ps.
+# Rows: step, carry overlap, range, T0, D0 on rising edges over the offset and over
+# the capture, the same on falling edges, energy. With sigma 5 and offsets -8 and
+# -1, T0 needs 20 ps and D0 28 and 21 ps; captures of 10 ps need only 18 and 11.
 foreach {name figure inside outside index} {
     step         step      0.99   1.01   0
-    range        range     225.01 224.99 1
-    t0           t0        20.01  19.99  2
-    d0-rise      d0_rise   28.01  27.99  3
-    d0-fall      d0_fall   21.01  20.99  4
-    energy       energy    0.699  0.701  5
+    carry        carry     0.1201 0.1199 1
+    range        range     225.01 224.99 2
+    t0           t0        20.01  19.99  3
+    d0-rise      d0_rise   28.01  27.99  4
+    d0-fall      d0_fall   21.01  20.99  6
+    energy       energy    0.699  0.701  8
 } {
     test front-bound-$name-inside "$figure just inside its bound passes" -body {
         lindex [front_verdicts [dict create one [front_figures] two [front_figures $figure $inside]]] $index
@@ -42,8 +45,30 @@ foreach {name figure inside outside index} {
 }
 
 test front-d0-positive-offset {an offset of either sign counts by its size} -body {
-    lindex [front_verdicts [dict create one [front_figures offset_rise 8.0 d0_rise 27.99]]] 3
+    lindex [front_verdicts [dict create one [front_figures offset_rise 8.0 d0_rise 27.99]]] 4
 } -result missed
+
+# A capture of 40 ps on either edge less offsets of -8 and -1 needs D0 of 48 and 41 ps
+foreach {edge offset need index} {rise -8.0 48.0 5 fall -1.0 41.0 7} {
+    foreach {side delta verdict} {inside 0.01 ok outside -0.01 missed} {
+        test front-bound-capture-$edge-$side "D0 on $edge edges just $side the capture less the offset" -body {
+            lindex [front_verdicts [dict create one [front_figures] \
+                two [front_figures capture_$edge 40.0 d0_$edge [expr {$need + $delta}]]]] $index
+        } -result $verdict
+    }
+}
+
+# CARRY OVERLAP
+# Bits 1, 2, 4 under coarse bits 6 and 12: (7 - 6) / 6 and (13 - 12) / 12
+test front-carry-least-last {the least overlap is found at the last coarse bit} -body {
+    format %.4f [::vernier::size::carry_overlap {1.0 2.0 4.0 6.0 12.0} 3]
+} -result 0.0833
+test front-carry-least-first {and at the first, where it is the least} -body {
+    format %.4f [::vernier::size::carry_overlap {1.0 2.0 4.0 6.8 10.0} 3]
+} -result 0.0294
+test front-carry-no-delay {a coarse bit without delay fails} -body {
+    ::vernier::size::carry_overlap {1.0 2.0 4.0 0.0 10.0} 3
+} -returnCodes error -result {size: RDC bit 3 has no delay (0.0 ps)}
 
 # Each row names the corner of least margin, whichever order the corners come in.
 foreach order {{one two} {two one}} {
@@ -54,7 +79,7 @@ foreach order {{one two} {two one}} {
                 range [expr {$name eq "two" ? 230.0 : 240.0}]]
         }
         set rows [::vernier::size::front_check $corners]
-        list [string match "*at two *" [lindex $rows 0 0]] [string match "*at two *" [lindex $rows 1 0]]
+        list [string match "*at two *" [lindex $rows 0 0]] [string match "*at two *" [lindex $rows 2 0]]
     } -result {1 1}
 }
 

@@ -8,15 +8,13 @@ foreach library {params spice reference} {
 if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
 set cases [file join $root tests cases reference]
 
-# The fake flip-flops below are laid out for a read 250 ps after the sample edge,
-# and the unresolved band is tested as the calibration's samplers use it
-test reference-product-band {the bench decides every read of a flip-flop against vdd/2} -body {
-    list $::vernier::reference::low $::vernier::reference::high \
-        [::vernier::reference::decision 0.599 1.2] [::vernier::reference::decision 0.601 1.2]
-} -result {0.5 0.5 0 1}
+# The fake flip-flops below are laid out for a read 250 ps after the sample edge
+test reference-product-band {the bench reads 2 ns after the sample edge and leaves 20% to 80% of vdd unresolved} -body {
+    list $::vernier::reference::read $::vernier::reference::low $::vernier::reference::high \
+        [::vernier::reference::decision 0.239 1.2] [::vernier::reference::decision 0.241 1.2] \
+        [::vernier::reference::decision 0.959 1.2] [::vernier::reference::decision 0.961 1.2]
+} -result {2000.0 0.2 0.8 0 unresolved unresolved 1}
 set ::vernier::reference::read 250.0
-set ::vernier::reference::low 0.2
-set ::vernier::reference::high 0.8
 
 proc reference_case {name} {
     return [file join $::cases $name]
