@@ -63,9 +63,11 @@ $(addprefix strip-bench-,$(STAGE_CORNERS)): strip-bench-%: build/xschem/vernier_
 
 # REFERENCE AND HOLD BENCHES
 # The reference bench recovers the RDC's delays from the flip-flop ports at the three
-# corners; the hold bench prints the start unit's energy, q valid time and shortest
-# clear pulse, and the decisions it holds in both orders of falling inputs.
-FRONT_BENCHES := reference hold
+# corners, and reference_arrivals reads them at the chain inputs only (each figure
+# file holds a bench's whole list of figures); the hold bench prints the start unit's
+# energy, q valid time and shortest clear pulse, and the decisions it holds in both
+# orders of falling inputs.
+FRONT_BENCHES := reference reference_arrivals hold
 .PHONY: $(FRONT_BENCHES) $(foreach bench,$(FRONT_BENCHES),$(addprefix $(bench)-bench-,$(STAGE_CORNERS)))
 $(foreach bench,$(FRONT_BENCHES),$(eval $(bench): $(addprefix $(bench)-bench-,$(STAGE_CORNERS))))
 $(foreach bench,$(FRONT_BENCHES),$(addprefix $(bench)-bench-,$(STAGE_CORNERS))): %: \
@@ -76,15 +78,15 @@ $(foreach bench,$(FRONT_BENCHES),$(addprefix $(bench)-bench-,$(STAGE_CORNERS))):
 	signoff sim signoff/tdc.toml $$bench --corner $$corner --out build/$$bench/$$corner \
 	    > build/$$bench-$$corner.txt 2>&1 || { cat build/$$bench-$$corner.txt >&2; exit 1; }; \
 	grep "^$$bench $$corner:" build/$$bench-$$corner.txt; \
-	if [ $$bench = reference ]; then \
+	case $$bench in reference*) \
 	    awk -F ' = ' -v corner=$$corner 'NF == 2 {printf "%s%s=%s", (n++ ? ", " : "reference " corner ": "), $$1, $$2} \
-	        END {if (n) print ""; else exit 1}' build/$$bench/$$corner/spec/reference/$$corner/command.log \
-	        > build/$$bench-$$corner.figures; \
-	fi
+	        END {if (n) print ""; else exit 1}' build/$$bench/$$corner/spec/$$bench/$$corner/command.log \
+	        > build/$$bench-$$corner.figures;; \
+	esac
 
 # The RDC's step and range from the reference bench against the sizing report, read
 # from the bench's whole list of figures (signoff sim prints only the first few). Not
-# in CI: the bench takes 12 to 20 minutes a corner on 8 cores, more than CI's budget
+# in CI: the bench takes 13 to 34 minutes a corner on 8 cores, more than CI's budget
 # on 2 cores leaves.
 .PHONY: reference-check
 reference-check: build/rebuilt/design/tdc.params reference
@@ -100,7 +102,8 @@ bench: build/extracted/vernier_stage.spice
 
 # The sizing report's raw LSB and mean trim unit against the extracted stage bench.
 # The errors seen are in doc/tdc.rst. Its strip energies and span are checked against
-# the strip bench with the same limit.
+# the strip bench, and the RDC's step and range against the arrivals of the
+# reference_arrivals bench, with the same limit.
 SIZE_CHECK_LIMIT := 15
 
 # The start unit's energy is predicted with its NOR gates taken as inverters and
@@ -108,7 +111,7 @@ SIZE_CHECK_LIMIT := 15
 # still catches a factor of two. The errors seen are in doc/tdc.rst.
 ENERGY_CHECK_LIMIT := 35
 .PHONY: size-check
-size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold
+size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold reference_arrivals
 	status=0; \
 	tclsh tool/check_stage.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/stage-$(corner).txt) || status=1; \
@@ -116,4 +119,6 @@ size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold
 	    $(foreach corner,$(STAGE_CORNERS),build/strip-$(corner).txt) || status=1; \
 	tclsh tool/check_reference.tcl --energy build/rebuilt/size_tdc.txt $(ENERGY_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/hold-$(corner).txt) || status=1; \
+	tclsh tool/check_reference.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
+	    $(foreach corner,$(STAGE_CORNERS),build/reference_arrivals-$(corner).figures) || status=1; \
 	exit $$status

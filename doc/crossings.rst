@@ -54,7 +54,7 @@ is that of the 30-seed sample of the committed stage at the crossing.
 At both crossings the raw LSB clears 11 ps + 4 sigma and the range covers
 LSB - 11 + 4 sigma, and no figure is worse than at the locked corners: the span is longest at slow and the
 energy largest at fast. A first layout with its slow delay bought by a longer slow
-channel failed at slow and cold (doc/tdc.rst, Candidates), which is why the sizing
+channel failed at slow and cold (converter notes, Candidates), which is why the sizing
 now holds the raw LSB at both crossings.
 
 The start unit, the reference chain, the converter and the decoder are not built yet
@@ -65,7 +65,7 @@ Start unit and reference chain
 
 The hold bench (benches/hold.sp: the extracted start unit, the reference chain at
 code 0 and three extracted stages in normal mode) was run at both crossings on
-commit 5490977 on 2026-12-23:
+commit 60ced2c on 2026-12-23:
 
     signoff sim signoff/tdc.toml hold --corner slow --at temp=-40
     signoff sim signoff/tdc.toml hold --corner fast --at temp=125 --at vdd=1.08
@@ -77,17 +77,17 @@ commit 5490977 on 2026-12-23:
      - Slow and cold
      - Fast and hot
    * - Start unit energy, conversion and reset
-     - 0.232 pJ
-     - 0.243 pJ
+     - 0.225 pJ
+     - 0.236 pJ
    * - Stop edge to valid q (three stages)
-     - 713 ps
-     - 554 ps
+     - 679 ps
+     - 526 ps
    * - Shortest clear pulse
-     - 129 ps
-     - 86 ps
+     - 155 ps
+     - 99 ps
    * - Clear to idle (three stages)
-     - 1005 ps
-     - 630 ps
+     - 1025 ps
+     - 638 ps
    * - q kept through both orders of falling inputs, all low after clear
      - yes
      - yes

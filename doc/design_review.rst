@@ -28,7 +28,7 @@ First review
      - The start unit and the reference chain are built this way. The reference bench
        (`tool/vernier reference`, `make reference`, run outside CI) reads
        R(code) - R(0) from the flip-flop ports and shows it rising from zero with
-       every single bit and the full code at typical, slow and fast (doc/tdc.rst).
+       every single bit and the full code at typical, slow and fast (converter notes).
        `size tdc` holds stage 0's boundary at code 0 (T0) at least 4 sigma of the
        branches' offset into the reference chain at every fitted corner, so that the
        calibration can bracket it in every mismatch sample (tool tests front-bound-t0-*). The calibration test in which
@@ -45,9 +45,10 @@ First review
        between the delays of any two codes) at 1 ps or less and its range at
        (T0 + 165 ps) x 1.1 or more at every fitted corner, and prints both (tool
        tests front-bound-step-*, front-bound-range-* and front-gap-*). The reference
-       bench measures both, and `make reference-check` compares them with the sizing
-       report within 15%; it is not in CI while the bench's ports and arrivals
-       disagree (miss:reference-ports-agree). The test with a target beyond full
+       bench measures both from the ports outside CI (13 to 34 minutes a corner on
+       8 cores), and `make size-check` compares the step and range read from the
+       arrivals (bench reference_arrivals) with the sizing report within 15% in CI.
+       The test with a target beyond full
        code belongs to the calibration command, which is not built yet
        (unbuilt:tool_calibrate).
    * - 3
@@ -116,7 +117,7 @@ First review
        netlist of the drawn stage, with its wiring, at every fitted corner. `size tdc`
        prints the sigma it used at each corner, scaled from that sample to the sizes
        it tries, and sizes the chains, the bit count and the range against it (tool
-       tests size-bound-range and size-sigma-*). doc/tdc.rst gives the sample of the
+       tests size-bound-range and size-sigma-*). The converter notes give the sample of the
        committed stage. The dnl_mc row needs the calibration (tdc:spec:dnl_mc in
        signoff/pending).
 
@@ -124,7 +125,7 @@ Two lower findings were noted. At ss, 1.08 V and -40 C the trim range needs abou
 more codes than at the locked slow corner. The sizing tool fits that crossing and
 holds the range and the raw LSB there (tool tests size-worst-range-both-orders and
 size-worst-lsb-both-orders), and the stage and strip benches were run there once
-(doc/crossings.rst).
+(crossings notes).
 The bracket-based DNL is about 0.35 LSB at slow by construction, so the full
 characterisation run will report the exact DNL beside it. That run does not exist
 yet.
@@ -153,9 +154,9 @@ Second review
        from the arrival times at the flip-flop inputs; the two must agree within
        0.2 ps or the bench fails. It also counts (start high, stop low) pairs over
        sampled phases and prints p Tcal with its sigma. The measurement code has
-       tool tests of its own (reference-*). On the drawn cells the ports read 4 to
-       5% under the arrivals, so the bench fails; this is open as
-       miss:reference-ports-agree, and the bench runs outside CI.
+       tool tests of its own (reference-*). On the drawn cells the ports and the
+       arrivals agree within 0.07 ps at typical, slow and fast (section Start unit
+       and reference chain after extraction). The bench runs outside CI.
    * - 2
      - The cross-coupled NAND sampler resets itself when its inputs fall. If stop falls
        while start is still high, a sampler that decided for stop flips to q = 1, and
@@ -204,12 +205,14 @@ Review of the changed plan
        offset.
      - Fixed. In RDC calibration mode the stop branch carries D0, one gate load on
        the node that falls with each edge. `size tdc` sizes both against the
-       branches' offset plus 4 sigma at every fitted corner and prints D0 beside it.
+       branches' offset plus 4 sigma, and against the start flip-flop's capture
+       (section Start unit and reference chain after extraction, row 2), at every
+       fitted corner and prints D0 beside it.
      - Tool tests front-bound-d0-rise-*, front-bound-d0-fall-* and
        front-d0-positive-offset; reference-count-negative (stop early by 2 ps on both
        edges reads +2 ps, the signed difference -2 ps); the reference bench, which
        prints the zero-code D0 on each edge and counts from both terms (run outside
-       CI, doc/tdc.rst).
+       CI, converter notes).
    * - 11
      - The calibration budget at the plan's rates is about 400 s a run, four times
        what 2 cores allow.
@@ -227,6 +230,81 @@ Review of the changed plan
        bound on the departure and the step to the neighbouring code belong to the
        calibration command.
      - Not built yet (unbuilt:tool_calibrate).
+
+Start unit and reference chain after extraction
+-----------------------------------------------
+
+The reference bench and probes on the extracted start unit and reference chain found
+these after the cells were drawn. The probes (a bisection of each flip-flop's
+boundary at codes 0 and 256, and the arrivals at the chain inputs at eight codes in
+both calibration modes) ran outside the tool at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The start branch's D0 nodes ran beside their stop twins on neighbouring metal2
+       levels (4.0 fF between x_s and x_f, 4.2 fF between e_s and e_f), so the
+       start branch's arrival moved by up to 20 ps with the code at typical, and the
+       reference chain's delays read at the chain inputs depended on the time
+       between the branches.
+     - high
+     - The generator's router keeps each start net and its stop twin at least one
+       level apart where they overlap; the couplings are now 1.4 fF.
+     - The reference bench's agreement of ports and arrivals (row 2). The start
+       branch still moves by about 7 ps with the code in RDC calibration mode and
+       by 22 ps in VC calibration mode (row 5).
+   * - 2
+     - The ports read R(code) - R(0) up to 3.6 ps under the arrivals (reference bench
+       on commit f8438b5). f_out ran on metal2 over the start flip-flop (1.2 fF to its
+       clkb, 1 fF to s_out, 1 fF from the stop driver's strip to the flip-flop's
+       output strip), and at code 0 the stop edge came at the start flip-flop's
+       boundary, so it moved that boundary by 2 ps between codes 0 and 256.
+     - high
+     - s_out and f_out run on metal4 over the flip-flops, which stand 1 um clear of
+       the stop driver, and D0 puts the stop edge at least the start flip-flop's
+       capture behind the start edge at code 0 at every corner.
+     - The reference bench at typical, slow and fast (converter notes, Reference bench):
+       ports and arrivals agree within the 0.1 ps bracket of each boundary; the
+       D0 bound has tool tests (front-bound-capture-*).
+   * - 3
+     - Read 250 ps after its clock edge, the master-slave flip-flop was still between
+       20% and 80% of vdd over 1.3 to 1.6 ps of sample time at typical and 9 to 14 ps
+       at slow, so the bench decided reads against vdd/2 instead of the plan's
+       bracket rule (first review, finding 6).
+     - medium
+     - The bench reads the flip-flops 2 ns after the sample edge and holds the
+       bracket rule with the 20% to 80% band.
+     - Tool test reference-product-band, and the reference bench closing every
+       bracket at the three corners.
+   * - 4
+     - The reference chain's bit 9 read 9% longer than predicted at slow (249.1
+       against 227.7 ps), which left 1 ps of a predicted 25 ps overlap with bits 0 to
+       8 at the carry into it.
+     - medium
+     - `size tdc` predicts each code through the D0 front inverter as well, raises
+       the fine unit target to 0.85 ps and holds each coarse bit 12% shorter than
+       the bits under it at every corner.
+     - Tool tests front-carry-* and front-bound-carry-*; the reference bench reads
+       the least overlap as 12.1%, 11.1% and 12.3% at typical, slow and fast.
+   * - 5
+     - The reference chain's delays at the chain inputs differ between the two
+       calibration modes: at typical the full code reads 331.2 ps in VC calibration
+       mode against 345.9 ps in RDC calibration mode, because the start branch moves
+       with the code by up to 22 ps in VC mode (where both branches switch close
+       together) against 7 ps in RDC mode. A calibration that measures the codes in
+       RDC calibration mode and applies them in VC calibration mode misplaces the
+       targets by up to 15 ps.
+     - high
+     - Not fixed. The calibration must measure the codes in the mode it uses them,
+       or the coupling between the branches must come down further.
+     - Not covered yet: the calibration command is not built (unbuilt:tool_calibrate).
 
 Stage energy and simulation cost
 --------------------------------
@@ -251,6 +329,6 @@ sizing basis of the plan was changed after it.
        sizes, bit counts and two ways of buying the slow delay. The stage was redrawn
        to the result.
      - The strip bench (benches/strip.sp) at the three corners, compared with the
-       sizing report in `make size-check`, and `make bench`. doc/tdc.rst gives the
+       sizing report in `make size-check`, and `make bench`. The converter notes give the
        figures.
 

@@ -300,7 +300,7 @@ typical (512 devices and 6,944 parasitic elements): 29.7 s of one core on
 trim is 13.6 ps a stage at fast and 29.8 ps at slow, predicted, or 0.48 ns over 16
 stages at slow, which the calibration clock's high time must cover.
 
-doc/crossings.rst gives the stage and strip benches at slow and cold and at fast and
+The crossings notes give the stage and strip benches at slow and cold and at fast and
 hot.
 
 Start unit
@@ -404,13 +404,24 @@ The flip-flops are static master-slave flip-flops with transmission gates, an in
 inverter that gives the chain input one fixed gate load, and an output inverter. They
 sample on the rising edge of `sample_clk`. A first drawing as true single-phase clock
 flip-flops was replaced, because they have no regenerating stage and left their output
-at a middle level over 0.5 to 2 ps of sample time. The master-slave flip-flops resolve
-slowly too: read 250 ps after the clock edge, the output of the extracted flip-flop
-lies between 20% and 80% of vdd over 1.3 to 1.6 ps of sample time at typical and 9 to
-14 ps at slow (a sweep of the clock edge on the extracted start unit), against 27 ps
-for the time constant of a bare pair of 0.5/1.0 um inverters. The clock inverter's
-slow edge keeps the input gate partly open after the clock edge, and the wiring adds
-2 to 5 fF to each inner node. This stands as miss:sample-ff-resolution.
+at a middle level over 0.5 to 2 ps of sample time. The master-slave flip-flop resolves
+slowly near its boundary: on its schematic at typical (a 60 ps input ramp, the clock
+edge moved by bisection and the output read 1.4 ns after it, outside the tool) its
+clock-to-q delay is 126 ps 30 ps after the boundary, 323 ps 1 ps after it and grows by
+about 170 ps for each tenth closer, against 27 ps per e-fold for a bare pair of
+0.5/1.0 um inverters, because its weak feedback inverter (0.3/0.6 um) closes the master
+through a transmission gate onto a node with 2 to 5 fF of wiring. Read 250 ps after the
+clock edge, as the first reference bench did, it was still between 20% and 80% of vdd
+over 1.3 to 1.6 ps of sample time at typical and 9 to 14 ps at slow. The bench therefore
+reads it 2 ns after the edge, as the bus that reads the flip-flops a clock later would,
+and holds the plan's rule: an unresolved read is accepted only inside a closed bracket
+of 0.1 ps.
+
+The flip-flop's capture, the time from its input's crossing to its boundary, was 91 ps
+at typical on the extracted drawing of commit f8438b5 (the boundary found by bisection
+with a 1 ns read). `size tdc` estimates it as its input, master and feedback inverters
+in a row (121 ps at typical on the rising edge) and keeps the stop edge at least that
+far behind the start edge at code 0 (section Offsets, D0 and the bias).
 
 Layout
 ~~~~~~
@@ -418,18 +429,31 @@ Layout
 The start unit is one row of the stage's height with the same rails, so that the
 converter can abut it, the reference chain and the strip of stages in one row. From
 the left: the NAND and the inverter that drive rdc_in, the replica of the RDC's
-zero-code path (its five cells, loads tied to vdd), and the rdc_cal inverter. Then
-the two branches, interleaved part by part at one pitch: D0 front, its loads (the idle
-twin and the bias on x_s, D0 on x_f), D0 back and the loads on e, input inverter,
-mask NOR2, the two latch NOR3 gates and the driver, each start part followed one pitch
+zero-code path (its five cells, loads tied to vdd), and the rdc_cal inverter. Then the
+two branches, interleaved part by part at one pitch: D0 front, its loads (the idle
+twin and the bias on x_s, D0 on x_f), D0 back and the loads on e, input inverter, mask
+NOR2, the two latch NOR3 gates and the driver, each start part followed one pitch
 later by its stop twin, so that twin wires are equally long. The two flip-flops come
-last, the start one mirrored so that both d wires are equal. Wiring between parts runs
-on metal2 levels 0.51 um apart, chosen by a small router in the generator, with metal3
-where no metal2 level is free. cal, clear and sample_clk run on metal3 along the cell
-and are labelled there; rdc_in and rdc_out are on the left edge at the reference
-chain's heights, s_out and f_out on the right edge at the stage's s_in and f_in
-tracks, start, stop, cal_edge and rdc_cal on the bottom edge and the flip-flop outputs
-on the top edge. The generator prints the length of every twin wire to its log.
+last, 1 um clear of the stop driver and the start one mirrored so that both d wires
+are equal. Wiring between parts runs on metal2 levels 0.51 um apart, chosen by a small
+router in the generator, with metal3 where no metal2 level is free. A start net and
+its stop twin (x, e, qb, the masks, the input inverters' outputs, the RDC and replica
+outputs) never take neighbouring levels where they overlap: side by side, x_s and x_f
+and e_s and e_f coupled 4.0 and 4.2 fF in the drawing of commit f8438b5, and the start
+branch's arrival moved by up to 20 ps with the code at typical, faster while both
+edges switch together. s_out and f_out run on metal4 from their drivers to the right
+edge, over the flip-flops, and come down to metal2 at their pins and just inside the
+right edge: on metal2, f_out coupled 1.2 fF into the start flip-flop's clkb and 1 fF
+into s_out, and the stop driver's output strip 1 fF into the start flip-flop's output
+strip beside it. cal, clear and sample_clk run on metal3 along the cell and are
+labelled there; rdc_in and rdc_out are on the left edge at the reference chain's
+heights, s_out and f_out on the right edge at the stage's s_in and f_in tracks, start,
+stop, cal_edge and rdc_cal on the bottom edge and the flip-flop outputs on the top
+edge. The generator prints the level and length of every routed net to its log. The
+cell is 164.3 x 8.28 um (1360 um2, from the sign-off figures of commit 60ced2c) with
+200 extracted devices, 46 of them the D0 loads' single fingers and their idle twins;
+it is over the plan's 1,000 um2 for the start unit, and with the reference chain (407
+um2) inside the 3,000 um2 the plan gives the two.
 
 rdc_out runs about 55 um across the cell to the stop branch, against about 2 um for
 the replica's output, so the sizing takes the wiring of both from the extracted
@@ -453,9 +477,15 @@ so that T0 clears 4 sigma at every fitted corner.
 D0 makes the stop branch late on both edges in RDC calibration mode, so that the
 count of (start high, stop low) pairs is linear in the code (review of the changed
 plan, finding 10). It is sized to clear the offset, which includes the bias, and
-4 sigma of it at every fitted corner on both edges, with a 10% margin. A gate load on
-a node that falls during the rising edge adds less on the falling edge, so the
-falling edge sets its size.
+4 sigma of it at every fitted corner on both edges, with a 10% margin, and also to put
+the stop edge at code 0 at least the start flip-flop's capture behind the start edge.
+In an intermediate drawing (twins apart, f_out still on metal2) the stop edge came
+88 ps behind the start edge at typical, against a capture of about 91 ps, and its
+coupling into the start flip-flop moved that flip-flop's boundary by 2 ps between
+codes 0 and 256, so the ports read the RDC short; with 25 fF added on x_f, which put
+the edge 155 ps behind, the move was 0.6 ps (both bisected outside the tool with a
+1 ns read). The capture sets D0 at every corner now: 178 ps on the rising edge at
+typical, where the offset needs 79 ps.
 
 Timing of q and clear
 ---------------------
@@ -481,8 +511,7 @@ input time of 80 ps, and prints:
   before `clear` (stop first, then start first), with the input time moved per corner
   so that the code is 1 1 0.
 
-Figures of the hold bench in the CI run of commit 5490977 (`make -j3 size-check`,
-2026-12-23):
+Figures of the hold bench from `make -j3 hold` on commit 60ced2c (2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -492,39 +521,39 @@ Figures of the hold bench in the CI run of commit 5490977 (`make -j3 size-check`
      - Slow
      - Fast
    * - Start unit energy, conversion and reset
-     - 0.290 pJ
-     - 0.233 pJ
-     - 0.356 pJ
+     - 0.281 pJ
+     - 0.226 pJ
+     - 0.346 pJ
    * - Stop edge to valid q (three stages)
-     - 553 ps
-     - 693 ps
-     - 458 ps
+     - 526 ps
+     - 662 ps
+     - 414 ps
    * - Shortest clear pulse
-     - 82 ps
-     - 132 ps
-     - 56 ps
+     - 96 ps
+     - 155 ps
+     - 64 ps
    * - Clear to idle (three stages)
-     - 634 ps
-     - 998 ps
-     - 476 ps
+     - 644 ps
+     - 1014 ps
+     - 481 ps
    * - q kept through both orders of falling inputs, all low after clear
      - yes
      - yes
      - yes
 
-For the datasheet at the slow corner: q is valid 693 ps after the stop edge with three
+For the datasheet at the slow corner: q is valid 662 ps after the stop edge with three
 stages, and each further stage adds its fast-chain delay (161 ps predicted at slow), so
 about 2.8 ns with 16 stages; the time grows where an input lies close to a stage's
-boundary, because that sampler resolves slowly. A `clear` pulse of 132 ps releases
+boundary, because that sampler resolves slowly. A `clear` pulse of 155 ps releases
 the latches, and the next conversion must wait until both falling edges have left
-the last stage: 998 ps with three stages, about 3.7 ns with 16, adding 208.9 ps
+the last stage: 1014 ps with three stages, about 3.7 ns with 16, adding 208.9 ps
 a stage (the slow stage's delay at slow, predicted).
 
-The sizing report's energy of the start unit reads 19% under the hold bench at every
-corner (0.235, 0.189 and 0.287 pJ predicted), because it takes each NOR gate as an
-inverter and leaves out the inner nodes of its stacks. `make size-check` holds that
-comparison within a limit of its own, 35%, which still catches a factor of two. At
-0.36 pJ at fast the start unit is inside the 0.7 pJ it shares with the reference
+The sizing report's energy of the start unit reads 19 to 20% under the hold bench at
+every corner (0.227, 0.183 and 0.278 pJ predicted), because it takes each NOR gate as
+an inverter and leaves out the inner nodes of its stacks. `make size-check` holds
+that comparison within a limit of its own, 35%, which still catches a factor of two.
+At 0.35 pJ at fast the start unit is inside the 0.7 pJ it shares with the reference
 chain, which holds still in normal mode.
 
 Sampling
@@ -605,20 +634,27 @@ Sizing
 ------
 
 `size tdc` sizes the RDC and the start unit after the stage, from the same models.
-The delay of a code is predicted along the whole stop branch, from the inverter that
-drives both the RDC and the replica to the chain input, with every load of the code
-switched in or out and the wiring of the extracted RDC and start unit. Its bounds
-are held at every fitted corner, the crossings included:
+The delay of a branch is predicted from the inverter that drives both the RDC and
+the replica to the chain input, with every load of the code switched in or out and
+the wiring of the extracted RDC and start unit. The delay of a code is the RDC's ten
+inverters and the D0 front inverter behind them, whose delay follows the slope of
+rdc_out. Its bounds are held at every fitted corner, the crossings included:
 
 - Step: the largest gap between neighbours among the delays of all 1024 codes, each
   built from the single-bit delays, at most 1 ps. The fine unit is bisected for
-  0.7 ps at the corner of the largest unit (a 10 nm grid of lengths sets how close
+  0.85 ps at the corner of the largest unit (a 10 nm grid of lengths sets how close
   it comes), which leaves room for the model, the wiring and mismatch of the bits.
+- Carry: each coarse bit at least 12% shorter than the bits under it together. The
+  drawing of commit f8438b5 was sized with no such bound; its bit 9 read 9% longer
+  than predicted at slow (249.1 against 227.7 ps, from the reference bench's
+  arrivals), which left 1 ps of a predicted 25 ps overlap. The reference bench reads
+  the least overlap of the present drawing as 11.1% at slow.
 - Range: full code less code 0, at least (T0 + 165 ps) x 1.1, where T0 is stage 0's
-  boundary at code 0. The least coarse fraction from 0.5 to 0.9 that holds the range
+  boundary at code 0. The least coarse fraction from 0.5 to 0.95 that holds the range
   with 5% to spare at every corner is kept.
 - T0 at least 4 sigma of the branches' offset, and D0 at least the offset plus
-  4 sigma on both edges (section Start unit).
+  4 sigma and at least the start flip-flop's capture less the offset, on both edges
+  (section Start unit).
 - The energy of the RDC and the start unit in one normal-mode conversion at most
   0.7 pJ.
 
@@ -629,20 +665,31 @@ and D0 on each edge beside the energy.
 Reference bench
 ---------------
 
-`tool/vernier reference` (`make reference`, about 8 to 10 minutes of one core a
-corner) runs the extracted start unit and RDC in RDC calibration mode with one
-extracted stage on the chain inputs. For code 0, every single bit and the full code
-it bisects the `sample_clk` edge to 0.1 ps for the boundary of each flip-flop on the
-rising and the falling edge of `cal_edge`, deciding each read of a flip-flop 250 ps
-after its clock edge against vdd/2 (miss:sample-ff-resolution). It prints
-R(code) - R(0) from the ports beside the same delay from the arrival times at the
-flip-flop inputs, the zero-code D0 on each edge, and the count of (start high, stop
-low) pairs over 100,000 phases of a 10 ns `cal_edge` (seed 1), decided from all four
+`tool/vernier reference` (`make reference`) runs the extracted start unit and RDC in
+RDC calibration mode with one extracted stage on the chain inputs. For code 0, every
+single bit and the full code it bisects the `sample_clk` edge to 0.1 ps for the
+boundary of each flip-flop on the rising and the falling edge of `cal_edge`, reading
+both flip-flops 2 ns after the sample edge; a read between 20% and 80% of vdd is
+accepted only inside a closed 0.1 ps bracket. A code's searches start from code 0's
+brackets moved by the change in its arrival times and widen while both reads agree,
+so R(code) - R(0) from the ports is the difference of bracket midpoints, each known
+to 0.1 ps. It prints R(code) - R(0) from the ports beside the same delay from the
+arrival times at the flip-flop inputs and fails where they differ by more than
+0.2 ps, and prints the zero-code D0 on each edge and the count of (start high, stop
+low) pairs over 100,000 phases of a 14 ns `cal_edge` (seed 1), decided from all four
 boundaries of each code. The tool tests (reference-*) hold its search, the
 unresolved-read rule and the count, among them the count at a negative offset.
+`make reference-check` compares its step and range with the sizing report within
+15%; neither runs in CI (13 to 34 minutes a corner on 8 cores). `--mode arrivals`
+(the bench reference_arrivals) runs only the arrival runs, 24 a corner, and prints
+each bit, the step and the range from the arrival times; `make size-check` compares
+those with the sizing report within 15% in CI (about 1 minute of one core a corner).
+The full bench shows the ports and the arrivals agree within 0.07 ps, which is what
+lets the arrivals stand for the ports there.
 
-Figures of `make reference-bench-typical`, `-slow` and `-fast` on commit 5490977
-(2026-12-23), with the sizing report's prediction where it has one:
+Figures of `make reference-bench-typical`, `-slow` and `-fast` on commit 60ced2c
+(2026-12-23, the three corners side by side on 8 cores), with the sizing report's
+prediction where it has one:
 
 .. list-table::
    :header-rows: 1
@@ -652,55 +699,68 @@ Figures of `make reference-bench-typical`, `-slow` and `-fast` on commit 5490977
      - Slow
      - Fast
    * - bit 0, ports / arrivals
-     - 0.580 / 0.580 ps
-     - 0.736 / 0.798 ps
-     - 0.440 / 0.440 ps
+     - 0.660 / 0.660 ps
+     - 0.929 / 0.929 ps
+     - 0.498 / 0.498 ps
    * - bit 9, ports / arrivals
-     - 164.3 / 166.8 ps
-     - 248.4 / 249.1 ps
-     - 120.5 / 121.7 ps
+     - 160.19 / 160.19 ps
+     - 240.21 / 240.14 ps
+     - 116.58 / 116.65 ps
    * - full code, ports / arrivals / count
-     - 347.0 / 349.2 / 351.8 ps
-     - 519.2 / 522.7 / 519.9 ps
-     - 252.0 / 253.1 / 254.3 ps
-   * - largest disagreement of ports and arrivals
-     - 3.19 ps
-     - 3.63 ps
-     - 1.63 ps
-   * - range from the ports, predicted
-     - 347.0, 321.9 ps
-     - 519.2, 480.3 ps
-     - 252.0, 235.3 ps
-   * - step from the ports (from the arrivals), predicted
-     - 0.99 (0.58), 0.58 ps
-     - 7.38 (0.80), 0.83 ps
-     - 0.44, 0.43 ps
+     - 345.8 / 345.8 / 334.6 ps
+     - 517.0 / 517.0 / 521.4 ps
+     - 250.9 / 251.0 / 250.0 ps
+   * - largest disagreement of ports and arrivals (limit 0.2 ps)
+     - 0.000 ps
+     - 0.062 ps
+     - 0.062 ps
+   * - step from the ports, predicted (bound 1 ps at slow)
+     - 0.660, 0.625 ps
+     - 0.929, 0.901 ps
+     - 0.498, 0.466 ps
+   * - range from the ports, predicted (fast needs 236.1 ps)
+     - 345.8, 331.4 ps
+     - 517.0, 494.3 ps
+     - 250.9, 242.6 ps
+   * - least overlap of a coarse bit with the bits under it (bit 9)
+     - 12.1%
+     - 11.1%
+     - 12.3%
    * - zero-code D0 and offset, rising / falling edge
-     - 75.0 / 81.2 ps
-     - 109.2 / 120.4 ps
-     - 54.4 / 57.0 ps
-   * - the same, predicted
-     - 57.5 / 58.5 ps
-     - 85.5 / 88.4 ps
-     - 41.2 / 43.2 ps
+     - 199.0 / 228.3 ps
+     - 296.2 / 356.5 ps
+     - 147.7 / 158.7 ps
+   * - the same, predicted (D0 plus the offset)
+     - 145.6 / 131.5 ps
+     - 216.5 / 198.1 ps
+     - 106.1 / 96.3 ps
    * - p Tcal at code 0 and its sigma
-     - 75.5, 2.7 ps
-     - 106.8, 3.3 ps
-     - 59.2, 2.4 ps
+     - 204.7, 5.3 ps
+     - 307.4, 6.5 ps
+     - 153.4, 4.6 ps
+   * - runs, simulated time
+     - 169, 520 ns
+     - 334, 1375 ns
+     - 273, 736 ns
 
-The ports read under the arrivals, by 0.3 to 1.5% on the large bits and by up to 8%
-on bit 0 at slow, against the 0.2 ps the bench allows, so it exits non-zero
-(miss:reference-ports-agree). The slow corner took 18 minutes of one core, with 437
-runs and 919 ns simulated. The cause is not
-found; the same run with the start unit's weaker drivers of an earlier sizing read
-4 to 5% under. The step from the ports at typical is a gap at the carry into bit 9:
-from the ports bit 9 is 1.0 ps longer than bits 0 to 8 together, from the arrivals
-3.3 ps shorter. At slow the carry gap from the ports is 7.4 ps, from the arrivals
-bit 9 is only 1.0 ps shorter than bits 0 to 8 together and the step is 0.80 ps. The
-coarse fraction of 0.9 leaves too little overlap for the spread between prediction
-and measurement (miss:rdc-carry-overlap). The stop branch is late by 54 to 81 ps at code 0 on both
-edges, more than the sizing predicts, so the count takes only its first term. The
-range at fast is 252 ps against the 225 ps it needs.
+Typical and fast took 13 and 19 minutes and slow 34 minutes, on 8 cores shared with
+other runs. The typical corner's searches all closed at their first pair of reads, so
+its disagreement reads 0.000: the boundary of every code lies within the 0.1 ps
+bracket of code 0's moved by the arrivals. `make reference-check`'s comparison, run
+on these figures and the sizing report of the same commit, reads the step 3 to 7% and
+the range 3 to 5% over the prediction. The zero-code D0 reads 37 to 39% over its
+prediction on the rising edge and 65 to 80% on the falling edge, on the safe side for
+the count but at the cost of area. The step from the ports at slow, 0.93 ps, leaves
+7% of the 1 ps bound.
+
+On the drawing of commit f8438b5 the same bench, then reading the flip-flops 250 ps
+after the edge against vdd/2, had the ports 3.2, 3.6 and 1.6 ps under the arrivals at
+typical, slow and fast, a step from the ports of 7.4 ps at slow at the carry into
+bit 9, and bit 9 within 1 ps of bits 0 to 8 together at slow. The causes and fixes
+are in the design review (Start unit and reference chain after extraction, rows 1
+to 4): crosstalk between the twin branches, f_out over the start flip-flop with the
+stop edge arriving at that flip-flop's boundary, the flip-flop's slow resolution,
+and a coarse bit the sizing predicted 9% short.
 
 The sigma of the branches' offset is an estimate. A 20-seed mismatch sample of the
 first drawing of the start unit and RDC (before D0 was split over two nodes), run

@@ -192,20 +192,15 @@ proc ::vernier::reference::Rounds {simulator searches} {
     }
 }
 
-# MEASUREMENT
-# Arrival times and boundaries of every code on both edges. simulator is a
-# command prefix: "start" returns vdd, "runs LIST" simulates the runs and returns
-# a result dict for each (arrival: start and stop crossing times in ps; sample:
-# start and stop flip-flop outputs in V). period is Tcal in ps, with cal_edge high
-# for its first half.
-proc ::vernier::reference::measure {simulator period} {
+# ARRIVALS
+# The crossing times (ps) of both chain inputs for every code on both edges, as
+# {vdd {label {edge {start time stop time}}}}. Each run stops once f_out has nearly
+# settled, and a crossing outside the high time of cal_edge, less the read, fails.
+proc ::vernier::reference::arrivals {simulator period} {
     variable edge
-    variable spread
     variable read
     set high [expr {$period / 2.0}]
     set vdd [{*}$simulator start]
-
-    # ARRIVALS
     set runs {}
     foreach pair [codes] {
         lassign $pair label code
@@ -225,6 +220,41 @@ proc ::vernier::reference::measure {simulator period} {
             dict set arrivals [dict get $run label] [dict get $run edge] $flipflop $time
         }
     }
+    return [list $vdd $arrivals]
+}
+
+# Figures from the arrivals alone: each single bit and the full code on the rising
+# edge, stop less start less the same at code 0, with the step and range they give.
+proc ::vernier::reference::arrival_figures {arrivals} {
+    set zero [expr {[dict get $arrivals zero rise stop] - [dict get $arrivals zero rise start]}]
+    set figures {}
+    set bits {}
+    foreach pair [lrange [codes] 1 end] {
+        set label [lindex $pair 0]
+        set delay [expr {[dict get $arrivals $label rise stop] - [dict get $arrivals $label rise start] - $zero}]
+        lappend figures arrival_${label}_ps $delay
+        if {$label ne "full"} {
+            lappend bits $delay
+        } else {
+            set range $delay
+        }
+    }
+    lappend figures zero_arrival_ps $zero step_ps [::vernier::size::largest_gap $bits] range_ps $range
+    return $figures
+}
+
+# MEASUREMENT
+# Arrival times and boundaries of every code on both edges. simulator is a
+# command prefix: "start" returns vdd, "runs LIST" simulates the runs and returns
+# a result dict for each (arrival: start and stop crossing times in ps; sample:
+# start and stop flip-flop outputs in V). period is Tcal in ps, with cal_edge high
+# for its first half.
+proc ::vernier::reference::measure {simulator period} {
+    variable edge
+    variable spread
+    variable read
+    set high [expr {$period / 2.0}]
+    lassign [arrivals $simulator $period] vdd arrivals
 
     # CODE 0
     set minimum $edge

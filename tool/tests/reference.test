@@ -225,6 +225,27 @@ test reference-measure-fake {each code's delay from the ports is within 0.1 ps o
         [near [dict get $figures agree_max_ps] 0.0 0.1] [near [dict get $figures step_ps] 0.5 0.1]
 } -result {{} 1 1 1}
 
+# ARRIVALS ONLY
+test reference-arrivals-fake {the arrival mode reads each bit, the step and the range of the fake in 24 runs} -body {
+    fake::reset $usual
+    lassign [::vernier::reference::arrivals fake::simulate 4000.0] vdd arrivals
+    set figures [::vernier::reference::arrival_figures $arrivals]
+    list $vdd $fake::runs [dict get $figures arrival_b3_ps] [dict get $figures zero_arrival_ps] \
+        [dict get $figures step_ps] [dict get $figures range_ps]
+} -result {1.2 24 4.0 210.0 0.5 511.5}
+
+test reference-arrivals-missing {an arrival missing for one code fails} -body {
+    fake::reset $usual
+    lassign [::vernier::reference::arrivals fake::simulate 4000.0] - arrivals
+    dict unset arrivals b3
+    ::vernier::reference::arrival_figures $arrivals
+} -returnCodes error -match glob -result {*b3*}
+
+test reference-arrivals-outside {a chain input that crosses after the high time less the read fails} -body {
+    fake::reset $usual
+    ::vernier::reference::arrivals fake::simulate 1000.0
+} -returnCodes error -match glob -result {reference: the * input crosses at * outside the high time}
+
 test reference-measure-cost {code 0 is searched in full and every other boundary in two runs} -body {
     fake::reset $usual
     measured

@@ -48,10 +48,11 @@ machine:
 
     signoff run signoff/tdc.toml
 
-`make size-check` runs the stage, strip and hold benches on the extracted cells at
-the three corners and compares their figures with the sizing report. `make
-reference-check` runs the reference bench (12 to 20 minutes a corner on 8 cores) and
-compares its step and range with the sizing report; it is not part of CI.
+`make size-check` runs the stage, strip, hold and reference_arrivals benches on the
+extracted cells at the three corners and compares their figures with the sizing
+report. `make reference-check` runs the whole reference bench (13 to 34 minutes a
+corner on 8 cores) and compares its step and range from the flip-flop ports with the
+sizing report; it is not part of CI.
 
 Only a run whose last line is SIGNOFF PASS is signed off. Items that are still open
 are listed with their reasons in signoff/pending, and while it holds a row the verdict
