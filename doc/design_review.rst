@@ -302,8 +302,17 @@ both calibration modes) ran outside the tool at typical.
        RDC calibration mode and applies them in VC calibration mode misplaces the
        targets by up to 15 ps.
      - high
-     - Not fixed. The calibration must measure the codes in the mode it uses them,
-       or the coupling between the branches must come down further.
+     - Not fixed. The start branch's move is capacitive: the extracted start unit
+       holds 13.5 fF between start and stop nets (2.5 fF x_s to x_f and 2.3 fF e_s to
+       e_f on levels two apart, 1.7 fF s_out to f_out, 2.8 fF from d0b, which D0's own
+       loads tie to x_f and e_f, to x_s, e_s and rep_out), and with all of it moved to
+       ground in a copy of the netlist the start branch stays within 1.5 ps over the
+       codes in VC mode and the two modes differ by 4 ps at full code, the rest
+       coming from the D0 load on x_f, which changes how rdc_out's slope delays the
+       next inverter. The calibration must measure the codes in the mode it uses
+       them, or the branches must be drawn apart (shields, or the stop branch's D0
+       pair beside rather than between the start branch's parts) and cell 5 kept
+       free of code loads.
      - Not covered yet: the calibration command is not built (unbuilt:tool_calibrate).
 
 Stage energy and simulation cost
