@@ -309,10 +309,13 @@ both calibration modes) ran outside the tool at typical.
        ground in a copy of the netlist the start branch stays within 1.5 ps over the
        codes in VC mode and the two modes differ by 4 ps at full code, the rest
        coming from the D0 load on x_f, which changes how rdc_out's slope delays the
-       next inverter. The calibration must measure the codes in the mode it uses
-       them, or the branches must be drawn apart (shields, or the stop branch's D0
-       pair beside rather than between the start branch's parts) and cell 5 kept
-       free of code loads.
+       next inverter. Moved to ground one group at a time, the twins' 4.8 fF cut
+       the start branch's move in VC mode from 21.8 to 8.7 ps, s_out to f_out to
+       15.9 ps, and d0b's coupling changed it by under 1 ps. Keeping the twins three
+       levels apart left the router no level for x_s. The calibration must measure
+       the codes in the mode it uses them, or the branches must be drawn apart
+       (shields, or the stop branch's D0 pair beside rather than between the start
+       branch's parts) and cell 5 kept free of code loads.
      - Not covered yet: the calibration command is not built (unbuilt:tool_calibrate).
 
 Stage energy and simulation cost
