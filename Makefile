@@ -86,7 +86,7 @@ $(foreach bench,$(FRONT_BENCHES),$(addprefix $(bench)-bench-,$(STAGE_CORNERS))):
 
 # The RDC's step and range from the reference bench against the sizing report, read
 # from the bench's whole list of figures (signoff sim prints only the first few). Not
-# in CI: the bench takes 13 to 34 minutes a corner on 8 cores, more than CI's budget
+# in CI: the bench takes 13 to 34 minutes of one core a corner, more than CI's budget
 # on 2 cores leaves.
 .PHONY: reference-check
 reference-check: build/rebuilt/design/tdc.params reference

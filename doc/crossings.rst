@@ -93,6 +93,19 @@ commit 60ced2c on 2026-12-23:
      - yes
 
 The sizing report holds the reference chain's step and range, T0 and D0 at both
-crossings as well (build/rebuilt/size_tdc.txt). The reference bench itself was not
-run at the crossings. Passives against transistors do not bear on these cells either,
+crossings as well (build/rebuilt/size_tdc.txt). The reference bench was run at both
+crossings on commit 631b8df on 2026-12-23, each on one core:
+
+    signoff sim signoff/tdc.toml reference --corner slow --at temp=-40
+    signoff sim signoff/tdc.toml reference --corner fast --at temp=125 --at vdd=1.08
+
+At fast and hot it passes: the ports and the arrivals agree within 0.062 ps, the
+step from the ports is 0.704 ps (0.667 predicted), the range 363.8 ps (357.0
+predicted, 262.1 needed) and the least carry overlap 11.3%, in 172 runs and 529 ns
+simulated. At slow and cold it fails after 169 runs: the stop flip-flop at code b8
+read 0.661 V (61% of vdd) 2 ns after a sample edge at one of the two first probes
+of its search, which start from code 0's bracket moved by the arrivals, and an
+unresolved read before a bracket is closed ends the run. The flip-flop resolves more
+slowly there than at the slow corner; a later read or a faster flip-flop would be
+needed, and neither was tried. Passives against transistors do not bear on these cells either,
 since they hold no kit resistor or capacitor.

@@ -45,8 +45,8 @@ First review
        between the delays of any two codes) at 1 ps or less and its range at
        (T0 + 165 ps) x 1.1 or more at every fitted corner, and prints both (tool
        tests front-bound-step-*, front-bound-range-* and front-gap-*). The reference
-       bench measures both from the ports outside CI (13 to 34 minutes a corner on
-       8 cores), and `make size-check` compares the step and range read from the
+       bench measures both from the ports outside CI (13 to 34 minutes of one core
+       a corner), and `make size-check` compares the step and range read from the
        arrivals (bench reference_arrivals) with the sizing report within 15% in CI.
        The test with a target beyond full
        code belongs to the calibration command, which is not built yet

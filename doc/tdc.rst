@@ -408,14 +408,16 @@ at a middle level over 0.5 to 2 ps of sample time. The master-slave flip-flop re
 slowly near its boundary: on its schematic at typical (a 60 ps input ramp, the clock
 edge moved by bisection and the output read 1.4 ns after it, outside the tool) its
 clock-to-q delay is 126 ps 30 ps after the boundary, 323 ps 1 ps after it and grows by
-about 170 ps for each tenth closer, against 27 ps per e-fold for a bare pair of
-0.5/1.0 um inverters, because its weak feedback inverter (0.3/0.6 um) closes the master
-through a transmission gate onto a node with 2 to 5 fF of wiring. Read 250 ps after the
-clock edge, as the first reference bench did, it was still between 20% and 80% of vdd
-over 1.3 to 1.6 ps of sample time at typical and 9 to 14 ps at slow. The bench therefore
-reads it 2 ns after the edge, as the bus that reads the flip-flops a clock later would,
-and holds the plan's rule: an unresolved read is accepted only inside a closed bracket
-of 0.1 ps.
+about 170 ps for each tenfold step closer, against 27 ps per e-fold for a bare pair of
+0.5/1.0 um inverters. Its master closes its loop through a transmission gate and
+drives the slave's input: with a feedback inverter as strong as the forward one it
+still gave about 150 ps per tenfold step, and a master fed without the input inverter,
+with a two-phase local clock and a buffer to the slave, about 110 ps (schematic
+variants, outside the tool). Read 250 ps after the clock edge, as the first reference
+bench did, it was still between 20% and 80% of vdd over 1.3 to 1.6 ps of sample time
+at typical and 9 to 14 ps at slow. The bench therefore reads it 2 ns after the edge,
+as the bus that reads the flip-flops a clock later would, and holds the plan's rule:
+an unresolved read is accepted only inside a closed bracket of 0.1 ps.
 
 The flip-flop's capture, the time from its input's crossing to its boundary, was 91 ps
 at typical on the extracted drawing of commit f8438b5 (the boundary found by bisection
@@ -680,7 +682,7 @@ low) pairs over 100,000 phases of a 14 ns `cal_edge` (seed 1), decided from all 
 boundaries of each code. The tool tests (reference-*) hold its search, the
 unresolved-read rule and the count, among them the count at a negative offset.
 `make reference-check` compares its step and range with the sizing report within
-15%; neither runs in CI (13 to 34 minutes a corner on 8 cores). `--mode arrivals`
+15%; neither runs in CI (13 to 34 minutes of one core a corner). `--mode arrivals`
 (the bench reference_arrivals) runs only the arrival runs, 24 a corner, and prints
 each bit, the step and the range from the arrival times; `make size-check` compares
 those with the sizing report within 15% in CI (about 1 minute of one core a corner).
@@ -743,8 +745,8 @@ prediction where it has one:
      - 334, 1375 ns
      - 273, 736 ns
 
-Typical and fast took 13 and 19 minutes and slow 34 minutes, on 8 cores shared with
-other runs. The typical corner's searches all closed at their first pair of reads, so
+Typical and fast took 13 and 19 minutes and slow 34 minutes, each on one core of a
+machine shared with other runs. The typical corner's searches all closed at their first pair of reads, so
 its disagreement reads 0.000: the boundary of every code lies within the 0.1 ps
 bracket of code 0's moved by the arrivals. `make reference-check`'s comparison, run
 on these figures and the sizing report of the same commit, reads the step 3 to 7% and

@@ -50,8 +50,8 @@ machine:
 
 `make size-check` runs the stage, strip, hold and reference_arrivals benches on the
 extracted cells at the three corners and compares their figures with the sizing
-report. `make reference-check` runs the whole reference bench (13 to 34 minutes a
-corner on 8 cores) and compares its step and range from the flip-flop ports with the
+report. `make reference-check` runs the whole reference bench (13 to 34 minutes of
+one core a corner) and compares its step and range from the flip-flop ports with the
 sizing report; it is not part of CI.
 
 Only a run whose last line is SIGNOFF PASS is signed off. Items that are still open
