@@ -358,7 +358,7 @@ proc ::vernier::reference::figures {measurement samples seed} {
     set period [dict get $measurement period]
     set phases [phases $period $samples $seed]
     set zeroPorts [expr {[dict get $boundaries zero rise stop] - [dict get $boundaries zero rise start]}]
-    set zeroArrival [expr {[dict get $arrivals zero rise stop] - [dict get $arrivals zero rise start]}]
+    set arrived [arrival_figures $arrivals]
 
     set figures {}
     set agree 0.0
@@ -372,7 +372,7 @@ proc ::vernier::reference::figures {measurement samples seed} {
             set zeroSampled $sampled
         } else {
             set ports [expr {[lindex $four 2] - [lindex $four 0] - $zeroPorts}]
-            set arrival [expr {[dict get $arrivals $label rise stop] - [dict get $arrivals $label rise start] - $zeroArrival}]
+            set arrival [dict get $arrived arrival_${label}_ps]
             set agree [expr {max($agree, abs($ports - $arrival))}]
             lappend figures ports_${label}_ps $ports arrival_${label}_ps $arrival \
                 count_${label}_ps [expr {$sampled - $zeroSampled}]
