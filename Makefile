@@ -26,6 +26,11 @@ EXTRACTED_CELLS := vernier_stage rdc start_unit
 $(foreach cell,$(EXTRACTED_CELLS),build/extracted/$(cell).spice): build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 	signoff extract signoff/tdc.toml $*
 
+# The converter is extracted for its benches, but the sizing reads only its cells.
+all: build/extracted/tdc.spice
+build/extracted/tdc.spice: build/gds/tdc.gds build/xschem/tdc.spice
+	signoff extract signoff/tdc.toml tdc
+
 build/rebuilt/design/tdc.params: $(foreach cell,$(EXTRACTED_CELLS),build/extracted/$(cell).spice) \
     $(EXTRACTED_MODELS) $(TOOL_SOURCES) signoff/tdc.limits.toml tool/crossings.toml
 	mkdir -p $(@D)
@@ -94,11 +99,12 @@ reference-check: build/rebuilt/design/tdc.params reference
 	    $(foreach corner,$(STAGE_CORNERS),build/reference-$(corner).figures)
 
 # BENCHMARK
-# CPU time of one 10 ns transient of the strip on the extracted stage at tt. Never fails
-# on time.
+# CPU time of one 10 ns transient at tt of the strip on the extracted stage, and of the
+# extracted converter in VC calibration mode. Never fails on time.
 .PHONY: bench
-bench: build/extracted/vernier_stage.spice
-	$(TCLSH) tool/check_strip.tcl --benchmark benches/strip.sp $< build/bench
+bench: build/extracted/vernier_stage.spice build/extracted/tdc.spice
+	$(TCLSH) tool/check_strip.tcl --benchmark benches/strip.sp build/extracted/vernier_stage.spice build/bench
+	$(TCLSH) tool/check_strip.tcl --benchmark tool/decks/converter.sp build/extracted/tdc.spice build/bench-tdc 1
 
 # The sizing report's raw LSB and mean trim unit against the extracted stage bench.
 # The errors seen are in doc/tdc.rst. Its strip energies and span are checked against

@@ -2,7 +2,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_SOURCES := layout/vernier_stage.tcl layout/lib.tcl layout/batch.tcl design/tdc.params tool/lib/params.tcl
 
-all: build/gds/vernier_stage.gds build/gds/rdc.gds build/gds/start_unit.gds
+all: build/gds/vernier_stage.gds build/gds/rdc.gds build/gds/start_unit.gds build/gds/tdc.gds
 
 # Magic writes into its working folder, so it runs in build/layout, emptied first
 # because the generator would otherwise load the last run's cells.
@@ -45,3 +45,17 @@ build/gds/rdc.gds build/gds/start_unit.gds: build/gds/%.gds: layout/%.tcl $(LAYO
 	@grep -q '^magic drc: 0$$' build/layout-$*/$*.log \
 	    || { cat build/layout-$*/$*.log >&2; echo "$@: layout failed or Magic DRC not clean" >&2; exit 1; }
 	cp build/layout-$*/$*.gds $@
+
+# The converter places the three cells from their GDS and reads their labels from the
+# .mag files that their generators left beside them.
+build/gds/tdc.gds: layout/tdc.tcl $(LAYOUT_SOURCES) build/gds/vernier_stage.gds build/gds/rdc.gds build/gds/start_unit.gds
+	mkdir -p build/layout-tdc $(@D)
+	rm -f build/layout-tdc/*.mag build/layout-tdc/tdc.gds
+	cd build/layout-tdc && VERNIER_ROOT=$(CURDIR) VERNIER_OUT=$(CURDIR)/build/layout-tdc \
+	    VERNIER_GENERATOR=$(CURDIR)/layout/tdc.tcl \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/batch.tcl \
+	    > tdc.log 2>&1 \
+	    || { cat tdc.log >&2; exit 1; }
+	@grep -q '^magic drc: 0$$' build/layout-tdc/tdc.log \
+	    || { cat build/layout-tdc/tdc.log >&2; echo "$@: layout failed or Magic DRC not clean" >&2; exit 1; }
+	cp build/layout-tdc/tdc.gds $@

@@ -18,15 +18,19 @@ if {[lindex $argv 0] eq "--summary" && [llength $argv] == 2} {
 }
 
 # BENCHMARK
-if {[lindex $argv 0] eq "--benchmark" && [llength $argv] == 4} {
-    lassign $argv - deck netlist folder
-    if {[catch {::vernier::strip::benchmark $deck $netlist $folder} figures]} {
-        puts stderr $figures
+if {[lindex $argv 0] eq "--benchmark" && [llength $argv] in {4 5}} {
+    lassign $argv - deck netlist folder copies
+    if {$copies eq ""} {
+        set copies 16
+    }
+    if {![string is integer -strict $copies] || $copies < 1
+        || [catch {::vernier::strip::benchmark $deck $netlist $folder $copies} figures]} {
+        puts stderr [expr {[info exists figures] ? $figures : "check_strip: $copies is not a count of copies"}]
         exit 1
     }
     dict with figures {
-        puts [format "strip benchmark: %.1f CPU s for %g ns simulated, %d timepoints, %d devices, %d parasitics" \
-            $cpu_s $simulated_ns $timepoints $devices $parasitics]
+        puts [format "%s benchmark: %.1f CPU s for %g ns simulated, %d timepoints, %d devices, %d parasitics" \
+            [file rootname [file tail $deck]] $cpu_s $simulated_ns $timepoints $devices $parasitics]
     }
     exit 0
 }
@@ -35,7 +39,7 @@ if {[lindex $argv 0] eq "--benchmark" && [llength $argv] == 4} {
 if {[llength $argv] < 3 || ![string is double -strict [lindex $argv 1]]} {
     puts stderr "usage: tclsh tool/check_strip.tcl REPORT LIMIT_PCT BENCH_OUTPUT..."
     puts stderr "       tclsh tool/check_strip.tcl --summary BENCH_OUTPUT"
-    puts stderr "       tclsh tool/check_strip.tcl --benchmark DECK NETLIST FOLDER"
+    puts stderr "       tclsh tool/check_strip.tcl --benchmark DECK NETLIST FOLDER \[COPIES\]"
     exit 2
 }
 set benches [lassign $argv report limit]

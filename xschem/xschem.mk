@@ -1,7 +1,7 @@
 XSCHEM ?= xschem
-XSCHEM_CELLS := vernier_stage trim_bank sampler rdc start_unit sample_ff
+XSCHEM_CELLS := vernier_stage trim_bank sampler rdc start_unit sample_ff tdc
 XSCHEM_SOURCES := $(foreach cell,$(XSCHEM_CELLS),xschem/$(cell).sch xschem/$(cell).sym)
-XSCHEM_NETLISTS := $(foreach cell,vernier_stage rdc start_unit,build/xschem/$(cell).spice)
+XSCHEM_NETLISTS := $(foreach cell,vernier_stage rdc start_unit tdc,build/xschem/$(cell).spice)
 
 all: $(XSCHEM_NETLISTS)
 

@@ -171,6 +171,129 @@ proc ::vernier::schematics::rewrite {text file rows params} {
     return [join $result \n]
 }
 
+# CONVERTER
+# The converter schematic and symbol hold no device of their own, so they are
+# written whole from the cells' symbols: the start unit, the reference chain and
+# a strip of stages, each pin tied by a short wire to a label of its net.
+set ::vernier::schematics::stages 16
+
+# Pins of a symbol in order, each as name, direction and the centre of its box.
+proc ::vernier::schematics::pins {path} {
+    set text [::vernier::params::text $path "schematics: cannot read $path"]
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\S+)\}} $line -> x0 y0 x1 y1 name direction]} {
+            lappend pins [list $name $direction [expr {round(($x0 + $x1) / 2.0)}] [expr {round(($y0 + $y1) / 2.0)}]]
+        }
+    }
+    if {[llength $pins] == 0} {
+        error "schematics: $path has no pins"
+    }
+    return $pins
+}
+
+# Ports of the converter in order, each as name and direction.
+proc ::vernier::schematics::converter_ports {bits rdc_bits} {
+    set ports {}
+    foreach name {start stop cal rdc_cal cal_edge sample_clk clear} {
+        lappend ports [list $name in]
+    }
+    for {set bit 0} {$bit < $rdc_bits} {incr bit} {
+        lappend ports [list rdcb$bit in]
+    }
+    for {set stage 0} {$stage < $::vernier::schematics::stages} {incr stage} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend ports [list trimb${stage}_$bit in]
+        }
+    }
+    for {set stage 0} {$stage < $::vernier::schematics::stages} {incr stage} {
+        lappend ports [list q$stage out]
+    }
+    lappend ports {cal_start_q out} {cal_stop_q out} {vdd inout} {vss inout}
+    return $ports
+}
+
+proc ::vernier::schematics::converter {params folder} {
+    set bits [::vernier::params::get $params trim_bits]
+    set unit [pins [file join $folder start_unit.sym]]
+    set chain [pins [file join $folder rdc.sym]]
+    set stage [pins [file join $folder vernier_stage.sym]]
+    set stage_bits [llength [lsearch -all -regexp [lmap pin $stage {lindex $pin 0}] {^trimb[0-9]+$}]]
+    if {$stage_bits != $bits} {
+        error "schematics: vernier_stage.sym has $stage_bits trim pins, but trim_bits is $bits"
+    }
+    set rdc_bits [llength [lsearch -all -regexp [lmap pin $chain {lindex $pin 0}] {^rdcb[0-9]+$}]]
+    set ports [converter_ports $bits $rdc_bits]
+
+    # SCHEMATIC
+    set lines [list "v {xschem version=3.4.7 file_version=1.2" "}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    set y -400
+    set count 0
+    foreach port $ports {
+        lassign $port name direction
+        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} $direction]
+        set x [expr {$direction eq "in" ? -400 : -320}]
+        lappend lines "C {$symbol} $x $y 0 0 {name=p[incr count] lab=$name}"
+        incr y 20
+    }
+    set nets [dict create start_unit {s_out s0 f_out f0} rdc {in rdc_in out rdc_out}]
+    set instances [list [list start_unit.sym xunit 0 0 $unit [dict get $nets start_unit]] \
+        [list rdc.sym xrdc 0 400 $chain [dict get $nets rdc]]]
+    for {set index 0} {$index < $::vernier::schematics::stages} {incr index} {
+        set map [list s_in s$index f_in f$index s_out s[expr {$index + 1}] f_out f[expr {$index + 1}] q q$index]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend map trimb$bit trimb${index}_$bit
+        }
+        lappend instances [list vernier_stage.sym x$index [expr {400 + 300 * ($index % 4)}] \
+            [expr {400 * ($index / 4)}] $stage $map]
+    }
+    set label 0
+    foreach instance $instances {
+        lassign $instance symbol name x0 y0 pins map
+        lappend lines "C {$symbol} $x0 $y0 0 0 {name=$name}"
+        foreach pin $pins {
+            lassign $pin pin_name direction px py
+            set net [expr {[dict exists $map $pin_name] ? [dict get $map $pin_name] : $pin_name}]
+            set side [expr {$px < 0 ? -1 : 1}]
+            set x [expr {$x0 + $px}]
+            set y [expr {$y0 + $py}]
+            set end [expr {$x + 20 * $side}]
+            lappend lines "N $x $y $end $y {}" \
+                "C {lab_pin.sym} $end $y 0 [expr {$side > 0 ? 1 : 0}] {name=l[incr label] lab=$net}"
+        }
+    }
+    set schematic [join $lines \n]\n
+
+    # SYMBOL
+    set inputs [lmap port $ports {expr {[lindex $port 1] eq "in" ? [lindex $port 0] : [continue]}}]
+    set outputs [lmap port $ports {expr {[lindex $port 1] ne "in" ? [lindex $port 0] : [continue]}}]
+    set half [expr {10 * max([llength $inputs], [llength $outputs]) + 20}]
+    set lines [list "v {xschem version=3.4.7 file_version=1.2" "}" "G {}" \
+        "K {type=subcircuit" "format=\"@name @pinlist @symname\"" "template=\"name=x1\"" "}" \
+        "V {}" "S {}" "E {}" \
+        "L 4 -90 -$half 90 -$half {}" "L 4 90 -$half 90 $half {}" \
+        "L 4 90 $half -90 $half {}" "L 4 -90 $half -90 -$half {}"]
+    set left [expr {10 - $half + 10}]
+    set right $left
+    foreach port $ports {
+        lassign $port name direction
+        if {$direction eq "in"} {
+            set y $left
+            incr left 20
+            lappend lines [format "B 5 -112.5 %.1f -107.5 %.1f {name=%s dir=in}" [expr {$y - 2.5}] [expr {$y + 2.5}] $name] \
+                "L 4 -110 $y -90 $y {}" "T {$name} -85 [expr {$y - 6}] 0 0 0.2 0.2 {}"
+        } else {
+            set y $right
+            incr right 20
+            lappend lines [format "B 5 107.5 %.1f 112.5 %.1f {name=%s dir=%s}" [expr {$y - 2.5}] [expr {$y + 2.5}] $name $direction] \
+                "L 4 110 $y 90 $y {}" "T {$name} 85 [expr {$y - 6}] 0 1 0.2 0.2 {}"
+        }
+    }
+    lappend lines "T {@symname} -90 [expr {-$half - 30}] 0 0 0.3 0.3 {}" "T {@name} -90 [expr {$half + 5}] 0 0 0.3 0.3 {}"
+    set symbol [join $lines \n]\n
+    return [dict create tdc.sch $schematic tdc.sym $symbol]
+}
+
 # Write every schematic of the table from folder into out (which may be folder).
 # Each file is written whole to a temporary name and renamed, so an error leaves
 # every schematic as it was.
@@ -187,6 +310,10 @@ proc ::vernier::schematics::write {params folder out} {
         set path [file join $folder $file]
         set text [::vernier::params::text $path "schematics: cannot read $path"]
         dict set texts $file [rewrite $text $file $rows $params]
+    }
+    dict for {file text} [converter $params $folder] {
+        dict set texts $file $text
+        lappend files $file
     }
     file mkdir $out
     dict for {file text} $texts {

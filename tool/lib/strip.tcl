@@ -126,7 +126,8 @@ proc ::vernier::strip::worst {rows} {
 # One 10 ns transient of the strip bench's circuit, all bits out, at tt, 1.2 V and
 # 27 C, with the bench's step. Returns cpu_s, simulated_ns, timepoints, and the
 # devices and parasitics of the 16 stages.
-proc ::vernier::strip::benchmark {deck netlist folder} {
+# The deck's circuit holds copies instances of the netlist's cell.
+proc ::vernier::strip::benchmark {deck netlist folder {copies 16}} {
     set devices 0
     set parasitics 0
     foreach line [split [::vernier::params::text $netlist "strip: cannot read $netlist"] \n] {
@@ -149,12 +150,12 @@ proc ::vernier::strip::benchmark {deck netlist folder} {
     ::vernier::spice::folder $folder $netlist
     set lines [split [string range $source 0 $control] \n]
     set channel [open [file join $folder strip_bench.sp] w]
-    puts $channel [join [list "* Vernier strip benchmark: one transient at tt" \
+    puts $channel [join [list "* [file rootname [file tail $deck]] benchmark: one transient at tt" \
         ".lib cornerMOSlv.lib mos_tt" ".include [file tail $netlist]" ".param vdd=1.2" ".temp 27" \
         {*}[lrange $lines 1 end]] \n]
 
     # ngspice counts the analysis time in CPU seconds (getrusage)
-    puts $channel [join [list .control "set num_threads=1" "save v(s16) v(f16)" \
+    puts $channel [join [list .control "set num_threads=1" "save v(vdd)" \
         "tran 5p 10n" "rusage time" "rusage accept" \
         "let simulated_ns = time\[length(time) - 1\]*1e9" \
         {echo "simulated_ns = $&simulated_ns"} .endc .end] \n]
@@ -168,5 +169,5 @@ proc ::vernier::strip::benchmark {deck netlist folder} {
         error "strip: ngspice printed no analysis time or timepoints, see $log"
     }
     return [dict create cpu_s $seconds simulated_ns [dict get $figures simulated_ns] \
-        timepoints $timepoints devices [expr {16 * $devices}] parasitics [expr {16 * $parasitics}]]
+        timepoints $timepoints devices [expr {$copies * $devices}] parasitics [expr {$copies * $parasitics}]]
 }

@@ -21,7 +21,7 @@ proc schematics_scratch {} {
     set folder [file join $::root build tests schematics]
     file delete -force $folder
     file mkdir $folder
-    foreach file $::schematics_files {
+    foreach file [concat $::schematics_files {vernier_stage.sym rdc.sym start_unit.sym}] {
         file copy [file join $::root xschem $file] $folder
     }
     return $folder
@@ -208,7 +208,7 @@ test schematics-device-not-in-table {a device the table does not know fails} -bo
 
 test schematics-fewer-bits-than-drawn {params with 5 trim bits fail on the 6-bit schematic} -body {
     set folder [schematics_scratch]
-    ::vernier::schematics::write [schematics_params trim_bits 5] $folder $folder
+    ::vernier::schematics::converter [schematics_params trim_bits 5] $folder
 } -returnCodes error -result {schematics: trim_bank.sch: device M5 has no row in the size table}
 
 test schematics-no-slow-load {params without slow-load fingers fail, since the stage is drawn with one} -body {
@@ -276,3 +276,43 @@ test schematics-missing-file {a missing schematic fails} -body {
 } -returnCodes error -match glob -result {schematics: cannot read */sampler.sch}
 
 cleanupTests
+
+# CONVERTER
+test schematics-converter-ports {the converter's ports in the plan's order, with 16 stages of six trim lines} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params] $folder $folder
+    set text [schematics_text [file join $folder tdc.sch]]
+    set names [regexp -all -inline {lab=\S+\}} [join [lsearch -all -inline -regexp [split $text \n] {^C \{[io]+pin\.sym\}}] \n]]
+    set names [lmap name $names {string range $name 4 end-1}]
+    list [llength $names] [lrange $names 0 7] [lindex $names 17] [lindex $names 112] [lrange $names end-3 end]
+} -result {133 {start stop cal rdc_cal cal_edge sample_clk clear rdcb0} trimb0_0 trimb15_5 {cal_start_q cal_stop_q vdd vss}}
+
+test schematics-converter-stages {sixteen stage instances chained, each one instance without m} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params] $folder $folder
+    set text [schematics_text [file join $folder tdc.sch]]
+    set stages [regexp -all -inline {C \{vernier_stage\.sym\} [^\n]*} $text]
+    list [llength $stages] [regexp {m=} $text] [regexp {lab=s16\}} $text] [regexp {lab=f15\}} $text]
+} -result {16 0 1 1}
+
+test schematics-converter-symbol-order {the symbol lists the ports in the schematic's order} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::write [schematics_params] $folder $folder
+    set pins [::vernier::schematics::pins [file join $folder tdc.sym]]
+    list [llength $pins] [lindex $pins 0 0] [lindex $pins 113 0] [lindex $pins end 0] [lindex $pins end 1]
+} -result {133 start q0 vss inout}
+
+test schematics-converter-trim-count {a stage symbol whose trim pins differ from trim_bits is refused} -body {
+    set folder [schematics_scratch]
+    ::vernier::schematics::converter [schematics_params trim_bits 5] $folder
+} -returnCodes error -match glob -result {*vernier_stage.sym has 6 trim pins, but trim_bits is 5*}
+
+test schematics-converter-no-pins {a cell symbol without pins is refused and nothing is written} -body {
+    set folder [schematics_scratch]
+    set channel [open [file join $folder rdc.sym] w]
+    puts $channel "v {xschem version=3.4.7 file_version=1.2\n}"
+    close $channel
+    list [catch {::vernier::schematics::write [schematics_params] $folder $folder} message] $message \
+        [file exists [file join $folder tdc.sch]]
+} -match glob -result {1 {*rdc.sym has no pins*} 0}
+
