@@ -38,7 +38,8 @@ build/rebuilt/design/tdc.params: $(foreach cell,$(EXTRACTED_CELLS),build/extract
 	    --start-unit build/extracted/start_unit.spice --out $@ > build/rebuilt/size_tdc.txt \
 	    || { cat build/rebuilt/size_tdc.txt >&2; exit 1; }
 
-build/rebuilt/xschem/vernier_stage.sch: design/tdc.params $(XSCHEM_SOURCES) $(TOOL_SOURCES)
+build/rebuilt/xschem/vernier_stage.sch: design/tdc.params $(XSCHEM_SOURCES) $(TOOL_SOURCES) \
+    signoff/tdc.limits.toml tool/crossings.toml
 	tool/vernier schematics --out $(@D) > /dev/null
 
 # STAGE BENCH
@@ -98,6 +99,19 @@ reference-check: build/rebuilt/design/tdc.params reference
 	tclsh tool/check_reference.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/reference-$(corner).figures)
 
+# ENERGY BENCH
+# One normal-mode conversion of the extracted converter with the input in mid-window,
+# at the calibrated code of each corner and with every trim load in. make size-check
+# compares both energies with the sizing report.
+.PHONY: energy $(addprefix energy-bench-,$(STAGE_CORNERS))
+energy: $(addprefix energy-bench-,$(STAGE_CORNERS))
+$(addprefix energy-bench-,$(STAGE_CORNERS)): energy-bench-%: build/xschem/tdc.spice build/gds/tdc.gds \
+    benches/energy.sp xschem/energy_corners.spice
+	signoff sim signoff/tdc.toml energy --corner $* --out build/energy/$* > build/energy-$*.txt 2>&1 \
+	    || { cat build/energy-$*.txt >&2; exit 1; }
+	@grep '^energy $*:' build/energy-$*.txt
+size-check: energy
+
 # BENCHMARK
 # CPU time of one 10 ns transient at tt of the strip on the extracted stage, and of the
 # extracted converter in VC calibration mode. Never fails on time.
@@ -127,4 +141,6 @@ size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold referen
 	    $(foreach corner,$(STAGE_CORNERS),build/hold-$(corner).txt) || status=1; \
 	tclsh tool/check_reference.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/reference_arrivals-$(corner).figures) || status=1; \
+	tclsh tool/check_reference.tcl --converter build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
+	    $(foreach corner,$(STAGE_CORNERS),build/energy-$(corner).txt) || status=1; \
 	exit $$status

@@ -770,3 +770,86 @@ outside the tool on their extracted netlists, gave 7.1, 12.8 and 4.2 ps at typic
 slow and fast on the rising edge, where the estimate for that drawing was 8.4, 14.7
 and 5.1 ps, and mean offsets of 10.7, 18.5 and 6.3 ps against 10.3, 17.4 and 6.0 ps
 predicted.
+
+
+Converter
+=========
+
+The converter (cell tdc) is one row of the stage's height: the reference delay chain
+at the left, the start unit beside it and then the 16 stages, each cell abutting the
+next. The chain inputs of stage 0 are the start unit's s_out and f_out tracks, and
+every stage hands its s_out and f_out to the next on the same two metal2 tracks, so
+the slow and fast chains run side by side with equal wire lengths in every stage.
+The last stage's outputs drive only their own tracks, so its delays are slightly
+shorter than those of the other stages, which the calibration absorbs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (left to right)
+     - Width
+     - Extracted devices
+   * - reference delay chain
+     - 49.12 um
+     - 53
+   * - start unit
+     - 164.25 um
+     - 200
+   * - 16 stages
+     - 16 x 20.53 um
+     - 16 x 32
+   * - converter
+     - 541.85 x 8.28 um (4,486.5 um2)
+     - 765
+
+`tool/vernier schematics` writes xschem/tdc.sch and its symbol from the symbols of the
+three cells, with one instance for each stage, and layout/tdc.tcl places the cells
+from the GDS of their own generators. Every port is labelled on metal drawn in the top
+cell over the cell's own pin, and so are the chain nets between cells (s0 to s16, f0
+to f16, rdc_in and rdc_out), so that a bench can probe them by name in the flat
+extracted netlist, also under a layout fault.
+
+Ports
+-----
+
+The code lines are active low, as in the cells: a low line switches its load in, so
+the registers that hold the codes drive their inverted outputs. With every line high
+the RDC is at code 0 and every stage at trim code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - start, stop
+     - in
+     - data and clock edges, normal mode
+   * - cal, rdc_cal
+     - in
+     - mode select (start unit)
+   * - cal_edge
+     - in
+     - periodic calibration clock
+   * - sample_clk
+     - in
+     - clock of the two sampling flip-flops
+   * - clear
+     - in
+     - high to release the hold latches, so that both chains fall and the samplers
+       reset
+   * - rdcb0 .. rdcb9
+     - in
+     - reference delay code, inverted (the plan's rdc[9:0])
+   * - trimbK_0 .. trimbK_5
+     - in
+     - trim code of stage K = 0 .. 15, inverted (the plan's trimK[5:0])
+   * - q0 .. q15
+     - out
+     - thermometer code
+   * - cal_start_q, cal_stop_q
+     - out
+     - the flip-flops' samples of the chain inputs
+   * - vdd, vss
+     - supply
+     - rails along the top and bottom edges

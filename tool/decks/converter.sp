@@ -1,6 +1,6 @@
 * Converter benchmark: VC calibration mode, cal_edge every 2.5 ns, trim code 32
 
-vsupply vdd 0 {vdd}
+vsupply tdc_vdd 0 {vdd}
 vcal cal 0 {vdd}
 vedge cal_edge 0 pulse(0 {vdd} 100p 20p 20p 1.2n 2.5n)
 
@@ -20,7 +20,7 @@ xtdc 0 0 cal 0 cal_edge 0 0
 + trim_out trim_out trim_out trim_out trim_out trim_in trim_out trim_out trim_out trim_out trim_out trim_in
 + trim_out trim_out trim_out trim_out trim_out trim_in trim_out trim_out trim_out trim_out trim_out trim_in
 + trim_out trim_out trim_out trim_out trim_out trim_in trim_out trim_out trim_out trim_out trim_out trim_in
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 start_q stop_q vdd 0 tdc
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 start_q stop_q tdc_vdd 0 tdc
 
 .control
 .endc

@@ -10,6 +10,7 @@ namespace eval ::vernier::size {
     variable step_max 1.6            ;# largest single trim step at the slowest corner
     variable trim_step_limit ""      ;# max of the specification's trim_step row, set by the caller
     variable energy_max 3.5          ;# pJ, 16 calibrated stages at every fitted corner
+    variable converter_energy_max 4.2 ;# pJ, the whole converter calibrated, normal mode
     variable span_max 3500.0         ;# 16 slow stages at the slowest corner
     variable devices_max 32          ;# devices of the extracted stage
     variable stages 16
@@ -17,6 +18,9 @@ namespace eval ::vernier::size {
     # TARGETS
     variable unit_target 1.225       ;# middle of the window
     variable model_margin 0.1        ;# on the raw LSB bound, for the model error
+    # Time from start to stop in the energy bench's conversion, b0 + 7.5 LSB of 11 ps
+    # with b0 taken as one LSB, because the branches' normal-mode offset is not predicted
+    variable energy_input 93.5
 
     # DRAWING LIMITS (um)
     variable unit_widths {0.3 0.45 0.6}  ;# trim unit finger, narrowest first; 0.3 takes a contact
@@ -162,17 +166,20 @@ proc ::vernier::size::sigma {model params {wires {}} {now {}}} {
 
 # Energy (pJ) of the strip's stages for one conversion and its reset, from the
 # stage's figures for a rising and a falling launch at one trim code. Where the
-# edge that arrives first also falls first, each sampler flips during the reset and
-# decides a second time.
-proc ::vernier::size::energy {model rising falling} {
+# edge that arrives first also falls first, that stage's sampler flips during the
+# reset and decides a second time. start rises input ps before stop (0 in the strip
+# bench, which launches both together), and both fall together at the reset.
+proc ::vernier::size::energy {model rising falling {input 0.0}} {
     variable stages
-    set charge [dict get $rising charge]
     set lead [expr {[dict get $rising slow] - [dict get $rising fast]}]
     set leadBack [expr {[dict get $falling slow] - [dict get $falling fast]}]
-    if {$lead * $leadBack > 0} {
-        set charge [expr {$charge + [dict get $rising sampler]}]
+    set charge [expr {$stages * [dict get $rising charge]}]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        if {($input - $stage * $lead) * (-$stage * $leadBack) > 0} {
+            set charge [expr {$charge + [dict get $rising sampler]}]
+        }
     }
-    return [expr {$stages * $charge * [dict get $model vdd] * 1e-3}]
+    return [expr {$charge * [dict get $model vdd] * 1e-3}]
 }
 
 # Devices of the extracted stage: the fixed ones, every trim finger and every
@@ -190,10 +197,12 @@ proc ::vernier::size::devices {params} {
 # FIGURES
 # Everything the bounds need at one corner: stage delays, raw LSB, sigma, the step
 # of each bit, the mean unit and the largest single step (and with bit 0 removed),
-# the trim's pulse loss, the calibrated code and the strip's energy and span.
+# the trim's pulse loss, the calibrated code and the strip's energy and span, the
+# energy also for the energy bench's input time.
 proc ::vernier::size::figures {model params wires} {
     variable lsb_floor
     variable stages
+    variable energy_input
     set bits [::vernier::params::get $params trim_bits]
     set all [expr {(1 << $bits) - 1}]
     set base [stage $model $params $wires 0]
@@ -223,6 +232,8 @@ proc ::vernier::size::figures {model params wires} {
         energy_out [energy $model $base $back] \
         energy_cal [energy $model $calibrated $backCalibrated] \
         energy_in [energy $model $full $backFull] \
+        energy_mid_cal [energy $model $calibrated $backCalibrated $energy_input] \
+        energy_mid_in [energy $model $full $backFull $energy_input] \
         span [expr {$stages * [dict get $base slow]}] \
         devices [devices $params]]
 }
@@ -547,9 +558,32 @@ proc ::vernier::size::tdc {models wires locked {frontWires {}}} {
     dict for {name model} $models {
         dict set front $name [front_figures $model $params $frontWires [dict get $lsbs $name]]
     }
-    return [dict create params $params corners [dict get $best corners] \
-        rows [concat [dict get $best rows] [front_check $front]] kind [dict get $best kind] \
+    set corners [converter [dict get $best corners] $front]
+    return [dict create params $params corners $corners \
+        rows [concat [dict get $best rows] [front_check $front] [converter_check $corners]] kind [dict get $best kind] \
         front $front fraction $fraction fastest $fastest slowest $slowest tried $tried]
+}
+
+# CONVERTER
+# The whole converter's energy at each corner for the energy bench's conversion and
+# its reset: the strip at the calibrated code (converter_cal) and with every trim
+# load in (converter_in), each with the start unit and the RDC.
+proc ::vernier::size::converter {corners front} {
+    dict for {name figures} $corners {
+        if {![dict exists $front $name energy]} {
+            error "size: no start unit energy for corner $name"
+        }
+        set unit [dict get $front $name energy]
+        dict set corners $name converter_cal [expr {[dict get $figures energy_mid_cal] + $unit}]
+        dict set corners $name converter_in [expr {[dict get $figures energy_mid_in] + $unit}]
+    }
+    return $corners
+}
+
+proc ::vernier::size::converter_check {corners} {
+    variable converter_energy_max
+    lassign [Worst $corners {list $converter_energy_max [dict get $figures converter_cal]}] name limit value
+    return [list [Row "calibrated converter energy at $name <= $converter_energy_max pJ" $value $limit <=]]
 }
 
 # Whether one attempt beats another: fewer missed bounds, then less energy.
@@ -609,6 +643,13 @@ proc ::vernier::size::report {result} {
         lappend lines [format "start %s: offset_rise_ps=%.2f offset_fall_ps=%.2f sigma_ps=%.2f d0_rise_ps=%.1f d0_fall_ps=%.1f energy_pj=%.3f" \
             $name [dict get $figures offset_rise] [dict get $figures offset_fall] [dict get $figures sigma] \
             [dict get $figures d0_rise] [dict get $figures d0_fall] [dict get $figures energy]]
+    }
+    lappend lines "converter, one normal-mode conversion with stop [format %.1f $::vernier::size::energy_input] ps\
+        after start and its reset: energy at the calibrated code and with every trim load in, the start unit and\
+        RDC included"
+    dict for {name figures} [dict get $result corners] {
+        lappend lines [format "converter %s: energy_cal_pj=%.3f energy_in_pj=%.3f" \
+            $name [dict get $figures converter_cal] [dict get $figures converter_in]]
     }
     foreach row [dict get $result rows] {
         lassign $row bound value limit verdict
@@ -683,7 +724,96 @@ nand_l [{*}$value $params nand_l]
 out_wn [{*}$value $params out_wn]
 out_wp [{*}$value $params out_wp]
 out_l [{*}$value $params out_l]
-[front_text $result]"
+[front_text $result][corner_text $result]"
+    return $text
+}
+
+# The params file's section of predicted figures at each fitted corner.
+proc ::vernier::size::corner_text {result} {
+    set text "
+# PREDICTED FIGURES
+# At each fitted corner: the trim code that brings a stage's raw LSB down to 11 ps, the
+# stop pulse's loss in one stage at full trim, the slow and fast stage delays with every
+# trim bit out and the mean trim unit, in ps.
+"
+    dict for {name figures} [dict get $result corners] {
+        foreach {key figure} {cal_code code loss_ps loss ts_ps ts tf_ps tf unit_ps unit} {
+            append text "${key}_$name [format_value [dict get $figures $figure]]\n"
+        }
+    }
+    return $text
+}
+
+# ENERGY BENCH CORNERS
+# sg13g2_lv_nmos_ctl of each section of the kit's cornerMOSlv.lib, which differs
+# between the process sections, so that a deck can tell which one it was given.
+proc ::vernier::size::process_controls {path} {
+    set text [::vernier::params::text $path "size: cannot read the kit's corner library $path"]
+    set controls [dict create]
+    set section ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {^\s*\.lib\s+mos_(\w+)\s*$} $line -> name]} {
+            set section $name
+        } elseif {[regexp -nocase {^\s*\.endl\M} $line]} {
+            set section ""
+        } elseif {$section ne "" && [regexp {^\s*\.param\s+sg13g2_lv_nmos_ctl\s*=\s*(\S*)\s*$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "size: $path:$number: sg13g2_lv_nmos_ctl is '$value'"
+            }
+            dict set controls $section $value
+        }
+    }
+    if {[dict size $controls] == 0} {
+        error "size: $path sets sg13g2_lv_nmos_ctl in no section"
+    }
+    return $controls
+}
+
+# The energy bench's corner table as SPICE: for each corner, a behavioural source
+# that is 1 where the deck runs at the corner's process, supply and temperature,
+# then the number of corners that match and the calibrated trim code of the one
+# that does. corners are dicts of name, process, vdd and temp; the codes come from
+# the params file.
+proc ::vernier::size::energy_corners {params corners controls} {
+    variable energy_input
+    set all [expr {(1 << [::vernier::params::get $params trim_bits]) - 1}]
+    set text "* Corner table of benches/energy.sp, generated by tool/vernier schematics from
+* design/tdc.params, the corners files and the kit's cornerMOSlv.lib; do not edit.
+* corner_NAME is 1 at that corner's process (told by sg13g2_lv_nmos_ctl), supply and
+* temperature. energy_input is the time from start to stop of the bench's conversion.
+.param energy_input=[format %g $energy_input]p
+"
+    set matches {}
+    set codes {}
+    set seen [dict create]
+    foreach corner $corners {
+        dict with corner {}
+        set code [::vernier::params::get $params cal_code_$name]
+        if {![string is integer -strict $code] || $code < 0 || $code > $all} {
+            error "size: cal_code_$name is $code, not a trim code"
+        }
+        if {![dict exists $controls $process]} {
+            error "size: the kit's corner library sets no sg13g2_lv_nmos_ctl for mos_$process"
+        }
+        set control [dict get $controls $process]
+        set key [list $control [expr {double($vdd)}] [expr {double($temp)}]]
+        if {[dict exists $seen $key]} {
+            error "size: corners [dict get $seen $key] and $name cannot be told apart"
+        }
+        dict set seen $key $name
+        append text "* $name: $process, $vdd V, $temp C, trim code $code\n"
+        append text "bcorner_$name corner_$name 0 v=(abs(sg13g2_lv_nmos_ctl - $control) < 1e-4)\
+            * (abs(vdd - $vdd) < 1e-4) * (abs(temper - ($temp)) < 0.01)\n"
+        lappend matches "v(corner_$name)"
+        lappend codes "$code * v(corner_$name)"
+    }
+    if {[llength $matches] == 0} {
+        error "size: no corners for the energy bench"
+    }
+    append text "bcorner_matches corner_matches 0 v=[join $matches { + }]\n"
+    append text "bcorner_code corner_code 0 v=[join $codes { + }]\n"
     return $text
 }
 
@@ -751,4 +881,65 @@ proc ::vernier::size::judge {rows limit format} {
         puts [format $format $corner $figure $predicted $simulated $error $verdict]
     }
     return $failed
+}
+
+# CHECK AGAINST THE ENERGY BENCH
+# The sizing report's converter energies at each corner against the energy bench's
+# line of the same corner ("energy typical: name=value, ..."), which holds energy_pj
+# at the calibrated code and energy_all_in_pj: {corner figure predicted simulated
+# error_pct} rows.
+proc ::vernier::size::compare_converter {report benches} {
+    set text [::vernier::params::text $report "size: cannot read the sizing report $report"]
+    set predicted [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^converter (\w+): (.*)$} $line -> corner figures]} {
+            continue
+        }
+        if {[dict exists $predicted $corner]} {
+            error "size: $report:$number: a second converter line for $corner"
+        }
+        foreach pair $figures {
+            if {![regexp {^(\w+)=([-0-9.eE+]+)$} $pair -> name value] || ![string is double -strict $value]} {
+                error "size: $report:$number: cannot read '$pair'"
+            }
+            dict set predicted $corner $name $value
+        }
+    }
+    set rows {}
+    set seen {}
+    foreach bench $benches {
+        set text [::vernier::params::text $bench "size: cannot read the energy bench output $bench"]
+        set lines [regexp -all -inline -line {^energy \w+: .*$} $text]
+        if {[llength $lines] != 1} {
+            error "size: $bench holds [llength $lines] energy bench lines, not one"
+        }
+        regexp {^energy (\w+): (.*)$} [lindex $lines 0] -> corner figures
+        if {$corner in $seen} {
+            error "size: two energy bench outputs for $corner"
+        }
+        lappend seen $corner
+        set values [dict create]
+        foreach pair [split [string map {", " \n} $figures] \n] {
+            if {[regexp {^(\w+)=(\S+)$} $pair -> name value]} {
+                dict set values $name $value
+            }
+        }
+        foreach figure {energy_pj energy_all_in_pj} key {energy_cal_pj energy_in_pj} {
+            if {![dict exists $values $figure]} {
+                error "size: $bench prints no $figure"
+            }
+            set simulated [dict get $values $figure]
+            if {![string is double -strict $simulated] || $simulated <= 0} {
+                error "size: $bench gives $figure as '$simulated'"
+            }
+            if {![dict exists $predicted $corner $key]} {
+                error "size: the sizing report has no converter $key for $corner"
+            }
+            set value [dict get $predicted $corner $key]
+            lappend rows [list $corner $figure $value $simulated [expr {100.0 * ($value - $simulated) / $simulated}]]
+        }
+    }
+    return $rows
 }

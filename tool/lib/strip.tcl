@@ -155,7 +155,7 @@ proc ::vernier::strip::benchmark {deck netlist folder {copies 16}} {
         {*}[lrange $lines 1 end]] \n]
 
     # ngspice counts the analysis time in CPU seconds (getrusage)
-    puts $channel [join [list .control "set num_threads=1" "save v(vdd)" \
+    puts $channel [join [list .control "set num_threads=1" "save v(q15)" \
         "tran 5p 10n" "rusage time" "rusage accept" \
         "let simulated_ns = time\[length(time) - 1\]*1e9" \
         {echo "simulated_ns = $&simulated_ns"} .endc .end] \n]

@@ -208,7 +208,7 @@ test schematics-device-not-in-table {a device the table does not know fails} -bo
 
 test schematics-fewer-bits-than-drawn {params with 5 trim bits fail on the 6-bit schematic} -body {
     set folder [schematics_scratch]
-    ::vernier::schematics::converter [schematics_params trim_bits 5] $folder
+    ::vernier::schematics::write [schematics_params trim_bits 5] $folder $folder
 } -returnCodes error -result {schematics: trim_bank.sch: device M5 has no row in the size table}
 
 test schematics-no-slow-load {params without slow-load fingers fail, since the stage is drawn with one} -body {

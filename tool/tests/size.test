@@ -13,7 +13,8 @@ set ::vernier::size::trim_step_limit \
 proc size_figures {args} {
     set figures [dict create ts 120.0 tf 95.0 lsb 25.0 sigma 2.0 unit 1.2 range 75.6 \
         step_max 1.3 step_code 31 fault_step_max 2.4 steps {1.2 2.4 4.8 9.6 19.2 38.4} \
-        loss 6.0 code 12 energy_out 2.6 energy_cal 2.8 energy_in 3.3 span 1920.0 devices 30]
+        loss 6.0 code 12 energy_out 2.6 energy_cal 2.8 energy_in 3.3 span 1920.0 devices 30 \
+        energy_mid_cal 2.7 energy_mid_in 3.3 converter_cal 2.9 converter_in 3.5]
     foreach {name value} $args {
         dict set figures $name $value
     }
@@ -466,6 +467,18 @@ test size-report-front {the report gives the RDC's and the start unit's figures 
     concat [lsearch -all -inline $lines {rdc slow*}] [lsearch -all -inline $lines {start slow*}]
 } -result {{rdc slow: zero_ps=300.0 unit_ps=0.800 step_ps=0.850 range_ps=250.0 t0_ps=40.0 need_ps=225.0} {start slow: offset_rise_ps=-8.00 offset_fall_ps=-1.00 sigma_ps=5.00 d0_rise_ps=60.0 d0_fall_ps=40.0 energy_pj=0.100}}
 
+test size-report-converter {the report gives the converter's energy at each corner, and the check reads it back} -body {
+    set path [file join $root build tests size_report_converter.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [::vernier::size::report [size_result]]
+    close $channel
+    list [lsearch -all -inline [split [::vernier::size::report [size_result]] \n] {converter *}] \
+        [lmap row [::vernier::size::compare_converter $path [list [file join $root tests cases energy energy_typical.txt]]] {
+            lrange $row 1 2
+        }]
+} -result {{{converter typical: energy_cal_pj=2.900 energy_in_pj=3.500} {converter slow: energy_cal_pj=2.900 energy_in_pj=3.500}} {{energy_pj 2.900} {energy_all_in_pj 3.500}}}
+
 test size-report-tried {the report lists every candidate tried with its first miss} -body {
     lsearch -all -inline [split [::vernier::size::report [size_result]] \n] tried*
 } -result {{tried length chain scale 1 1      6 bits: energy 2.80 pJ, span 1.92 ns, every bound met} {tried load   chain scale 1.5 2    5 bits: energy 2.10 pJ, span 1.80 ns, first missed: span of 16 slow stages at slow <= 3500.0 ps}}
@@ -479,7 +492,7 @@ test size-params-text-kind {the params file's comments name the kind of slow del
     }
 } -result {{{# The slow chain's length holds the raw LSB 10% over 11 ps + 4 sigma at every fitted corner,} {# None: the slow chain's length gives the delay for less energy.}} {{# Both chains at the shortest length, so that their delays track over temperature.} {# The load holds the raw LSB 10% over 11 ps + 4 sigma at every fitted corner,}}}
 
-test size-params-text-reads-back {the params file written reads back to the sizes it was written from} -body {
+test size-params-text-reads-back {the params file written reads back to the sizes it was written from, and to the predicted figures of each corner} -body {
     set params [size_params]
     set path [file join $root build tests size_params.params]
     file mkdir [file dirname $path]
@@ -487,9 +500,12 @@ test size-params-text-reads-back {the params file written reads back to the size
     puts -nonewline $channel [::vernier::size::params_text [dict merge [size_result] [list params $params kind load]]]
     close $channel
     set again [::vernier::params::read $path]
-    list [expr {[lsort [dict keys $again]] eq [lsort [dict keys $params]]}] \
-        [lmap name [dict keys $params] {expr {[dict get $again $name] == [dict get $params $name] ? [continue] : $name}}]
-} -result {1 {}}
+    set sizes [dict filter $again script {name value} {dict exists $params $name}]
+    set figures [dict filter $again script {name value} {expr {![dict exists $params $name]}}]
+    list [expr {[lsort [dict keys $sizes]] eq [lsort [dict keys $params]]}] \
+        [lmap name [dict keys $params] {expr {[dict get $again $name] == [dict get $params $name] ? [continue] : $name}}] \
+        [lsort -stride 2 $figures]
+} -result {1 {} {cal_code_slow 12 cal_code_typical 12 loss_ps_slow 6 loss_ps_typical 6 tf_ps_slow 95 tf_ps_typical 95 ts_ps_slow 120 ts_ps_typical 120 unit_ps_slow 1.2 unit_ps_typical 0.9}}
 
 test size-report-compare {the corner table of a report reads back for the bench comparison} -body {
     set path [file join $root build tests size_report.txt]
