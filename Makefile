@@ -115,14 +115,14 @@ size-check: energy
 # TRIM CHECK
 # One step of the trim bench at typical (stage 0's largest) against the shift of that
 # stage's boundary bisected in normal mode, on the header, netlist and delay table
-# that signoff's own run of the bench left, so signoff runs first (as in CI).
+# that signoff's own run of the bench left, so signoff runs first. Not in CI: its 27
+# runs of the whole converter take about 740 s of one core.
 TRIM_RUN := build/signoff/tdc/spec/trim/typical
 .PHONY: trim-check
 trim-check:
 	tool/vernier trim --check 0 --header $(TRIM_RUN)/header.spice --netlist $(TRIM_RUN)/cells.spice \
 	    --dir $(TRIM_RUN) > build/trim-check.txt 2>&1 || { cat build/trim-check.txt >&2; exit 1; }
 	@cat build/trim-check.txt
-size-check: trim-check
 
 # BENCHMARK
 # CPU time of one 10 ns transient at tt of the strip on the extracted stage, and of the

@@ -109,3 +109,19 @@ unresolved read before a bracket is closed ends the run. The flip-flop resolves 
 slowly there than at the slow corner; a later read or a faster flip-flop would be
 needed, and neither was tried. Passives against transistors do not bear on these cells either,
 since they hold no kit resistor or capacitor.
+
+Converter
+---------
+
+The converter's shortest bench, the energy bench, was run at both crossings on commit
+f438e49 on 2026-12-23, each on one core:
+
+    signoff sim signoff/tdc.toml energy --corner slow --at temp=-40
+    signoff sim signoff/tdc.toml energy --corner fast --at temp=125 --at vdd=1.08
+
+Both pass. The deck's corner table picks the trim code of the crossing (28 at slow
+and cold, 26 at fast and hot), and the energy is 2.29 pJ at slow and cold (2.29
+predicted) and 2.52 pJ at fast and hot (2.47 predicted), with every trim load in
+2.68 and 3.01 pJ, against the 5 pJ limit. The thermometer count is 7 and 8. The trim
+bench was not run at the crossings. Passives against transistors do not bear on the
+converter, which holds no kit resistor or capacitor.

@@ -84,9 +84,15 @@ First review
      - high
      - Every probed net carries a label in the top cell, and a bench fails when a
        probed name is missing from its netlist.
-     - The stage layout labels s_mid and f_mid beside its ports. The three fault
-       entries and the missing-label test are not built yet
-       (unbuilt:fault_slow_wide, unbuilt:fault_trim_lsb, unbuilt:fault_stage_swapped).
+     - The stage layout labels s_mid and f_mid beside its ports, and the converter's
+       generator (layout/tdc.tcl) labels every port and every chain net between cells
+       (s0 to s16, f0 to f16, rdc_in, rdc_out) on metal in the top cell. The trim
+       bench checks each probed net against the netlist it was given before any run
+       (tool tests trim-probes-missing, on a converter without f7, and
+       trim-missing-vector), and the energy bench fails where s16 or f16 is missing
+       (energy tests). The trim_lsb_removed fault entry plants a layout fault in
+       stage 7. The other two fault entries are not built yet
+       (unbuilt:fault_slow_wide, unbuilt:fault_stage_swapped).
    * - 6
      - A sampler stuck at its metastable point, or a measure past the end of the
        transient, reads between 20% and 80% of vdd and would be taken as a boundary
@@ -222,8 +228,18 @@ Review of the changed plan
    * - 12
      - The trim bench could not launch every code in one transient, because the stop
        pulse narrows with the trim code.
-     - Belongs to the converter's trim bench.
-     - Not built yet (tdc:spec:trim_step).
+     - The trim bench (`tool/vernier trim`) launches every code in VC calibration
+       mode, several pulses in the chain at once, each with a high time of 16 times
+       the predicted loss a stage at its code plus a margin, and splits the codes over
+       as many transients as that needs. Every code change lands at least 100 ps
+       before the next rising edge reaches its stage, which the bench checks on the
+       measured crossings.
+     - Tool tests trim-high-time-follows-code, trim-schedule-*, trim-switch-* and
+       trim-pulse-lost (a pulse that never reaches f16 fails). `make trim-check`
+       compares one step of the bench with the shift of that stage's boundary
+       bisected in normal mode, within 0.1 ps. It read -0.050 ps at stage 0, code 0
+       to 1, at typical on 2026-12-23 (27 runs, 737 s of one core), and runs outside
+       CI for its cost (miss:trim-check-outside-ci).
    * - 13
      - A reference code whose delay departs from its bit sum fails the DNL.
      - The reference chain's coarse bits are below binary, so codes overlap. The

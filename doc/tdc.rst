@@ -853,3 +853,128 @@ the RDC is at code 0 and every stage at trim code 0.
    * - vdd, vss
      - supply
      - rails along the top and bottom edges
+
+Energy bench
+------------
+
+benches/energy.sp drives the extracted converter through one normal-mode conversion
+and its reset: start at 0.2 ns, stop 93.5 ps later (b0 + 7.5 LSB of 11 ps, with b0
+taken as one LSB), RDC code 0, both pins low at 5.2 ns and a 256 ps `clear` at 5.4 ns.
+It integrates the converter's supply from 50 ps before start until 100 ps after the
+last of s16, f16 and q0 to q15 has fallen under 20% of vdd, and fails unless every q
+is resolved and forms a thermometer code with a count of 6 to 10. Every stage takes
+the trim code that `size tdc` predicts for the corner of the run (cal_code_NAME in
+design/tdc.params); the same conversion with every trim load in is printed beside
+it. A deck is handed only the models, temperature and supply, so it tells its corner
+from a generated table (xschem/energy_corners.spice, written by `tool/vernier
+schematics`): each row matches one fitted corner's process (by the kit's
+sg13g2_lv_nmos_ctl), supply and temperature, and the deck fails unless exactly one
+row matches. `make size-check` compares both energies with the sizing report's
+converter lines within 15%.
+
+The supply node of a deck that instantiates tdc is not called vdd: in ngspice-45 an
+instance of more than 100 nodes leaves a node open that bears the name of a
+parameter, which a 101-node test instance showed (no current from the supply).
+
+Figures of `make -j3 energy` on the drawing of commit 9edf2c7 (the layout of commit
+f438e49 is the same), and of `signoff sim ... energy` at the two crossings on commit
+f438e49:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Calibrated, predicted / simulated
+     - Every trim load in, predicted / simulated
+     - Count
+   * - typical
+     - 26
+     - 2.928 / 2.939 pJ
+     - 3.439 / 3.519 pJ
+     - 7
+   * - slow
+     - 30
+     - 2.325 / 2.340 pJ
+     - 2.682 / 2.730 pJ
+     - 8
+   * - fast
+     - 21
+     - 3.606 / 3.675 pJ
+     - 4.376 / 4.484 pJ
+     - 7
+   * - slow and cold
+     - 28
+     - 2.285 / 2.291 pJ
+     - 2.637 / 2.677 pJ
+     - 7
+   * - fast and hot
+     - 26
+     - 2.470 / 2.515 pJ
+     - 2.939 / 3.013 pJ
+     - 8
+
+The calibrated energy is under the 4.2 pJ target at every corner, and `size tdc` now
+holds that target as a bound (3.61 pJ predicted at fast). With every trim load in,
+the fast corner takes 4.48 pJ, over the target but under the 5 pJ limit. The count
+reads 7 rather than 8 because the branches' offset in normal mode is not predicted.
+Each corner is two 10 ns transients of up to 20 ps steps, about 90 to 110 s of one
+core.
+
+Trim bench
+----------
+
+`tool/vernier trim` (the bench trim) reads every stage's fast-chain delay, from fK to
+fK+1 on the rising edge, at every trim code of the extracted converter in VC
+calibration mode at RDC code 0. A lone launch at code 0 first measures the crossing
+times at f0 to f16. Then one transient launches every code, several pulses in the
+chain at once: each launch's high time is 16 times the predicted loss a stage at its
+code plus a margin, and each stage's trim lines change between the earlier launch's
+falling edge and at least 100 ps before the next rising edge reaches it, which the
+bench checks on the measured crossings. trim.step_ps is the largest change of a
+stage's delay between adjacent codes. The bench fails where a pulse has not reached
+f16, a measure fails, a vector is missing or a transient ends before its reads, and
+it checks every probed net against the netlist before it runs.
+
+Figures of the bench on the extracted converter of commit 2b55a5d, with the tool as
+committed next (2026-12-23, run outside signoff's own run with `signoff sim`, the
+three corners side by side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step (stage, code)
+     - Least step
+     - Mean unit
+     - Launch period
+     - Simulated
+     - One core
+   * - typical
+     - 1.054 ps (11, 0)
+     - 0.688 ps
+     - 0.859 ps
+     - 995 ps
+     - 73.3 ns
+     - 605 s
+   * - slow
+     - 1.487 ps (13, 0)
+     - 1.064 ps
+     - 1.272 ps
+     - 1614 ps
+     - 118.4 ns
+     - 850 s
+   * - fast
+     - 0.810 ps (13, 0)
+     - 0.416 ps
+     - 0.611 ps
+     - 684 ps
+     - 50.3 ns
+     - 493 s
+
+Every step is under the 2 ps limit. `make trim-check` bisected stage 0's boundary in
+normal mode at codes 0 and 1 at typical: it moved by 0.898 ps where the bench read
+0.948 ps, a difference of -0.050 ps against the 0.1 ps the check allows. The bench
+costs about 32 minutes of one core for the three corners, far over the 3 core-minutes
+of the plan's budget, because the launches must be spaced by the pulse loss and the
+whole converter (765 devices) is simulated for every launch.

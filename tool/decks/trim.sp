@@ -12,6 +12,7 @@ vsupply tdc_vdd 0 {vdd}
 {{SOURCES}}
 
 {{INSTANCE}}
+{{NODESETS}}
 
 .control
 set num_threads=1

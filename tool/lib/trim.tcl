@@ -32,16 +32,18 @@ namespace eval ::vernier::trim {
     # an error in the predicted loss.
     variable clearance 2.0
 
-    # Least high time of cal_edge, in fast stage delays. The start unit's x_f node
-    # carries D0's idle load and falls slowly (178 ps from 90% to 10% at typical in
-    # the extracted converter); at typical a 300 ps pulse left s0 low and a 500 ps
-    # one launched both branches.
+    # Least high and low time of cal_edge, in fast stage delays. The start unit's x_f
+    # node carries D0's idle load and falls slowly (178 ps from 90% to 10% at typical
+    # in the extracted converter); at typical a 300 ps pulse left s0 low and a 500 ps
+    # one launched both branches, and at slow a low time of 2.5 stage delays left s0
+    # high from one launch to the next.
     variable least 5.0
 
     # CHECK
     variable resolution 0.01    ;# closed bracket of a bisected boundary
     variable agreement 0.1      ;# bench step against the boundary shift
-    variable resolve 1000.0     ;# from the later chain edge to the read of q
+    variable resolve 500.0      ;# from the start edge at the stage's output to the read of q
+    variable launch 60.0        ;# start edge of the check, and stop's at input time 0
     variable low 0.2            ;# a read between these fractions of vdd is unresolved
     variable high 0.8
 }
@@ -224,9 +226,10 @@ proc ::vernier::trim::window {base figures earlier later stage} {
 proc ::vernier::trim::spacing {base figures earlier later high} {
     variable stages
     variable ramp
+    variable least
     set one [launch $base $figures $earlier 0.0 $high]
     set two [launch $base $figures $later 0.0 $high]
-    set spacing [expr {$high + $ramp}]
+    set spacing [expr {$high + max($ramp, $least * [dict get $figures tf])}]
     for {set stage 0} {$stage < $stages} {incr stage} {
         lassign [window $base $figures $one $two $stage] open close
         set spacing [expr {max($spacing, $open - $close)}]
@@ -262,12 +265,16 @@ proc ::vernier::trim::schedule {base figures codes limit} {
     set period [expr {ceil($period)}]
 
     # LAUNCHES
-    set tail [expr {[ending $base $figures [launch $base $figures [pattern [lindex $codes end]] 0.0 $high]]}]
+    set tail [ending $base $figures [launch $base $figures [pattern [lindex $codes end]] 0.0 $high]]
     set most [expr {int(floor(($limit - $first - $tail) / $period)) + 1 - $leads - 1}]
     if {$most < 2} {
         error [format "trim: a transient of %.0f ps holds fewer than two read launches at a period of %.0f ps" \
             $limit $period]
     }
+
+    # Transients of equal read launches, since each costs its leads and a span
+    set count [expr {int(ceil(double([llength $codes] - 1) / ($most - 1)))}]
+    set most [expr {int(ceil(double([llength $codes] - 1) / $count)) + 1}]
     set transients {}
     set from 0
     while {1} {
@@ -301,9 +308,9 @@ proc ::vernier::trim::schedule {base figures codes limit} {
 }
 
 # MEASURE WINDOWS
-# {from middle to} of each launch at node: the rising crossing lies between from
-# and middle and the falling one between middle and to, each halfway to the
-# neighbouring crossings of that node, the transient's ends outside.
+# Where each launch's crossings at node are read, {from to from to} for the rising
+# and the falling one: halfway to the neighbouring crossings of that node, the
+# transient's ends outside.
 proc ::vernier::trim::reads {transient node} {
     set launches [dict get $transient launches]
     set reads {}
@@ -313,7 +320,7 @@ proc ::vernier::trim::reads {transient node} {
         set fall [lindex [dict get $launch falls] $node]
         set middle [expr {($rise + $fall) / 2.0}]
         set to [expr {$next eq "" ? [dict get $transient end] : ($fall + [lindex [dict get $next rises] $node]) / 2.0}]
-        lappend reads [list $from $middle $to]
+        lappend reads [list $from $middle $middle $to]
         set from $to
     }
     return $reads
@@ -327,16 +334,7 @@ proc ::vernier::trim::Picoseconds {value} {
 proc ::vernier::trim::Template {values} {
     variable decks
     set path [file join $decks trim.sp]
-    set text [::vernier::params::text $path "trim: no deck template $path"]
-    set pairs {}
-    dict for {key value} $values {
-        lappend pairs "{{$key}}" $value
-    }
-    set text [string map $pairs $text]
-    if {[regexp {\{\{(\w+)\}\}} $text -> missing]} {
-        error "trim: trim.sp needs a value for $missing"
-    }
-    return $text
+    return [::vernier::reference::Template [::vernier::params::text $path "trim: no deck template $path"] $values]
 }
 
 # The deck's circuit: a source on every input of tdc at the level given (in V, a
@@ -347,6 +345,8 @@ proc ::vernier::trim::Circuit {header netlists levels} {
     foreach port [ports] {
         if {$port eq "vss"} {
             lappend nets 0
+        } elseif {$port eq "vdd"} {
+            lappend nets tdc_vdd
         } elseif {[dict exists $levels $port]} {
             lappend sources "v$port $port 0 pwl(0 [dict get $levels $port])"
             lappend nets $port
@@ -360,16 +360,52 @@ proc ::vernier::trim::Circuit {header netlists levels} {
     }
     return [dict create HEADER [file normalize $header] \
         NETLISTS [join [lmap path $netlists {string cat ".include " [file normalize $path]}] \n] \
-        SOURCES [join $sources \n] INSTANCE "xtdc\n[join $lines \n] tdc"]
+        SOURCES [join $sources \n] INSTANCE "xtdc\n[join $lines \n] tdc" NODESETS ""]
 }
 
-# Source levels of VC calibration mode at RDC code 0 and trim code 0.
-proc ::vernier::trim::Levels {vdd} {
-    set levels [dict create cal $vdd rdc_cal 0 start 0 stop 0 clear 0 sample_clk 0 cal_edge 0]
-    foreach port [ports] {
-        if {[string match rdcb* $port] || [string match trimb* $port]} {
-            dict set levels $port $vdd
+# Nodesets of every node inside the converter from an operating point of the
+# circuit. They spare each transient the dynamic gmin stepping that the extracted
+# converter needs from scratch, 20 to 30 s of one core.
+proc ::vernier::trim::Nodesets {folder circuit} {
+    # operating_point wants a node called vdd
+    set control "op\nprint all\nlet vdd = v(tdc_vdd)\nprint vdd"
+    set text [Run $folder op.sp [Template [dict merge $circuit [dict create CONTROL $control]]]]
+    set lines {}
+    dict for {node value} [::vernier::reference::operating_point $text] {
+        if {[string match xtdc.* $node]} {
+            lappend lines [format ".nodeset v(%s)=%.9g" $node $value]
         }
+    }
+    return [join $lines \n]
+}
+
+# CPU seconds of the ngspice processes this one has run and reaped, from the
+# kernel's count of its children's time.
+proc ::vernier::trim::cpu {} {
+    set path /proc/[pid]/stat
+    set text [::vernier::params::text $path "trim: cannot read $path for the CPU time"]
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
+    lassign [lrange $fields 13 14] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "trim: $path holds no children's CPU time"
+    }
+    return [expr {($user + $system) / double([exec getconf CLK_TCK])}]
+}
+
+# Source levels of VC calibration mode at RDC code 0, each stage at its code.
+proc ::vernier::trim::Levels {vdd codes} {
+    variable rdc_bits
+    variable bits
+    set levels [dict create cal $vdd rdc_cal 0 start 0 stop 0 clear 0 sample_clk 0 cal_edge 0]
+    for {set bit 0} {$bit < $rdc_bits} {incr bit} {
+        dict set levels rdcb$bit $vdd
+    }
+    set stage 0
+    foreach code $codes {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            dict set levels trimb${stage}_$bit [expr {($code >> $bit) & 1 ? 0 : $vdd}]
+        }
+        incr stage
     }
     return $levels
 }
@@ -408,35 +444,45 @@ proc ::vernier::trim::line_points {launches stage bit vdd} {
 }
 
 proc ::vernier::trim::Saved {} {
-    return "save v(vdd) v(xtdc.s0) [join [lmap name [probes] {string cat v(xtdc. $name )}] { }]"
+    return "save v(tdc_vdd) v(xtdc.s0) [join [lmap name [probes] {string cat v(xtdc. $name )}] { }]"
 }
 
 # Measures of one launch, numbered number: the rising and falling crossing at each
-# node within its reads, and the rise of s0 within f0's, moved by offset.
-proc ::vernier::trim::Measures {reads number half offset} {
+# node within its reads, each stage's delay between the rising crossings, and the
+# rise and fall of s0 within f0's reads, moved by offsets {rise fall}. A measured
+# time keeps 7 digits, 0.01 ps late in a transient, so each delay is measured as one.
+proc ::vernier::trim::Measures {reads number half offsets} {
     set lines {}
     set node 0
-    foreach read $reads {
-        lassign $read from middle to
-        lappend lines "meas tran rise${node}_$number when v(xtdc.f$node)=$half rise=1 from=[Picoseconds $from] to=[Picoseconds $middle]" \
-            "meas tran fall${node}_$number when v(xtdc.f$node)=$half fall=1 from=[Picoseconds $middle] to=[Picoseconds $to]"
+    foreach read $reads next [lrange $reads 1 end] {
+        lassign [lmap time $read {Picoseconds $time}] from to after until
+        lappend lines "meas tran rise${node}_$number when v(xtdc.f$node)=$half rise=1 from=$from to=$to" \
+            "meas tran fall${node}_$number when v(xtdc.f$node)=$half fall=1 from=$after to=$until"
+        if {$next ne ""} {
+            lappend lines "meas tran delay${node}_$number trig v(xtdc.f$node) val=$half rise=1 td=$from\
+                targ v(xtdc.f[expr {$node + 1}]) val=$half rise=1 td=[Picoseconds [lindex $next 0]]"
+        }
         incr node
     }
-    lassign [lindex $reads 0] from middle
-    lappend lines "meas tran start_$number when v(xtdc.s0)=$half rise=1 from=[Picoseconds [expr {$from + $offset}]] to=[Picoseconds [expr {$middle + $offset}]]"
+    lassign $offsets rise fall
+    lassign [lmap time [lindex $reads 0] offset [list $rise $rise $fall $fall] {Picoseconds [expr {$time + $offset}]}] \
+        from to after until
+    lappend lines "meas tran start_$number when v(xtdc.s0)=$half rise=1 from=$from to=$to" \
+        "meas tran finish_$number when v(xtdc.s0)=$half fall=1 from=$after to=$until"
     return $lines
 }
 
-# A measure prints 7 digits, 0.01 ps late in a transient, so each value is printed
-# again at the deck's 12. One print a value, since a print of several prints none
-# when one is missing.
+# One print a value, since a print of several prints none when one is missing.
 proc ::vernier::trim::Printed {number} {
     variable stages
     set lines {}
     for {set node 0} {$node <= $stages} {incr node} {
         lappend lines "print rise${node}_$number" "print fall${node}_$number"
+        if {$node < $stages} {
+            lappend lines "print delay${node}_$number"
+        }
     }
-    return [concat $lines [list "print start_$number"]]
+    return [concat $lines [list "print start_$number" "print finish_$number"]]
 }
 
 # Control lines of one transient, its launches numbered from first.
@@ -454,13 +500,14 @@ proc ::vernier::trim::Control {base transient index first vdd} {
     lappend lines "tran [Picoseconds $step] [Picoseconds [dict get $transient end]] 0 [Picoseconds $step]" \
         "let end$index = time\[length(time)-1\]" "print end$index"
     set half [format %.6g [expr {$vdd / 2.0}]]
-    set offset [expr {[dict get $base start] - [lindex [dict get $base rise] 0]}]
+    set offsets [list [expr {[dict get $base start] - [lindex [dict get $base rise] 0]}] \
+        [expr {[dict get $base finish] - [lindex [dict get $base fall] 0]}]]
     set nodes {}
     for {set node 0} {$node <= $stages} {incr node} {
         lappend nodes [reads $transient $node]
     }
     for {set launch 0} {$launch < [llength $launches]} {incr launch} {
-        lappend lines {*}[Measures [lmap node $nodes {lindex $node $launch}] [expr {$first + $launch}] $half $offset] \
+        lappend lines {*}[Measures [lmap node $nodes {lindex $node $launch}] [expr {$first + $launch}] $half $offsets] \
             {*}[Printed [expr {$first + $launch}]]
     }
     return $lines
@@ -488,23 +535,14 @@ proc ::vernier::trim::log_values {text} {
     return [list $values $reasons]
 }
 
-# CPU seconds of the analyses in one log.
-proc ::vernier::trim::log_seconds {text} {
-    set times [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)$} $text]
-    if {[llength $times] == 0 || ![string is double -strict [lindex $times end]]} {
-        error "trim: ngspice printed no analysis time"
-    }
-    return [lindex $times end]
-}
-
 
 proc ::vernier::trim::Describe {launch number transient} {
     set codes [dict get $launch codes]
     return "launch $number (codes [lindex $codes 0] and [lindex $codes 1], transient $transient)"
 }
 
-# Crossing times (ps) of every launch, as {rises falls} by launch number, from the
-# values of a log. Fails on a vector the log lacks, a transient that ended before
+# Crossing times and stage delays (ps) of every launch, as {rises falls delays} by
+# launch number, from the values of a log. Fails on a vector the log lacks, a transient that ended before
 # its reads, a launch whose pulse never rose at f16 or whose start branch never
 # rose at s0, and any other failed measure.
 proc ::vernier::trim::crossings {transients values reasons} {
@@ -545,8 +583,21 @@ proc ::vernier::trim::crossings {transients values reasons} {
                 }
                 lappend found $times
             }
+            set delays {}
+            for {set stage 0} {$stage < $stages} {incr stage} {
+                set name delay${stage}_$number
+                if {![dict exists $values $name]} {
+                    set reason [expr {[dict exists $reasons $name] ? [dict get $reasons $name] : "no value printed"}]
+                    error "trim: measure $name of [Describe $launch $number $index] failed: $reason"
+                }
+                lappend delays [expr {1e12 * [dict get $values $name]}]
+            }
+            lappend found $delays
             if {![dict exists $values start_$number]} {
                 error "trim: the start branch of [Describe $launch $number $index] did not launch: s0 never rises"
+            }
+            if {![dict exists $values finish_$number]} {
+                error "trim: the start branch of [Describe $launch $number $index] stays high: s0 never falls"
             }
             lappend crossings $found
             incr number
@@ -591,19 +642,14 @@ proc ::vernier::trim::check_switches {transients crossings} {
 # Each stage's fast-chain delay (ps) from f(k) to f(k+1) of every launch, as
 # {transient launch read codes delays}.
 proc ::vernier::trim::delays {transients crossings} {
-    variable stages
     set rows {}
     set number 0
     set index 0
     foreach transient $transients {
         incr index
         foreach launch [dict get $transient launches] {
-            set rises [lindex $crossings $number 0]
-            set delays {}
-            for {set stage 0} {$stage < $stages} {incr stage} {
-                lappend delays [expr {[lindex $rises $stage+1] - [lindex $rises $stage]}]
-            }
-            lappend rows [list $index $number [dict get $launch read] [dict get $launch codes] $delays]
+            lappend rows [list $index $number [dict get $launch read] [dict get $launch codes] \
+                [lindex $crossings $number 2]]
             incr number
         }
     }
@@ -730,34 +776,25 @@ proc ::vernier::trim::Run {folder name text} {
     return $text
 }
 
-
-# The lone launch at the first code's pattern: crossing times at f0 .. f16 from the
-# 50% points of cal_edge, and the rise of s0. It runs until f16 has fallen.
-# Returns the base of the schedule, the CPU seconds and the simulated time (s).
-proc ::vernier::trim::base {folder circuit vdd figures code} {
+# The lone launch at the codes the circuit's sources hold: crossing times at f0 ..
+# f16 from the 50% points of cal_edge, and the rise and fall of s0. It runs until
+# f16 has fallen. Returns the base of the schedule and the simulated time (s).
+proc ::vernier::trim::base {folder circuit vdd figures codes} {
     variable first
     variable stages
-    variable bits
     variable step
-    set codes [pattern $code]
     set flat [dict create codes $codes rise [lrepeat [expr {$stages + 1}] 0.0] fall [lrepeat [expr {$stages + 1}] 0.0]]
     set high [high_time $flat $figures $codes]
     set limit [expr {$first + $high + 2.0 * $stages * [dict get $figures tf] + 4000.0}]
     set launch [dict create start $first high $high]
     set lines [list [Saved] "alter @vcal_edge\[pwl\] = [Pwl [edge_points [list $launch] $vdd]]"]
-    for {set stage 0} {$stage < $stages} {incr stage} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            set level [expr {([lindex $codes $stage] >> $bit) & 1 ? 0.0 : $vdd}]
-            lappend lines "alter @vtrimb${stage}_$bit\[pwl\] = [Pwl [list 0.0 $level]]"
-        }
-    }
     lappend lines [format "stop when v(xtdc.f%d) > %.6g" $stages [expr {0.9 * $vdd}]] \
         "tran [Picoseconds $step] [Picoseconds $limit] 0 [Picoseconds $step]" \
         "if time\[length(time)-1\] < [Picoseconds [expr {$limit - $step}]]" "delete all" \
         [format "stop when v(xtdc.f%d) < %.6g" $stages [expr {0.1 * $vdd}]] resume end \
-        "let end1 = time\[length(time)-1\]" "print end1" "let supply = v(vdd)\[0\]" "print supply"
-    set reads [lrepeat [expr {$stages + 1}] [list 0.0 [expr {$first + $high}] $limit]]
-    lappend lines {*}[Measures $reads 0 [format %.6g [expr {$vdd / 2.0}]] 0.0] {*}[Printed 0] "rusage time"
+        "let end1 = time\[length(time)-1\]" "print end1" "let supply = v(tdc_vdd)\[0\]" "print supply"
+    set reads [lrepeat [expr {$stages + 1}] [list 0.0 $limit 0.0 $limit]]
+    lappend lines {*}[Measures $reads 0 [format %.6g [expr {$vdd / 2.0}]] {0.0 0.0}] {*}[Printed 0]
     set text [Run $folder base.sp [Template [dict merge $circuit [dict create CONTROL [join $lines \n]]]]]
     lassign [log_values $text] values reasons
     if {![dict exists $values supply] || abs([dict get $values supply] - $vdd) > 1e-3} {
@@ -768,8 +805,9 @@ proc ::vernier::trim::base {folder circuit vdd figures code} {
     set fallen [expr {$first + $high}]
     set base [dict create codes $codes rise [lmap time $rises {expr {$time - $first}}] \
         fall [lmap time $falls {expr {$time - $fallen}}] \
-        start [expr {1e12 * [dict get $values start_0] - $first}]]
-    return [list $base [log_seconds $text] [dict get $values end1]]
+        start [expr {1e12 * [dict get $values start_0] - $first}] \
+        finish [expr {1e12 * [dict get $values finish_0] - $fallen}]]
+    return [list $base [dict get $values end1]]
 }
 
 # MEASUREMENT
@@ -780,8 +818,10 @@ proc ::vernier::trim::measure {header netlists folder figures limit} {
     check_converter $netlists
     set vdd [supply $header]
     set work [::vernier::spice::folder [file join $folder worker0]]
-    set circuit [Circuit $header $netlists [Levels $vdd]]
-    lassign [base $work $circuit $vdd $figures 0] base seconds simulated
+    set before [cpu]
+    set circuit [Circuit $header $netlists [Levels $vdd [pattern 0]]]
+    dict set circuit NODESETS [Nodesets $work $circuit]
+    lassign [base $work $circuit $vdd $figures [pattern 0]] base simulated
 
     set codes {}
     for {set code 0} {$code <= [full]} {incr code} {
@@ -796,7 +836,6 @@ proc ::vernier::trim::measure {header netlists folder figures limit} {
         lappend lines {*}[Control $base $transient $index $number $vdd]
         incr number [llength [dict get $transient launches]]
     }
-    lappend lines "rusage time"
     set text [Run $work schedule.sp [Template [dict merge $circuit [dict create CONTROL [join $lines \n]]]]]
     lassign [log_values $text] values reasons
     set crossings [crossings $transients $values $reasons]
@@ -804,19 +843,20 @@ proc ::vernier::trim::measure {header netlists folder figures limit} {
     set rows [delays $transients $crossings]
     write_delays [file join $folder delays.txt] $rows
 
-    set launch [lindex $transients 0 launches 0]
-    set period [expr {[dict get [lindex $transients 0 launches 1] start] - [dict get $launch start]}]
+    lassign [dict get [lindex $transients 0] launches] launch next
+    set period [expr {[dict get $next start] - [dict get $launch start]}]
     foreach transient $transients {
         set simulated [expr {$simulated + 1e-12 * [dict get $transient end]}]
     }
     return [list {*}[figures [steps $rows]] high_ps [dict get $launch high] period_ps $period \
         transients [llength $transients] launches $number simulated_ns [expr {1e9 * $simulated}] \
-        cpu_s [expr {$seconds + [log_seconds $text]}]]
+        cpu_s [expr {[cpu] - $before}]]
 }
 
 # CHECK
 # The boundary shift of one stage between two codes, bisected in normal mode, against
-# the bench's reading of the same step. Other stages stay at the lower code.
+# the bench's reading of the same step. The other stages keep the codes they had in
+# the bench's launch at the lower code.
 
 # The step the bench read at stage and code (the code of the stage's largest step
 # when code is empty), from its delay table: {code step}.
@@ -847,9 +887,13 @@ proc ::vernier::trim::Read {stage vdd} {
     variable low
     variable high
     variable step
-    return [list "alterparam input = \$&probe" reset \
+    variable ramp
+    variable launch
+    set stop [list 0 0 \$&edge_a 0 \$&edge_b $vdd]
+    return [list "let edge_a = [Picoseconds [expr {$launch - $ramp / 2.0}]] + probe" \
+        "let edge_b = [Picoseconds [expr {$launch + $ramp / 2.0}]] + probe" "alter @vstop\[pwl\] = \[ $stop \]" \
         "tran [Picoseconds $step] \$&until 0 [Picoseconds $step]" \
-        "meas tran qread find v(xtdc.q$stage) at=\$&read" \
+        "meas tran qread find v(q$stage) at=\$&readtime" \
         "let decision = 2" \
         [format "if qread lt %.6g" [expr {$low * $vdd}]] "let decision = 0" end \
         [format "if qread gt %.6g" [expr {$high * $vdd}]] "let decision = 1" end \
@@ -867,6 +911,7 @@ proc ::vernier::trim::Bisect {stage code vdd} {
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend lines "alterparam tb$bit = [expr {($code >> $bit) & 1 ? 0 : 1}]"
     }
+    lappend lines reset
     set read [Read $stage $vdd]
     lappend lines "let lo = guess - 2p" "let hi = guess + 2p" \
         "let probe = lo" {*}$read "let dlo = decision" \
@@ -905,6 +950,7 @@ proc ::vernier::trim::bisect {header netlists folder stage code} {
     variable ramp
     variable step
     variable resolve
+    variable launch
     check_converter $netlists
     set next [expr {$stage + 1}]
     check_probes $netlists tdc [list s$next f$next q$stage]
@@ -912,41 +958,47 @@ proc ::vernier::trim::bisect {header netlists folder stage code} {
     set folder [::vernier::spice::folder $folder]
 
     # NORMAL MODE
-    # A power-up clear until 100 ps, start at 300 ps and stop input later
-    set launch 300.0
-    set waves [Levels $vdd]
+    # A power-up clear until 30 ps, and start and stop together at launch. Each read
+    # moves stop by alter, which spares it the reset that a param needs; the edge
+    # is early, since a value passed to alter keeps 6 digits.
+    set waves [Levels $vdd [pattern [expr {$stage % 2 ? [full] - $code : $code}]]]
     dict set waves cal 0
-    dict set waves clear "$vdd [Picoseconds 95] $vdd [Picoseconds 105] 0"
-    set early [format %.6g [expr {1e-12 * ($launch - $ramp / 2.0)}]]
-    set late [format %.6g [expr {1e-12 * ($launch + $ramp / 2.0)}]]
-    dict set waves start "0 ${early} 0 $late $vdd"
-    dict set waves stop "0 {${early}+input} 0 {${late}+input} $vdd"
-    for {set line 0} {$line < $stages} {incr line} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            dict set waves trimb${line}_$bit [expr {$line == $stage ? "{$vdd*tb$bit}" : ($code >> $bit) & 1 ? 0 : $vdd}]
-        }
-    }
-    set circuit [Circuit $header $netlists $waves]
-    set params ".param input=0"
+    dict set waves clear "$vdd [Picoseconds 25] $vdd [Picoseconds 35] 0"
+    set edge "0 [Picoseconds [expr {$launch - $ramp / 2.0}]] 0 [Picoseconds [expr {$launch + $ramp / 2.0}]] $vdd"
+    dict set waves start $edge
+    dict set waves stop $edge
+    set params ".param"
     for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set waves trimb${stage}_$bit "{$vdd*tb$bit}"
         append params " tb$bit=[expr {($code >> $bit) & 1 ? 0 : 1}]"
     }
+    set circuit [Circuit $header $netlists $waves]
     dict set circuit SOURCES "$params\n[dict get $circuit SOURCES]"
+    set before [cpu]
+    dict set circuit NODESETS [Nodesets $folder $circuit]
+
+    # Vectors made before the first transient live in the constants plot, where a
+    # later let updates them; one made after it is lost at the next reset.
+    set lines {}
+    foreach name [list runs guess readtime until probe edge_a edge_b decision lo hi dlo dhi tries width found boundary \
+            boundary_$code boundary_[expr {$code + 1}]] {
+        lappend lines "let $name = 0"
+    }
 
     # ESTIMATE
     # The boundary lies near the input at which both chain edges reach the stage's
     # outputs together; q is read resolve after the start edge arrives there.
     set limit [expr {$launch + 4000.0 + 4.0 * $next * 300.0}]
-    set lines [list "let runs = 1" \
+    lappend lines "let runs = 1" \
         [format "stop when v(xtdc.f%d) > %.6g" $next [expr {0.9 * $vdd}]] \
         "tran [Picoseconds $step] [Picoseconds $limit] 0 [Picoseconds $step]" \
         "if time\[length(time)-1\] < [Picoseconds [expr {$limit - $step}]]" "delete all" \
         [format "stop when v(xtdc.s%d) > %.6g" $next [expr {0.9 * $vdd}]] resume end "delete all" \
         [format "meas tran s_at when v(xtdc.s%d)=%.6g rise=1" $next [expr {$vdd / 2.0}]] \
         [format "meas tran f_at when v(xtdc.f%d)=%.6g rise=1" $next [expr {$vdd / 2.0}]] \
-        "let guess = s_at - f_at" "let read = s_at + [Picoseconds $resolve]" \
-        "let until = read + [Picoseconds [expr {2.0 * $step}]]" "print guess read"]
-    lappend lines {*}[Bisect $stage $code $vdd] {*}[Bisect $stage [expr {$code + 1}] $vdd] "print runs" "rusage time"
+        "let guess = s_at - f_at" "let readtime = s_at + [Picoseconds $resolve]" \
+        "let until = readtime + [Picoseconds [expr {2.0 * $step}]]" "print guess readtime"
+    lappend lines {*}[Bisect $stage $code $vdd] {*}[Bisect $stage [expr {$code + 1}] $vdd] "print runs"
     set text [Run $folder check.sp [Template [dict merge $circuit [dict create CONTROL [join $lines \n]]]]]
     lassign [log_values $text] values reasons
     if {[dict size $reasons] > 0} {
@@ -961,7 +1013,7 @@ proc ::vernier::trim::bisect {header netlists folder stage code} {
     }
     return [list [expr {1e12 * [dict get $values boundary_$code]}] \
         [expr {1e12 * [dict get $values boundary_[expr {$code + 1}]]}] \
-        [expr {int([dict get $values runs])}] [log_seconds $text]]
+        [expr {int([dict get $values runs])}] [expr {[cpu] - $before}]]
 }
 
 # {name value} pairs of the check, and whether the shift and the reading agree.

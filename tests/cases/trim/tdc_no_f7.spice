@@ -16,4 +16,5 @@ r12 f12 f13 1k
 r13 f13 f14 1k
 r14 f14 f15 1k
 r15 f15 f16 1k
+r16 s0 f0 1k
 .ends

@@ -13,7 +13,8 @@ Tcl, and signed off after extraction at the three corners of the specification
     make         # netlists every schematic and draws every layout into build/
     make test    # runs the tool's tests and the model check
 
-`make` also extracts the stage, the start unit and the reference delay chain with
+`make` also extracts the stage, the start unit, the reference delay chain and the
+converter (tdc) with
 `signoff extract` and rebuilds the generated params file and schematics into
 build/rebuilt/, which sign-off compares with the committed ones.
 
@@ -48,9 +49,14 @@ machine:
 
     signoff run signoff/tdc.toml
 
-`make size-check` runs the stage, strip, hold and reference_arrivals benches on the
-extracted cells at the three corners and compares their figures with the sizing
-report. `make reference-check` runs the whole reference bench (13 to 34 minutes of
+`make size-check` runs the stage, strip, hold, reference_arrivals and energy benches
+on the extracted cells and converter at the three corners and compares their figures
+with the sizing report. `make trim-check` compares one step of the trim bench with
+the shift of that stage's boundary bisected in normal mode; it reads the trim bench's
+folder from signoff's own run, so signoff runs first, and it is not part of CI (about
+740 s of one core).
+`make bench` times one 10 ns transient of the strip and of the extracted converter.
+`make reference-check` runs the whole reference bench (13 to 34 minutes of
 one core a corner) and compares its step and range from the flip-flop ports with the
 sizing report; it is not part of CI.
 
