@@ -115,8 +115,8 @@ size-check: energy
 # TRIM CHECK
 # One step of the trim bench at typical (stage 0's largest) against the shift of that
 # stage's boundary bisected in normal mode, on the header, netlist and delay table
-# that signoff's own run of the bench left, so signoff runs first. Not in CI: its 27
-# runs of the whole converter take about 740 s of one core.
+# that signoff's own run of the bench left, so signoff runs first. Not in CI: its runs of
+# the whole converter took 485 to 740 s of one core at typical.
 TRIM_RUN := build/signoff/tdc/spec/trim/typical
 .PHONY: trim-check
 trim-check:

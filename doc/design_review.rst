@@ -229,9 +229,10 @@ Review of the changed plan
      - The trim bench could not launch every code in one transient, because the stop
        pulse narrows with the trim code.
      - The trim bench (`tool/vernier trim`) launches every code in VC calibration
-       mode, several pulses in the chain at once, each with a high time of 16 times
-       the predicted loss a stage at its code plus a margin, and splits the codes over
-       as many transients as that needs. Every code change lands at least 100 ps
+       mode, several pulses in the chain at once, with even stages at code c and odd
+       stages at 63 - c, each launch high for the summed predicted loss of its codes
+       plus a margin (at least 5 fast stage delays, which the start unit needs), and
+       splits the codes over as many transients as that needs. Every code change lands at least 100 ps
        before the next rising edge reaches its stage, which the bench checks on the
        measured crossings.
      - Tool tests trim-high-time-follows-code, trim-schedule-*, trim-switch-* and

@@ -928,8 +928,11 @@ Trim bench
 fK+1 on the rising edge, at every trim code of the extracted converter in VC
 calibration mode at RDC code 0. A lone launch at code 0 first measures the crossing
 times at f0 to f16. Then one transient launches every code, several pulses in the
-chain at once: each launch's high time is 16 times the predicted loss a stage at its
-code plus a margin, and each stage's trim lines change between the earlier launch's
+chain at once, with even stages at code c and odd stages at 63 - c, so that the
+pulse's total loss is the same in every launch. The high time is the summed predicted
+loss of the launch's codes plus a margin, and at least 5 fast stage delays, the least
+pulse that the start unit passes. Two unread leading launches and one trailing launch
+make every read launch follow the same history, and each stage's trim lines change between the earlier launch's
 falling edge and at least 100 ps before the next rising edge reaches it, which the
 bench checks on the measured crossings. trim.step_ps is the largest change of a
 stage's delay between adjacent codes. The bench fails where a pulse has not reached
