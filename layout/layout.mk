@@ -45,6 +45,7 @@ build/gds/rdc.gds build/gds/start_unit.gds: build/gds/%.gds: layout/%.tcl $(LAYO
 	@grep -q '^magic drc: 0$$' build/layout-$*/$*.log \
 	    || { cat build/layout-$*/$*.log >&2; echo "$@: layout failed or Magic DRC not clean" >&2; exit 1; }
 	cp build/layout-$*/$*.gds $@
+build/gds/start_unit.gds: layout/sample_ff.tcl
 
 # The converter places the three cells from their GDS and reads their labels from the
 # .mag files that their generators left beside them.
