@@ -110,7 +110,20 @@ $(addprefix energy-bench-,$(STAGE_CORNERS)): energy-bench-%: build/xschem/tdc.sp
 	signoff sim signoff/tdc.toml energy --corner $* --out build/energy/$* > build/energy-$*.txt 2>&1 \
 	    || { cat build/energy-$*.txt >&2; exit 1; }
 	@grep '^energy $*:' build/energy-$*.txt
-size-check: energy
+
+# size-check reads the energy bench's figures from signoff's own run of it, which CI
+# makes first, so that the converter is not simulated twice. Without that run the
+# check fails.
+SIGNOFF_ENERGY := build/signoff/tdc/spec/energy
+.PHONY: energy-from-signoff
+energy-from-signoff:
+	@for corner in $(STAGE_CORNERS); do \
+	    log=$(SIGNOFF_ENERGY)/$$corner/run.log; \
+	    test -r $$log || { echo "size-check: no energy bench run at $$corner in $(SIGNOFF_ENERGY); run signoff first" >&2; exit 1; }; \
+	    awk -F ' = ' -v corner=$$corner 'NF == 2 && $$1 ~ /^[a-z_0-9]+$$/ {printf "%s%s=%s", (n++ ? ", " : "energy " corner ": "), $$1, $$2} \
+	        END {if (n) print ""; else exit 1}' $$log > build/energy-signoff-$$corner.txt \
+	        || { echo "size-check: no figures in $$log" >&2; exit 1; }; \
+	done
 
 # TRIM CHECK
 # One step of the trim bench at typical (stage 0's largest) against the shift of that
@@ -143,7 +156,7 @@ SIZE_CHECK_LIMIT := 15
 # still catches a factor of two. The errors seen are in doc/tdc.rst.
 ENERGY_CHECK_LIMIT := 35
 .PHONY: size-check
-size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold reference_arrivals
+size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold reference_arrivals energy-from-signoff
 	status=0; \
 	tclsh tool/check_stage.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/stage-$(corner).txt) || status=1; \
@@ -154,5 +167,5 @@ size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold referen
 	tclsh tool/check_reference.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/reference_arrivals-$(corner).figures) || status=1; \
 	tclsh tool/check_reference.tcl --converter build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
-	    $(foreach corner,$(STAGE_CORNERS),build/energy-$(corner).txt) || status=1; \
+	    $(foreach corner,$(STAGE_CORNERS),build/energy-signoff-$(corner).txt) || status=1; \
 	exit $$status

@@ -186,6 +186,63 @@ set input [place [expr {[dict get $nand right] + $gap}] inverter in [param in_wn
 connect g_b [dict get $input in]
 connect rdc_in [dict get $input out]
 
+# The replica has a driver of its own, so that the reference chain's input, whose
+# load follows the code, does not move the start branch.
+set replica_input [place [expr {[dict get $input right] + $gap}] inverter rep [param in_wn] [param in_wp]]
+connect g_b [dict get $replica_input in]
+connect rep_in [dict get $replica_input out]
+
+# BRANCHES
+# The stop branch stands next to the reference chain's output and the start branch
+# behind the replica, so that no start net runs beside a stop net. From the left:
+#   D0 front and its loads | D0 back and its loads | input inverter | mask NOR2 |
+#   latch NOR3 (qb) | latch NOR3 (q) | driver
+# In VC calibration mode the two edges pass their branches a few tens of ps apart,
+# and 13.5 fF between the branches of the interleaved drawing moved the RDC's
+# codes by up to 22 ps between the modes.
+set d0 [list [param d0_w] [param d0_ng] [param d0_l]]
+set d0e [list [param d0e_w] [param d0e_ng] [param d0_l]]
+set latch [list [param latch_wn] [param latch_wp]]
+set gate [list [param gate_wn] [param gate_wp]]
+set inverter_x [list inverter x [param d0_wn] [param d0_wp]]
+set inverter_e [list inverter e [param d0_wn] [param d0_wp]]
+set loads_x [dict create f [list [list node_load MDF {*}$d0 riser]] \
+    s [list [list node_load MDT {*}$d0 vdd] [list node_load MDS [param d0s_w] [param d0s_ng] [param d0_l] vss]]]
+set loads_e [dict create f [list [list node_load MDFE {*}$d0e riser]] s [list [list node_load MDTE {*}$d0e vdd]]]
+set drivers [dict create s [list [param drive_s_wn] [param drive_s_wp]] f [list [param drive_f_wn] [param drive_f_wp]]]
+
+proc branch {x tag} {
+    set parts [list [list front $::inverter_x]]
+    foreach load [dict get $::loads_x $tag] {
+        lappend parts [list [lindex $load 1] $load]
+    }
+    lappend parts [list back $::inverter_e]
+    foreach load [dict get $::loads_e $tag] {
+        lappend parts [list [lindex $load 1] $load]
+    }
+    lappend parts [list in [list inverter b {*}$::gate]] [list mask [list nor2 {*}$::gate]] \
+        [list hold [list nor3 {*}$::latch]] [list clear [list nor3 {*}$::latch]] \
+        [list drive [list inverter drive {*}[dict get $::drivers $tag]]]
+    set drawn [dict create]
+    foreach part $parts {
+        lassign $part name command
+        set item [place $x {*}$command]
+        dict set drawn $name $item
+        set x [expr {[dict get $item right] + $::gap}]
+    }
+    dict set drawn right [expr {$x - $::gap}]
+    return $drawn
+}
+
+# The rdc_cal inverter stands in the stop branch, so that d0b, which the D0 loads
+# kick with every stop edge, runs beside no start net.
+set calibrate [place [expr {[dict get $replica_input right] + $gap}] inverter d0 {*}$gate]
+connect rdc_cal [dict get $calibrate in]
+connect d0b [dict get $calibrate out]
+set stop_branch [branch [expr {[dict get $calibrate right] + $gap}] f]
+connect d0b [dict get $stop_branch MDF riser]
+connect d0b [dict get $stop_branch MDFE riser]
+
 # REPLICA
 # The reference chain's path at code 0: its cells, every load tied to vdd.
 set cells {}
@@ -195,118 +252,51 @@ for {set k 1} {$k <= 5} {incr k} {
         loads [list [list MRL$k [param rep_w$k] [param rep_ng$k]]] \
         load_length [param rdc_${size}_l] load_mode vdd]
 }
-set chain [place [expr {[dict get $input right] + $gap}] delay_chain $cells $y_line]
-connect rdc_in [dict get $chain input]
+set chain [place [expr {[dict get $stop_branch right] + 2.0}] delay_chain $cells $y_line]
+connect rep_in [dict get $chain input]
 connect rep_out [dict get $chain output]
 
-set calibrate [place [expr {[dict get $chain x1] + $gap}] inverter d0 [param gate_wn] [param gate_wp]]
-connect rdc_cal [dict get $calibrate in]
-connect d0b [dict get $calibrate out]
-
-# BRANCHES
-# Each start part stands at x and its stop twin at x + pitch, with one pitch for all
-# of them, so that every start wire between two parts is as long as its stop twin:
-#   D0 front | D0 back | input inverter | mask NOR2 | latch NOR3 (qb) | latch NOR3 (q) |
-#   driver
-# The D0 loads (MDT and the bias load MDS on x_s, MDF on x_f) only tap the x lines, so
-# they stand together after the D0 fronts and leave the pitch to the logic; those on
-# the e lines (MDTE on e_s, MDFE on e_f) stand after the D0 backs.
-set d0 [list [param d0_w] [param d0_ng] [param d0_l]]
-set latch [list [param latch_wn] [param latch_wp]]
-set gate [list [param gate_wn] [param gate_wp]]
-set parts [list \
-    [list inverter x [param d0_wn] [param d0_wp]] [list inverter x [param d0_wn] [param d0_wp]] \
-    [list inverter e [param d0_wn] [param d0_wp]] [list inverter e [param d0_wn] [param d0_wp]] \
-    [list inverter b {*}$gate] [list inverter b {*}$gate] \
-    [list nor2 {*}$gate] [list nor2 {*}$gate] \
-    [list nor3 {*}$latch] [list nor3 {*}$latch] \
-    [list nor3 {*}$latch] [list nor3 {*}$latch] \
-    [list inverter drive [param drive_s_wn] [param drive_s_wp]] \
-    [list inverter drive [param drive_f_wn] [param drive_f_wp]]]
-set d0e [list [param d0e_w] [param d0e_ng] [param d0_l]]
-set extras [dict create 0 [list [list node_load MDT {*}$d0 vdd] [list node_load MDF {*}$d0 riser] \
-    [list node_load MDS [param d0s_w] [param d0s_ng] [param d0_l] vss]] \
-    1 [list [list node_load MDTE {*}$d0e vdd] [list node_load MDFE {*}$d0e riser]]]
-
-set drawing 0
-set widths {}
-foreach part $parts {
-    set trial [[lindex $part 0] 0 {*}[lrange $part 1 end]]
-    lappend widths [expr {[dict get $trial right] - [dict get $trial left]}]
-}
-set drawing 1
-set pitch [on_grid [expr {[tcl::mathfunc::max {*}$widths] + $gap}]]
-
-set x [expr {[dict get $calibrate right] + $gap}]
-set drawn {}
-set pair 0
-foreach {start stop} $parts {start_width stop_width} $widths {
-    lappend drawn [place $x {*}$start]
-    set stop_part [place [expr {$x + $pitch}] {*}$stop]
-    lappend drawn $stop_part
-    set x [expr {[dict get $stop_part right] + $gap}]
-    if {[dict exists $extras $pair]} {
-        foreach command [dict get $extras $pair] {
-            set extra [place $x {*}$command]
-            lappend drawn $extra
-            set x [expr {[dict get $extra right] + $gap}]
-        }
-    }
-    incr pair
-}
-lassign $drawn front_s front_f twin_s twin_f bias back_s back_f late_s late_f in_s in_f \
-    mask_s mask_f hold_s hold_f clear_s clear_f drive_s drive_f
-
-connect x_s [dict get $bias gate]
-connect d0b [dict get $twin_f riser]
-connect d0b [dict get $late_f riser]
-foreach branch {s f} source {rep_out rdc_out} edge {start stop} edge_b {start_b stop_b} \
+set start_branch [branch [expr {[dict get $chain x1] + $gap}] s]
+connect x_s [dict get $start_branch MDS gate]
+foreach tag {s f} source {rep_out rdc_out} edge {start stop} edge_b {start_b stop_b} \
     masked {sm pm} output {s_out f_out} {
-    connect $source [dict get [set front_$branch] in]
-    connect x_$branch [dict get [set front_$branch] out]
-    connect x_$branch [dict get [set twin_$branch] gate]
-    connect x_$branch [dict get [set back_$branch] in]
-    connect e_$branch [dict get [set back_$branch] out]
-    connect e_$branch [dict get [set late_$branch] gate]
-    connect $edge [dict get [set in_$branch] in]
-    connect $edge_b [dict get [set in_$branch] out]
-    connect cal [dict get [set mask_$branch] a]
-    connect $edge_b [dict get [set mask_$branch] b]
-    connect $masked [dict get [set mask_$branch] out]
-    connect q_$branch [dict get [set hold_$branch] a]
-    connect e_$branch [dict get [set hold_$branch] b]
-    connect $masked [dict get [set hold_$branch] c]
-    connect qb_$branch [dict get [set hold_$branch] out]
-    connect cal [dict get [set clear_$branch] a]
-    connect clear [dict get [set clear_$branch] b]
-    connect qb_$branch [dict get [set clear_$branch] c]
-    connect q_$branch [dict get [set clear_$branch] out]
-    connect qb_$branch [dict get [set drive_$branch] in]
-    connect $output [dict get [set drive_$branch] out]
+    set parts [expr {$tag eq "s" ? $start_branch : $stop_branch}]
+    set twin [expr {$tag eq "s" ? "MDT" : "MDF"}]
+    set late [expr {$tag eq "s" ? "MDTE" : "MDFE"}]
+    connect $source [dict get $parts front in]
+    connect x_$tag [dict get $parts front out]
+    connect x_$tag [dict get $parts $twin gate]
+    connect x_$tag [dict get $parts back in]
+    connect e_$tag [dict get $parts back out]
+    connect e_$tag [dict get $parts $late gate]
+    connect $edge [dict get $parts in in]
+    connect $edge_b [dict get $parts in out]
+    connect cal [dict get $parts mask a]
+    connect $edge_b [dict get $parts mask b]
+    connect $masked [dict get $parts mask out]
+    connect q_$tag [dict get $parts hold a]
+    connect e_$tag [dict get $parts hold b]
+    connect $masked [dict get $parts hold c]
+    connect qb_$tag [dict get $parts hold out]
+    connect cal [dict get $parts clear a]
+    connect clear [dict get $parts clear b]
+    connect qb_$tag [dict get $parts clear c]
+    connect q_$tag [dict get $parts clear out]
+    connect qb_$tag [dict get $parts drive in]
+    connect $output [dict get $parts drive out]
 }
 
 # FLIP-FLOPS
-# The start flip-flop is mirrored, so that its d pad faces the stop one's and both d
-# wires are as long, the stop one's d pad being one pitch right of the start one's.
-# The start flip-flop's output strip stands this far from the stop driver's output
-# strip, which carries f_out: at the row gap the two ran side by side across the row
-# and coupled 1 fF of f_out into cal_start_q.
-set x [expr {$x + 1.0}]
-set drawing 0
-set trial [sample_ff 0 trial]
-set drawing 1
-set flop_width [expr {[dict get $trial right] - [dict get $trial left]}]
-set d_offset [expr {[dict get $trial d pad] - [dict get $trial left]}]
-set flop_gap [expr {max($gap, $pitch - 2 * $d_offset)}]
-mirror_on [expr {2 * $x + $flop_width}]
+# The shield's tie to the vss rail drops on metal2 in the gap before them.
+set shield_tie [expr {[dict get $start_branch right] + 1.0}]
+set x [expr {$shield_tie + 1.0}]
 set flop_s [sample_ff $x ffs]
 connect s_out [dict get $flop_s d]
 foreach clk [dict get $flop_s clk] {
     connect sample_clk $clk
 }
 connect cal_start_q [dict get $flop_s q]
-mirror_off
-set flop_f [sample_ff [expr {$x + $flop_width + $flop_gap}] fff]
+set flop_f [sample_ff [expr {[dict get $flop_s right] + 1.0}] fff]
 connect f_out [dict get $flop_f d]
 foreach clk [dict get $flop_f clk] {
     connect sample_clk $clk
@@ -448,6 +438,8 @@ proc shapes_free {shapes net} {
 # A start net and its stop twin that run side by side on neighbouring levels move
 # each other's edges by an amount that changes with the time between them, so with
 # the RDC code. Such pairs keep a level between them where they overlap.
+# rep_in is left out: it crosses the stop branch, but it switches long before the
+# stop edge reaches that branch.
 set start_nets {rep_out x_s e_s start_b sm qb_s s_out}
 set stop_nets {rdc_out x_f e_f stop_b pm qb_f f_out}
 
@@ -536,6 +528,83 @@ proc freedom {net} {
     return $count
 }
 
+# SHIELDS
+# s_out and f_out run on metal4 over the start branch and the flip-flops. Under them
+# metal3 at vss: a plate three levels tall under f_out from the stop driver on, widened
+# under both from the start driver on, with a metal4 line at vss between the two. It
+# leaves a window at each of their landings, and drops to the vss rail on metal2 at
+# shield_tie, where no metal2 net passes.
+set shield_half [expr {0.51 - 0.145 - 0.25}]  ;# a via pad on the next level stays clear of wide metal3 (M3.e)
+proc chain_output_left {net} {
+    return [tcl::mathfunc::min {*}[lmap pin [dict get $::nets $net] {pin_x $pin}]]
+}
+proc landing_windows {net} {
+    set windows {}
+    foreach x [concat [lmap pin [dict get $::nets $net] {pin_x $pin}] [expr {$::width - $::edge_stack}]] {
+        lassign [landing_span $net $x] lo hi
+        lappend windows [list [expr {$lo - 0.25}] [expr {$hi + 0.25}]]
+    }
+    return $windows
+}
+# Pieces of x0 .. x1 outside the windows
+proc outside {x0 x1 windows} {
+    set pieces [list [list $x0 $x1]]
+    foreach window $windows {
+        lassign $window lo hi
+        set next {}
+        foreach piece $pieces {
+            lassign $piece a b
+            if {$hi <= $a || $lo >= $b} {
+                lappend next $piece
+                continue
+            }
+            if {$lo - $a > 0.3} {
+                lappend next [list $a $lo]
+            }
+            if {$b - $hi > 0.3} {
+                lappend next [list $hi $b]
+            }
+        }
+        set pieces $next
+    }
+    return $pieces
+}
+# Shapes {layer level y0 y1 x0 x1}. Metal3 bands cover y_b - 0.51 up to the level
+# over y_b under f_out, and on to y_a from the start driver on, each band cut at
+# the landings of the chain output on its level.
+proc shield_shapes {} {
+    set y_b_level [lsearch -real $::levels $::y_b]
+    set y_a_level [lsearch -real $::levels $::y_a]
+    set end [expr {$::width - $::edge_stack - $::landing - 0.3}]
+    set f_from [expr {[chain_output_left f_out] + 0.5}]
+    set s_from [expr {[chain_output_left s_out] + 0.5}]
+    set f_windows [landing_windows f_out]
+    set s_windows [landing_windows s_out]
+    set clear 0.395             ;# a landing's via pad and the wide-metal spacing
+    set outer [expr {0.51 + $::shield_half}]
+    set bands [list \
+        [list $f_from $end [expr {$y_b_level - 1}] [expr {$::y_b - $outer}] [expr {$::y_b - $clear}] {}] \
+        [list $f_from $end $y_b_level [expr {$::y_b - $clear}] [expr {$::y_b + $clear}] $f_windows] \
+        [list $f_from $s_from [expr {$y_b_level + 1}] [expr {$::y_b + $clear}] [expr {$::y_b + $outer}] {}] \
+        [list $s_from $end [expr {$y_b_level + 1}] [expr {$::y_b + $clear}] [expr {$::y_a - $clear}] {}] \
+        [list $s_from $end $y_a_level [expr {$::y_a - $clear}] [expr {$::y_a + $::shield_half}] $s_windows]]
+    set shapes {}
+    foreach band $bands {
+        lassign $band x0 x1 level y0 y1 windows
+        foreach piece [outside $x0 $x1 $windows] {
+            lappend shapes [list metal3 $level $y0 $y1 {*}$piece]
+        }
+    }
+    lappend shapes [list metal4 [expr {$y_b_level + 1}] [expr {$::y_line - $::rule_track / 2}] \
+        [expr {$::y_line + $::rule_track / 2}] $s_from $end]
+    for {set level 0} {$level < $y_b_level} {incr level} {
+        set y [lindex $::levels $level]
+        lappend shapes [list metal2 $level [expr {$y - 0.255}] [expr {$y + 0.255}] \
+            [expr {$::shield_tie - 0.1}] [expr {$::shield_tie + 0.1}]]
+    }
+    return $shapes
+}
+
 set upward {}
 for {set i [expr {[llength $levels] - 1}]} {$i >= 0} {incr i -1} {
     lappend upward $i
@@ -568,6 +637,10 @@ foreach order $orders {
         if {![assign $net [list $index]]} {
             set failed $net
         }
+    }
+    foreach shape [shield_shapes] {
+        lassign $shape layer level - - x0 x1
+        dict lappend used $layer,$level [list $x0 $x1 shield]
     }
     foreach net {cal clear sample_clk} {
         if {$failed eq "" && ![assign $net $upward]} {
@@ -662,8 +735,30 @@ dict for {net i} $assigned {
     }
 }
 
+foreach shape [shield_shapes] {
+    lassign $shape layer - y0 y1 x0 x1
+    rect $layer $x0 $y0 $x1 $y1
+}
+set tie_y [lindex $levels [expr {[lsearch -real $levels $y_b] - 1}]]
+foreach piece [outside [expr {[chain_output_left s_out] + 0.5}] \
+        [expr {$width - $edge_stack - $landing - 0.3}] [concat [landing_windows s_out] [landing_windows f_out]]] {
+    lassign $piece x0 x1
+    for {set x [expr {$x0 + 0.3}]} {$x < $x1 - 0.3} {set x [expr {$x + 4.0}]} {
+        via3 $x $y_line
+    }
+}
+
+
 row_base $width $well $inner_well
 rail_pins $width
+
+# The tie lands on a metal1 stub above the rail, since Magic cuts the rail's label
+# short at a contact inside it.
+set tie_foot [expr {$rule_rail + 0.3}]
+rect metal1 [expr {$shield_tie - 0.105}] [expr {$rule_rail - 0.05}] [expr {$shield_tie + 0.105}] [expr {$tie_foot + 0.145}]
+rect metal2 [expr {$shield_tie - 0.1}] $tie_foot [expr {$shield_tie + 0.1}] $tie_y
+via1 $shield_tie $tie_foot
+via2 $shield_tie $tie_y
 
 check_drc start_unit $width
 cd $out

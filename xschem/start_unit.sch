@@ -262,7 +262,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 40 610 0 0 {name=l17 lab=rdc_in}
+C {lab_pin.sym} 40 610 0 0 {name=l17 lab=rep_in}
 C {lab_pin.sym} 200 610 3 1 {name=l18 lab=rc1}
 C {lab_pin.sym} 360 610 3 1 {name=l19 lab=rd1}
 C {lab_pin.sym} 520 610 3 1 {name=l20 lab=rc2}
@@ -1540,3 +1540,41 @@ N 1170 1360 1200 1360 {}
 N 1240 1310 1240 1330 {}
 N 1240 1360 1270 1360 {}
 N 1240 1390 1240 1410 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3060 0 0 {name=MRIP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 3160 0 0 {name=MRIN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 3110 0 0 {name=l166 lab=g_b}
+C {lab_pin.sym} 660 3110 0 1 {name=l167 lab=rep_in}
+C {lab_pin.sym} 500 3000 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} 500 3220 0 0 {name=l169 lab=vss}
+N 500 3000 580 3000 {}
+N 500 3110 540 3110 {}
+N 500 3220 580 3220 {}
+N 540 3060 540 3110 {}
+N 540 3110 540 3160 {}
+N 580 3000 580 3030 {}
+N 580 3000 630 3000 {}
+N 580 3060 630 3060 {}
+N 580 3090 580 3110 {}
+N 580 3110 580 3130 {}
+N 580 3110 660 3110 {}
+N 580 3160 630 3160 {}
+N 580 3190 580 3220 {}
+N 580 3220 630 3220 {}
+N 630 3000 630 3060 {}
+N 630 3000 660 3000 {}
+N 630 3160 630 3220 {}
+N 630 3220 660 3220 {}

@@ -57,8 +57,12 @@ proc ::vernier::schematics::table {params} {
     foreach name {MGAN1 MGAN2 MDCN MBSN MBFN MMSN1 MMSN2 MMFN1 MMFN2} {
         lappend rows [list start_unit.sch $name {$gate_wn} 0.13 1]
     }
-    lappend rows [list start_unit.sch MIP {$in_wp} 0.13 1]
-    lappend rows [list start_unit.sch MIN {$in_wn} 0.13 1]
+    foreach name {MIP MRIP} {
+        lappend rows [list start_unit.sch $name {$in_wp} 0.13 1]
+    }
+    foreach name {MIN MRIN} {
+        lappend rows [list start_unit.sch $name {$in_wn} 0.13 1]
+    }
     foreach {cell size} {1 fine 2 coarse 3 coarse 4 coarse 5 coarse} {
         foreach inverter {A B} {
             lappend rows [list start_unit.sch MR$inverter${cell}P "\$rdc_${size}_wp" 0.13 1]

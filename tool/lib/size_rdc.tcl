@@ -85,7 +85,7 @@ proc ::vernier::size::net_caps {netlist nets} {
 # cells added up under the start unit's names.
 proc ::vernier::size::front_caps {rdcNetlist unitNetlist} {
     set rdc [net_caps $rdcNetlist {in c1 c2 c3 c4 c5 d1 d2 d3 d4 out}]
-    set unit [net_caps $unitNetlist {rdc_in rc1 rc2 rc3 rc4 rc5 rd1 rd2 rd3 rd4 rep_out rdc_out
+    set unit [net_caps $unitNetlist {rdc_in rep_in rc1 rc2 rc3 rc4 rc5 rd1 rd2 rd3 rd4 rep_out rdc_out
         x_s x_f e_s e_f qb_s qb_f q_s q_f start_b stop_b sm pm s_out f_out
         xfs_a xfs_m1 xfs_m2 xfs_m3 xff_a xff_m1 xff_m2 xff_m3}]
     set caps $unit
@@ -128,7 +128,7 @@ proc ::vernier::size::param_width {params prefix} {
     return [expr {[::vernier::params::get $params ${prefix}_w] * [::vernier::params::get $params ${prefix}_ng]}]
 }
 
-# The stages {wn wp loads length} of one branch from rdc_in's driver to the chain
+# The stages {wn wp loads length} of one branch from its input driver to the chain
 # input: branch stop (the RDC at a code, D0 in where rdcCal is 1) or start (the
 # replica and the idle twin of D0). A NOR3 is taken as an inverter with a third of
 # its pmos width, one nmos pulling down.
@@ -142,7 +142,8 @@ proc ::vernier::size::Branch {params wires branch code rdcCal} {
     }
     set fine [list inverter $rdc_fine_wn $rdc_fine_wp]
     set coarse [list inverter $rdc_coarse_wn $rdc_coarse_wp]
-    set stages [list [list $in_wn $in_wp [list $fine $fine [Wire $wires rdc_in]] 0.13]]
+    set input [expr {$branch eq "stop" ? "rdc_in" : "rep_in"}]
+    set stages [list [list $in_wn $in_wp [list $fine [Wire $wires $input]] 0.13]]
 
     for {set node 1} {$node <= 5} {incr node} {
         set size [expr {$node == 1 ? [list $rdc_fine_wn $rdc_fine_wp] : [list $rdc_coarse_wn $rdc_coarse_wp]}]
