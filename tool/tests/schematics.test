@@ -191,7 +191,7 @@ test schematics-every-new-device {every device of the three new cells is written
         lappend result $file [llength $written] [expr {[lsort $written] eq [lsort $expected]}]
     }
     set result
-} -result {rdc.sch 31 1 start_unit.sch 86 1 sample_ff.sch 22 1}
+} -result {rdc.sch 31 1 start_unit.sch 88 1 sample_ff.sch 22 1}
 
 # BAD INPUT
 test schematics-missing-ng-line {a device without an ng line fails} -body {

@@ -259,15 +259,16 @@ foreach {name message} {
     } -returnCodes error -match glob -result $message
 }
 
-# busy.sp reports its own analysis time, about 1 s
-test trim-cpu {the CPU time of reaped children grows by the analysis time an ngspice run reports, within 20%} -body {
+# busy.sp runs for about 1 s of CPU. Its reference is the CPU time that bash's times
+# gives for its child, since ngspice reports only elapsed times, which grow under load.
+test trim-cpu {the CPU time of reaped children grows by the CPU time of an ngspice run, within 20%} -body {
     set folder [::vernier::spice::folder [file join $::root build tests trim_cpu] [file join $::trim_cases busy.sp]]
     set before [::vernier::trim::cpu]
-    ::vernier::spice::run $folder busy.sp {}
+    set times [exec bash -c "cd [list $folder] && ngspice -b busy.sp > busy.out 2>&1; times"]
     set spent [expr {[::vernier::trim::cpu] - $before}]
-    set text [::vernier::params::text [file join $folder busy.out] "no log"]
-    regexp -line {^Total analysis time \(seconds\) = (\S+)$} $text -> analysis
-    expr {abs($spent - $analysis) <= 0.2 * $analysis}
+    regexp -line {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [lindex [split $times \n] 1] -> um us sm ss
+    set reference [expr {60 * $um + $us + 60 * $sm + $ss}]
+    expr {$reference > 0.3 && abs($spent - $reference) <= 0.2 * $reference}
 } -result 1
 
 test trim-ended-just-past {a transient that ends 0.002 ps before its last read fails, one that ends at it passes} -body {
