@@ -1,15 +1,15 @@
-* Reference bench: start unit and RDC in RDC calibration mode
+* Start unit and RDC with one stage as load: reference and mode benches
 .include {{HEADER}}
 {{NETLISTS}}
 
-* Each run sets the level of cal_edge before its edge, the sample time and the
-* code by alter, which spares the circuit a reset
+* Each run sets the mode, the level of cal_edge before its edge, the pins, the
+* sample time and the code by alter, which spares the circuit a reset
 vsupply vdd 0 {vdd}
 vcal cal 0 {vdd}
 vrdccal rdc_cal 0 {vdd}
-vstart start 0 0
-vstop stop 0 0
-vclear clear 0 0
+vstart start 0 pwl(0 0 {{EDGE_START}} 0 {{EDGE_END}} 0)
+vstop stop 0 pwl(0 0 {{EDGE_START}} 0 {{EDGE_END}} 0)
+vclear clear 0 pwl(0 0 {{EDGE_START}} 0 {{EDGE_END}} 0)
 vedge cal_edge 0 pwl(0 0 {{EDGE_START}} 0 {{EDGE_END}} {vdd})
 vsample sample_clk 0 pwl(0 0 {{SAMPLE_START}} 0 {{SAMPLE_END}} {vdd})
 

@@ -10,6 +10,7 @@ namespace eval ::vernier::reference {
     variable ramp 20.0          ;# full swing of cal_edge and sample_clk
     variable read 2000.0        ;# from the sample edge to the read of both flip-flops
     variable step 5.0           ;# largest time step
+    variable release 40.0       ;# 50% point of clear's fall in a normal-mode run
     variable resolution 0.1     ;# closed bracket of a boundary
     variable agreement 0.2      ;# ports against arrivals
     variable spread 32.0        ;# first probes either side of the arrival at code 0
@@ -77,6 +78,21 @@ proc ::vernier::reference::next {search} {
     variable resolution
     set before [dict get $search before]
     set after [dict get $search after]
+
+    # An unresolved read is read again half the resolution either side of it,
+    # where no read has decided yet
+    set unresolved [dict get $search unresolved]
+    if {$unresolved ne ""} {
+        set times {}
+        foreach time [list [expr {$unresolved - $resolution / 2.0}] [expr {$unresolved + $resolution / 2.0}]] {
+            if {($before eq "" || $time > $before) && ($after eq "" || $time < $after)} {
+                lappend times $time
+            }
+        }
+        if {[llength $times] > 0} {
+            return [list $times $search]
+        }
+    }
     if {$before eq "" && $after eq ""} {
         return [list [list [dict get $search first] [dict get $search second]] $search]
     }
@@ -92,21 +108,6 @@ proc ::vernier::reference::next {search} {
         dict set search reach [expr {2.0 * $reach}]
         return [list [list $time] $search]
     }
-
-    # An unresolved read is closed in by reads half the resolution either side of
-    # it; another unresolved read fails
-    set unresolved [dict get $search unresolved]
-    if {$unresolved ne ""} {
-        set times {}
-        foreach time [list [expr {$unresolved - $resolution / 2.0}] [expr {$unresolved + $resolution / 2.0}]] {
-            if {$time > $before && $time < $after} {
-                lappend times $time
-            }
-        }
-        if {[llength $times] > 0} {
-            return [list $times $search]
-        }
-    }
     if {$after - $before <= $resolution + 1e-9} {
         return [list {} $search]
     }
@@ -114,7 +115,8 @@ proc ::vernier::reference::next {search} {
 }
 
 # The search after a read of value at time. Before its boundary a flip-flop reads
-# 0 on the rising edge and 1 on the falling edge.
+# 0 on the rising edge and 1 on the falling edge. An unresolved read is kept
+# until the reads either side of it decide; a second one fails.
 proc ::vernier::reference::record {search time value vdd} {
     variable resolution
     set decision [decision $value $vdd]
@@ -123,8 +125,9 @@ proc ::vernier::reference::record {search time value vdd} {
     set after [dict get $search after]
     set where [format "%s at %.4f ps" [Describe $search] $time]
     if {$decision eq "unresolved"} {
-        if {$before eq "" || $after eq "" || $time <= $before || $time >= $after} {
-            error [format "reference: %s reads %.3f V, unresolved outside a closed bracket" $where $value]
+        if {($before ne "" && $time <= $before) || ($after ne "" && $time >= $after)} {
+            error [format "reference: %s reads %.3f V, unresolved outside its bracket %s to %s ps" \
+                $where $value [End $before] [End $after]]
         }
         if {[dict get $search unresolved] ne ""} {
             error [format "reference: %s reads %.3f V, unresolved again within %g ps of the unresolved read at %.4f ps" \
@@ -149,11 +152,20 @@ proc ::vernier::reference::record {search time value vdd} {
         }
     }
     set unresolved [dict get $search unresolved]
-    if {$unresolved ne "" && ($unresolved <= [dict get $search before] || $unresolved >= [dict get $search after])} {
-        error [format "reference: %s read unresolved at %.4f ps, outside the bracket %.4f to %.4f ps" \
-            [Describe $search] $unresolved [dict get $search before] [dict get $search after]]
+    set before [dict get $search before]
+    set after [dict get $search after]
+    if {$unresolved ne "" && (($before ne "" && $unresolved <= $before) || ($after ne "" && $unresolved >= $after))} {
+        error [format "reference: %s read unresolved at %.4f ps, outside the bracket %s to %s ps" \
+            [Describe $search] $unresolved [End $before] [End $after]]
     }
     return $search
+}
+
+proc ::vernier::reference::End {time} {
+    if {$time eq ""} {
+        return open
+    }
+    return [format %.4f $time]
 }
 
 proc ::vernier::reference::boundary {search} {
@@ -640,7 +652,17 @@ proc ::vernier::reference::Start {} {
     return [dict get $spice vdd]
 }
 
-# Control lines of one run, numbered index.
+# A source's pwl points: from, then a ramp centred on at to to.
+proc ::vernier::reference::Ramp {from to at} {
+    variable ramp
+    return [format "\[ 0 %g %s %g %s %g \]" $from [Picoseconds [expr {$at - $ramp / 2.0}]] \
+        $from [Picoseconds [expr {$at + $ramp / 2.0}]] $to]
+}
+
+# Control lines of one run, numbered index. A run's mode sets cal and rdc_cal
+# (RDC calibration where it names none). In normal mode the pins carry the edges
+# at start_pin and stop_pin, and clear is high at the operating point and falls at
+# release, because with clear low both hold latches have two stable states.
 proc ::vernier::reference::Control {run index} {
     variable spice
     variable step
@@ -648,30 +670,42 @@ proc ::vernier::reference::Control {run index} {
     variable bits
     variable edge
     variable ramp
+    variable release
     set vdd [dict get $spice vdd]
     set direction [dict get $run edge]
+    set mode [expr {[dict exists $run mode] ? [dict get $run mode] : "rdc"}]
+    if {$mode ni {normal vc rdc}} {
+        error "reference: no mode $mode"
+    }
     set before [expr {$direction eq "rise" ? 0.0 : $vdd}]
     set lines [list "destroy all" "delete all" \
         "save v(vdd) v(s_out) v(f_out) v(cal_start_q) v(cal_stop_q)" \
-        [format "alter @vedge\[pwl\] = \[ 0 %g %s %g %s %g \]" $before [Picoseconds [expr {$edge - $ramp / 2.0}]] \
-            $before [Picoseconds [expr {$edge + $ramp / 2.0}]] [expr {$vdd - $before}]]]
+        [format "alter @vcal\[dc\] = %g" [expr {$mode eq "normal" ? 0.0 : $vdd}]] \
+        [format "alter @vrdccal\[dc\] = %g" [expr {$mode eq "rdc" ? $vdd : 0.0}]]]
+    if {$mode eq "normal"} {
+        set waves [dict create edge [Ramp 0 0 $edge] clear [Ramp $vdd 0 $release] \
+            start [Ramp $before [expr {$vdd - $before}] [dict get $run start_pin]] \
+            stop [Ramp $before [expr {$vdd - $before}] [dict get $run stop_pin]]]
+    } else {
+        set waves [dict create edge [Ramp $before [expr {$vdd - $before}] $edge] \
+            clear [Ramp 0 0 $release] start [Ramp 0 0 $edge] stop [Ramp 0 0 $edge]]
+    }
+    dict for {source wave} $waves {
+        lappend lines "alter @v$source\[pwl\] = $wave"
+    }
     set code [dict get $run code]
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend lines [format "alter @vrdcb%d\[dc\] = %g" $bit [expr {($code >> $bit) & 1 ? 0.0 : $vdd}]]
     }
 
-    # An arrival run has its sample edge after its end and stops once f_out has
-    # nearly settled, which is after s_out
+    # An arrival run has its sample edge after its end and stops once both chain
+    # inputs have nearly settled, whichever comes last
     set until [dict get $run until]
     set sample [expr {[dict get $run kind] eq "arrival" ? $until + 1000.0 : [dict get $run time]}]
-    lappend lines [format "alter @vsample\[pwl\] = \[ 0 0 %s 0 %s %g \]" \
-        [Picoseconds [expr {$sample - $ramp / 2.0}]] [Picoseconds [expr {$sample + $ramp / 2.0}]] $vdd]
+    lappend lines "alter @vsample\[pwl\] = [Ramp 0 $vdd $sample]"
     if {[dict get $run kind] eq "arrival"} {
-        if {$direction eq "rise"} {
-            lappend lines [format "stop when v(f_out) > %.6g" [expr {0.9 * $vdd}]]
-        } else {
-            lappend lines [format "stop when v(f_out) < %.6g" [expr {0.1 * $vdd}]]
-        }
+        set settled [expr {$direction eq "rise" ? [format "> %.6g" [expr {0.9 * $vdd}]] : [format "< %.6g" [expr {0.1 * $vdd}]]}]
+        lappend lines "stop when v(s_out) $settled when v(f_out) $settled"
     }
     lappend lines "tran [Picoseconds $step] [Picoseconds $until] 0 [Picoseconds $step]" \
         "let r${index}_vdd = v(vdd)\[0\]" \

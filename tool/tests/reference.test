@@ -187,10 +187,45 @@ test reference-unresolved-outside {an unresolved read left outside the bracket b
     ::vernier::reference::record $search 100.05 1.2 1.2
 } -returnCodes error -result {reference: the start flip-flop on the rise edge at code zero read unresolved at 100.1000 ps, outside the bracket 100.0000 to 100.0500 ps}
 
-test reference-unresolved-open {an unresolved read before the bracket is closed fails} -body {
+# RE-PROBE
+# A first read unresolved 0.02 ps before a boundary at 100.02 ps, with the second
+# probe 0.1 ps later deciding; the reads 0.05 ps either side are given as values.
+proc reprobed {edge values} {
+    set search [::vernier::reference::search b4 16 stop $edge 100.0 100.1 20.0 4000.0]
+    lassign [::vernier::reference::next $search] times search
+    set late [expr {$edge eq "rise" ? 1.2 : 0.0}]
+    set search [::vernier::reference::record $search 100.0 0.6 1.2]
+    set search [::vernier::reference::record $search 100.1 $late 1.2]
+    lassign [::vernier::reference::next $search] times search
+    foreach time $times value $values {
+        set search [::vernier::reference::record $search $time $value 1.2]
+    }
+    lassign [::vernier::reference::next $search] closing search
+    return [list [lmap time $times {format %.3f $time}] $closing [format %.3f [::vernier::reference::boundary $search]]]
+}
+
+test reference-reprobe-closes {an unresolved first read is read again 0.05 ps either side, and opposite reads close the bracket} -body {
+    list [reprobed rise {0.0 1.2}] [reprobed fall {1.2 0.0}]
+} -result {{{99.950 100.050} {} 100.000} {{99.950 100.050} {} 100.000}}
+
+test reference-reprobe-unresolved {an unresolved first read that stays unresolved 0.05 ps after it fails} -body {
+    reprobed rise {0.0 0.5}
+} -returnCodes error -result {reference: the stop flip-flop on the rise edge at code b4 at 100.0500 ps reads 0.500 V, unresolved again within 0.1 ps of the unresolved read at 100.0000 ps}
+
+test reference-reprobe-unresolved-before {an unresolved first read that stays unresolved 0.05 ps before it fails} -body {
+    reprobed fall {0.6 0.0}
+} -returnCodes error -result {reference: the stop flip-flop on the fall edge at code b4 at 99.9500 ps reads 0.600 V, unresolved again within 0.1 ps of the unresolved read at 100.0000 ps}
+
+test reference-reprobe-alike {an unresolved first read with both reads either side alike fails} -body {
+    reprobed rise {1.2 1.2}
+} -returnCodes error -result {reference: the stop flip-flop on the rise edge at code b4 read unresolved at 100.0000 ps, outside the bracket open to 99.9500 ps}
+
+test reference-reprobe-open {an unresolved read with no read decided yet is read again either side} -body {
     set search [::vernier::reference::search zero 0 stop fall 100.0 164.0 20.0 4000.0]
-    ::vernier::reference::record $search 100.0 0.5 1.2
-} -returnCodes error -result {reference: the stop flip-flop on the fall edge at code zero at 100.0000 ps reads 0.500 V, unresolved outside a closed bracket}
+    set search [::vernier::reference::record $search 100.0 0.5 1.2]
+    lassign [::vernier::reference::next $search] times
+    lmap time $times {format %.3f $time}
+} -result {99.950 100.050}
 
 test reference-search-not-monotonic {a read that contradicts an earlier one fails} -body {
     set search [::vernier::reference::search zero 0 start rise 100.0 164.0 20.0 4000.0]
