@@ -112,6 +112,19 @@ $(addprefix energy-bench-,$(STAGE_CORNERS)): energy-bench-%: build/xschem/tdc.sp
 	@grep '^energy $*:' build/energy-$*.txt
 size-check: energy
 
+# MODE BENCH
+# The start unit's R(code) - R(0) in VC against RDC calibration mode over the
+# window's codes, and the start branch's move with the code and, in normal mode,
+# with the stop edge, at the three corners. make size-check holds each within 1 ps.
+.PHONY: mode $(addprefix mode-bench-,$(STAGE_CORNERS))
+mode: $(addprefix mode-bench-,$(STAGE_CORNERS))
+$(addprefix mode-bench-,$(STAGE_CORNERS)): mode-bench-%: build/xschem/start_unit.spice build/gds/start_unit.gds \
+    build/extracted/rdc.spice build/extracted/vernier_stage.spice
+	signoff sim signoff/tdc.toml mode --corner $* --out build/mode/$* > build/mode-$*.txt 2>&1 \
+	    || { cat build/mode-$*.txt >&2; exit 1; }
+	@grep '^mode $*:' build/mode-$*.txt
+size-check: mode
+
 # TRIM CHECK
 # One step of the trim bench at typical (stage 0's largest) against the shift of that
 # stage's boundary bisected in normal mode, on the header, netlist and delay table
@@ -155,4 +168,5 @@ size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold referen
 	    $(foreach corner,$(STAGE_CORNERS),build/reference_arrivals-$(corner).figures) || status=1; \
 	tclsh tool/check_reference.tcl --converter build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/energy-$(corner).txt) || status=1; \
+	tclsh tool/check_mode.tcl $(foreach corner,$(STAGE_CORNERS),build/mode-$(corner).txt) || status=1; \
 	exit $$status
