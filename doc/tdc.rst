@@ -579,6 +579,130 @@ reading, N = p (1 - p) (Tcal / s)^2. With a 10 ns `cal_edge` period and p Tcal n
 70 million samples (0.007 x 0.993 x 10^10); a full-code reading near 300 ps needs
 about 4 times as many for the same sigma.
 
+Mode bench
+----------
+
+The RDC codes are measured in RDC calibration mode and used in VC calibration mode,
+so R(code) - R(0) must read the same in both modes over the codes that place the
+window's targets. The start branch's arrival must also stay put while the code
+changes and, in normal mode, while the stop edge moves over the window, or the
+transfer bends with the input time.
+
+`tool/vernier mode` (the bench mode, `make mode`) runs the cells of the reference
+bench: the extracted start unit, the extracted RDC and one extracted stage as load,
+from the same deck template and workers, one transient per code. Each run stops once
+both chain inputs are past 90% of vdd. It reads the rising-edge arrivals at s_out and
+f_out and takes R(code) as f_out's arrival less s_out's. The runs are:
+
+- RDC calibration mode at code 0 and every single bit, and VC calibration mode at
+  code 0, which define the window and place the targets;
+- VC calibration mode at every single bit inside the limit below;
+- both calibration modes at the 16 target codes;
+- normal mode (cal and rdc_cal low, RDC at code 0, clear high at the operating point
+  and released 60 ps before the start pin rises), with the start pin's edge fixed and
+  the stop pin's edge swept from the start pin's time to the limit in equal steps of
+  at most 10 ps.
+
+The window is defined from the arrivals. The branches' offset o is s_out's arrival
+less f_out's at code 0 in VC mode, or zero where that is negative, and it puts stage
+0's boundary near code 0. Target k (k = 0 to 15) is o + 10k ps, 10 ps being the middle
+of the specification's LSB range, and is placed at the code whose sum of RDC-mode
+single-bit delays is nearest (the lower code of a tie). The window ends at o + 150 ps
+and the limit is 1.1 times that. A measured code is judged when its RDC-mode
+R(code) - R(0) is within the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Bound
+   * - mode_diff_ps, mode_diff_code
+     - the largest \|(Rvc(code) - Rvc(0)) - (Rrdc(code) - Rrdc(0))\| over the judged
+       codes, and the lowest code where it falls
+     - 1 ps
+   * - start_move_ps
+     - s_out's latest less earliest arrival in VC mode over the judged codes
+     - 1 ps
+   * - normal_move_ps
+     - s_out's latest less earliest arrival over the normal-mode sweep
+     - 1 ps
+   * - offset_ps, window_end_ps, codes, inputs
+     - o, o + 150 ps, the number of codes judged and of normal-mode input times
+     - none
+
+A missing arrival, a failed measure, a crossing before the edge that launched it or
+after the end of its run, and a sweep that does not cover the limit fail the bench.
+The bench does not judge its figures. `make size-check` runs it at the three corners,
+and `tool/check_mode.tcl` holds each of the three bounded figures at every corner and
+fails on a missing or garbled figure. The tool tests in tool/tests/mode.test hold the
+figures against a fake chain, with a hand calculation of mode_diff and start_move from
+four arrivals, the worst-code pick in both orders and the bounds just inside and just
+past, and run each mode once on the schematic netlists.
+
+A run takes about 1.7 s of one core at typical, and the time step is at most 5 ps, as
+in the reference bench. Re-run outside the tool on the first 12 runs at typical,
+R(code) - R(0) moved by at most 0.023 ps up to bit 9 with a 2.5 ps step and by up to
+0.25 ps with a 10 ps step, so the step was kept. Typical is then near the 2 minutes
+of one core we aimed at, and slow is over it (table below).
+
+Figures of `make -j3 mode` on commit 49fc914 (the drawing of commit 7f50cb8, the
+three corners side by side on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - mode_diff_ps (at code)
+     - 14.54 (585)
+     - 22.47 (314)
+     - 10.49 (772)
+   * - start_move_ps
+     - 19.04
+     - 20.84
+     - 15.11
+   * - normal_move_ps
+     - 8.31
+     - 13.22
+     - 5.32
+   * - offset o, window end
+     - 35.1, 185.1 ps
+     - 53.0, 203.0 ps
+     - 26.4, 176.4 ps
+   * - codes judged, normal-mode inputs
+     - 27, 22
+     - 26, 24
+     - 27, 21
+   * - runs, simulated time
+     - 76, 82.8 ns
+     - 77, 127.6 ns
+     - 75, 57.5 ns
+   * - CPU time
+     - 131 s
+     - 196 s
+     - 104 s
+
+Every figure misses its bound at every corner, so `make size-check` fails on this
+drawing. The slow corner run alone took 192 s of CPU, so the times above are not
+inflated by the corners running side by side. Two repeated runs agreed within
+0.01 ps (the extraction names a few nodes differently from run to run).
+
+Two runs outside `make` show what the bench reads without the layout's coupling, both
+at typical. With the 221 capacitors between start-branch and stop-branch nets of the
+extracted start unit (11.6 fF in all, the flip-flops counted with their branch) each
+moved to vss at both ends, mode_diff read 0.68 ps at code 468, start_move 1.58 ps and
+normal_move 0.20 ps. The difference grows with the code's delay, from 0.12 ps at
+20 ps to between 0.57 and 0.68 ps above 120 ps. On the schematic netlists (`--header
+tests/cases/reference/typical.spice`) the figures were 0.10, 1.61 and 0.28 ps. Without
+the coupling s_out still arrives earlier with bits 0 to 5 in, by up to 1.2 ps on the
+edited netlist (code 118) and 1.6 ps on the schematic (code 122), while bits 6 to 9
+move it by at most 0.4 ps, so start_move misses its bound on both. Bits 0 to 5 load
+the RDC's first cell, whose input rdc_in also drives the replica. That is a likely
+path, but it was not probed.
+
 
 Reference delay chain
 =====================
@@ -672,7 +796,10 @@ RDC calibration mode with one extracted stage on the chain inputs. For code 0, e
 single bit and the full code it bisects the `sample_clk` edge to 0.1 ps for the
 boundary of each flip-flop on the rising and the falling edge of `cal_edge`, reading
 both flip-flops 2 ns after the sample edge; a read between 20% and 80% of vdd is
-accepted only inside a closed 0.1 ps bracket. A code's searches start from code 0's
+accepted only inside a closed 0.1 ps bracket. A read that is unresolved before its
+bracket has closed is read again 0.05 ps either side, and where those two reads decide
+opposite ways the bracket closes between them; where either stays unresolved, or both
+decide alike, the run ends with an error. A code's searches start from code 0's
 brackets moved by the change in its arrival times and widen while both reads agree,
 so R(code) - R(0) from the ports is the difference of bracket midpoints, each known
 to 0.1 ps. It prints R(code) - R(0) from the ports beside the same delay from the
