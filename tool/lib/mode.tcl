@@ -13,7 +13,7 @@ namespace eval ::vernier::mode {
 
     # TIMING (ps)
     variable pin 100.0          ;# start pin's 50% point in normal mode, after clear has fallen
-    variable until 5000.0       ;# a run that has not settled by then fails
+    variable until 5000.0       ;# end of a run that never settles, so a crossing must come before it
 }
 
 # RUNS
