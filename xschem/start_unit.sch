@@ -375,8 +375,8 @@ C {lab_pin.sym} 40 1100 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 40 1320 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1210 0 0 {name=MDS
 l=0.35u
-w=6.9u
-ng=3
+w=4.7u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -424,8 +424,8 @@ C {lab_pin.sym} 740 1100 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 740 1320 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1210 0 0 {name=MDF
 l=0.35u
-w=29.9u
-ng=13
+w=12u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1494,8 +1494,8 @@ N 2230 2260 2230 2320 {}
 N 2230 2320 2260 2320 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1360 0 0 {name=MDT
 l=0.35u
-w=29.9u
-ng=13
+w=12u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1510,8 +1510,8 @@ N 540 1360 570 1360 {}
 N 540 1390 540 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1360 0 0 {name=MDTE
 l=0.35u
-w=22.5u
-ng=10
+w=9u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1526,8 +1526,8 @@ N 700 1360 730 1360 {}
 N 700 1390 700 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1360 0 0 {name=MDFE
 l=0.35u
-w=22.5u
-ng=10
+w=9u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -89,15 +89,26 @@ proc ::vernier::schematics::table {params} {
     }
 
     # SAMPLING FLIP-FLOP
-    foreach name {MIP MCP MT1P MTF1P MM1P MT2P MTF2P MS1P} {
-        lappend rows [list sample_ff.sch $name {$ff_wp} 0.13 1]
+    # Every nmos of the sense amplifier is one width, so that its devices share
+    # diffusion in the layout; the SR latch is two of the start unit's NAND2 gates.
+    lappend rows [list sample_ff.sch MIP {$ff_wp} 0.13 1]
+    lappend rows [list sample_ff.sch MIN {$ff_wn} 0.13 1]
+    lappend rows [list sample_ff.sch MBP {$sa_inv_wp} 0.13 1]
+    lappend rows [list sample_ff.sch MBN {$sa_inv_wn} 0.13 1]
+    foreach name {MT MIS MIR MSH MNS MNR} {
+        lappend rows [list sample_ff.sch $name {$sa_wn} 0.13 1]
     }
-    foreach name {MIN MCN MT1N MTF1N MM1N MT2N MTF2N MS1N} {
-        lappend rows [list sample_ff.sch $name {$ff_wn} 0.13 1]
+    foreach name {MPS MPR} {
+        lappend rows [list sample_ff.sch $name {$sa_xp_w} 0.13 1]
     }
-    foreach name {MF1 MF2 MQ} {
-        lappend rows [list sample_ff.sch ${name}P {$out_wp} 0.13 1]
-        lappend rows [list sample_ff.sch ${name}N {$out_wn} 0.13 1]
+    foreach name {MCS MCR MCXS MCXR} {
+        lappend rows [list sample_ff.sch $name {$sa_pre_w} 0.13 1]
+    }
+    foreach name {MQAP MQBP MRAP MRBP} {
+        lappend rows [list sample_ff.sch $name {$gate_wp} 0.13 1]
+    }
+    foreach name {MQAN MQBN MRAN MRBN} {
+        lappend rows [list sample_ff.sch $name {$gate_wn} 0.13 1]
     }
     return $rows
 }

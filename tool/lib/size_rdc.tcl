@@ -33,7 +33,12 @@ namespace eval ::vernier::size {
     variable front_fixed {
         in_wn 1.0 in_wp 2.0 gate_wn 0.5 gate_wp 1.0 latch_wn 0.5 latch_wp 1.5
         d0_wn 1.0 d0_wp 2.0 d0_l 0.35 ff_wn 1.0 ff_wp 2.0
+        sa_inv_wn 0.5 sa_inv_wp 1.0 sa_wn 1.9 sa_xp_w 2.4 sa_pre_w 0.3
     }
+    # The flip-flop's sense amplifier regenerates at about 36 ps at typical and 60 ps
+    # at slow, extracted, near the 26 and 47 ps of a bare pair of 1.0/1.0 um inverters
+    # with no load (schematic), so wider devices buy little; every nmos of it is
+    # sa_wn, so that they share diffusion.
     # Each driver is sized for a fanout of two onto its chain's first inverter and
     # its flip-flop
     variable drive_fanout 2.0
@@ -87,7 +92,7 @@ proc ::vernier::size::front_caps {rdcNetlist unitNetlist} {
     set rdc [net_caps $rdcNetlist {in c1 c2 c3 c4 c5 d1 d2 d3 d4 out}]
     set unit [net_caps $unitNetlist {rdc_in rc1 rc2 rc3 rc4 rc5 rd1 rd2 rd3 rd4 rep_out rdc_out
         x_s x_f e_s e_f qb_s qb_f q_s q_f start_b stop_b sm pm s_out f_out
-        xfs_a xfs_m1 xfs_m2 xfs_m3 xff_a xff_m1 xff_m2 xff_m3}]
+        xfs_db xfs_dbb xfs_xs xfs_sb xff_db xff_dbb}]
     set caps $unit
     dict for {net value} $rdc {
         switch -- $net {
@@ -241,8 +246,11 @@ proc ::vernier::size::largest_gap {bits} {
 
 # Sigma (ps) of the offset between the two branches at code 0. Each inverter's
 # delay is taken to vary as the fast chain's in the stage's mismatch sample, per
-# inverter and scaled by 1/sqrt(W L) of its nmos; the branches are independent,
-# and each flip-flop adds the spread of an inverter of its size.
+# inverter and scaled by 1/sqrt(W L) of its nmos; the branches are independent.
+# Each flip-flop decides where db and dbb cross, so it adds its input inverter, half
+# its second inverter and its input pair, taken as an inverter of the pair's width
+# whose delay is the second inverter's, since the slope of dbb turns the pair's
+# offset into time.
 proc ::vernier::size::front_sigma {model params stop start} {
     set get ::vernier::params::get
     set relative [expr {sqrt(2.0) * [dict get $model stage_tf_sigma_ps] / [dict get $model stage_tf_mean_ps]
@@ -254,52 +262,84 @@ proc ::vernier::size::front_sigma {model params stop start} {
             set total [expr {$total + ($relative * $delay / sqrt($width * 0.13)) ** 2}]
         }
     }
-    set ffWn [{*}$get $params ff_wn]
-    set ffWp [{*}$get $params ff_wp]
-    lassign [::vernier::model::inverter $model $ffWn $ffWp [FlopInput $params] \
-        fall [::vernier::model::launch_slew]] ffDelay
-    set total [expr {$total + 2.0 * ($relative * $ffDelay / sqrt($ffWn * 0.13)) ** 2}]
+    lassign [FlopInputs $model $params [::vernier::model::launch_slew] fall {}] first second
+    set flop [expr {($relative * $first / sqrt([{*}$get $params ff_wn] * 0.13)) ** 2
+        + ($relative * $second / 2.0 / sqrt([{*}$get $params sa_inv_wn] * 0.13)) ** 2
+        + ($relative * $second / sqrt([{*}$get $params sa_wn] * 0.13)) ** 2}]
+    set total [expr {$total + 2.0 * $flop}]
     return [expr {sqrt($total)}]
 }
 
-# Capture time (ps) of a flip-flop for an edge of its input: its input inverter,
-# master inverter and feedback inverter, after which the master's loop is closed
-# around the sampled level. The extracted drawing of commit f8438b5 had its
-# boundary 91 ps after its input's crossing at typical, where this gives 121 ps on
-# the rising edge.
-proc ::vernier::size::flop_capture {model params edge} {
+# Capture time (ps) of the start flip-flop for an edge of its input: from the chain
+# input's crossing to the sample edge that finds the flip-flop at its boundary. The
+# sense amplifier decides where db and dbb cross, half the second inverter's delay
+# after db, and that moment comes after the sample edge by its aperture: the tail
+# and an input nmos in series pull an inner node down, then three nmos in series
+# pull the outputs halfway down. The chain input's slew is that of its driver
+# behind the chain's first inverter and the flip-flop. On the extracted drawing of
+# doc/tdc.rst at typical this gives -0.4 ps on the rising edge against a bisected
+# -1.8 ps (db and dbb cross 58.0 ps after s_out, 49.2 predicted; aperture 59.8 ps,
+# 49.6 predicted).
+proc ::vernier::size::flop_capture {model params edge {wires {}}} {
     set get ::vernier::params::get
-    foreach name {ff_wn ff_wp out_wn out_wp} {
-        set $name [{*}$get $params $name]
-    }
-    set stages [list \
-        [list $ff_wn $ff_wp [FlopInput $params] 0.13] \
-        [list $ff_wn $ff_wp [list [list inverter $out_wn $out_wp] [list inverter $ff_wn $ff_wp] \
-            [list diffusion_n $ff_wn] [list diffusion_p $ff_wp]] 0.13] \
-        [list $out_wn $out_wp [list [list inverter $ff_wn $ff_wp] [list diffusion_n [expr {2.0 * $ff_wn}]] \
-            [list diffusion_p [expr {2.0 * $ff_wp}]]] 0.13]]
-    set results [::vernier::model::path $model $edge [::vernier::model::launch_slew] $stages]
-    return [::tcl::mathop::+ {*}[lmap result $results {lindex $result 0}]]
+    set drive [list [{*}$get $params drive_s_wn] [{*}$get $params drive_s_wp]]
+    set loads [list [list inverter [{*}$get $params slow_wn] [{*}$get $params slow_wp]] \
+        [list inverter [{*}$get $params ff_wn] [{*}$get $params ff_wp]] [Wire $wires s_out]]
+    lassign [::vernier::model::inverter $model {*}$drive $loads $edge [::vernier::model::launch_slew]] - slew
+    lassign [FlopInputs $model $params $slew [expr {$edge eq "rise" ? "fall" : "rise"}] $wires xfs] first second
+    return [expr {$first + $second / 2.0 - [flop_aperture $model $params $wires xfs]}]
 }
 
-# Loads of a flip-flop's input inverter: the master's inverter behind the open
-# transmission gate, and the diffusion of both of its gates.
+# Delays (ps) of a flip-flop's input inverter and second inverter for an output edge
+# of the first, with the wiring of flip-flop tag (xfs or xff) where wires hold it.
+proc ::vernier::size::FlopInputs {model params slew edge wires {tag xfs}} {
+    set get ::vernier::params::get
+    set results [::vernier::model::path $model [expr {$edge eq "rise" ? "fall" : "rise"}] $slew [list \
+        [list [{*}$get $params ff_wn] [{*}$get $params ff_wp] [concat [FlopInput $params] \
+            [list [Wire $wires ${tag}_db]]] 0.13] \
+        [list [{*}$get $params sa_inv_wn] [{*}$get $params sa_inv_wp] [concat [FlopPair $params] \
+            [list [Wire $wires ${tag}_dbb]]] 0.13]]]
+    return [lmap result $results {lindex $result 0}]
+}
+
+# Time (ps) from the sample edge to the sense amplifier's decision
+proc ::vernier::size::flop_aperture {model params wires tag} {
+    set get ::vernier::params::get
+    set wn [{*}$get $params sa_wn]
+    set pre [{*}$get $params sa_pre_w]
+    set inner [list [list diffusion_n [expr {3.0 * $wn}]] [list diffusion_p $pre] [Wire $wires ${tag}_xs]]
+    set outer [list [list diffusion_n $wn] [list diffusion_p [expr {[{*}$get $params sa_xp_w] + $pre}]] \
+        [list inverter $wn [{*}$get $params sa_xp_w]] \
+        [list inverter [{*}$get $params gate_wn] [{*}$get $params gate_wp]] [Wire $wires ${tag}_sb]]
+    lassign [::vernier::model::inverter $model [expr {$wn / 2.0}] $pre $inner fall \
+        [::vernier::model::launch_slew]] pull slew
+    lassign [::vernier::model::inverter $model [expr {$wn / 3.0}] $pre $outer fall $slew] fall
+    return [expr {$pull + $fall / 2.0}]
+}
+
+# Loads of a flip-flop's input inverter: the second inverter and the input nmos on
+# db, whose channel is held high between samples.
 proc ::vernier::size::FlopInput {params} {
-    set ffWn [::vernier::params::get $params ff_wn]
-    set ffWp [::vernier::params::get $params ff_wp]
-    return [list [list inverter $ffWn $ffWp] [list diffusion_n [expr {2.0 * $ffWn}]] \
-        [list diffusion_p [expr {2.0 * $ffWp}]]]
+    set get ::vernier::params::get
+    return [list [list inverter [{*}$get $params sa_inv_wn] [{*}$get $params sa_inv_wp]] \
+        [list gate_high [{*}$get $params sa_wn] 1 0.13]]
+}
+
+# Load of the second inverter: the input nmos on dbb
+proc ::vernier::size::FlopPair {params} {
+    return [list [list gate_high [::vernier::params::get $params sa_wn] 1 0.13]]
 }
 
 # ENERGY
 # Charge (fC) of one normal-mode conversion and its reset in the start unit: each
 # node that switches is charged once, with its driver's own share. The RDC and the
-# replica hold still, because cal gates cal_edge. sample_clk is taken low, so each
-# flip-flop's master, its feedback inverter too, follows its input.
+# replica hold still, because cal gates cal_edge. sample_clk is taken low, so only
+# each flip-flop's two input inverters follow its input; its sense amplifier stays
+# precharged.
 proc ::vernier::size::front_charge {model params wires} {
     set get ::vernier::params::get
     foreach name {gate_wn gate_wp latch_wn latch_wp ff_wn ff_wp slow_wn slow_wp fast_wn fast_wp
-                  drive_s_wn drive_s_wp drive_f_wn drive_f_wp out_wn out_wp} {
+                  drive_s_wn drive_s_wp drive_f_wn drive_f_wp sa_inv_wn sa_inv_wp} {
         set $name [{*}$get $params $name]
     }
     set gate [list inverter $gate_wn $gate_wp]
@@ -316,12 +356,8 @@ proc ::vernier::size::front_charge {model params wires} {
             [list $latch_wn [expr {$latch_wp / 3.0}] [list [linsert $drive 0 inverter] $latch \
                 [list diffusion_n [expr {2.0 * $latch_wn}]] [Wire $wires qb_$tag]] 0.13] \
             [list {*}$drive [list $chain $ff [Wire $wires ${tag}_out]] 0.13] \
-            [list $ff_wn $ff_wp [concat [FlopInput $params] [list [Wire $wires x${flop}_a] \
-                [Wire $wires x${flop}_m1]]] 0.13] \
-            [list $ff_wn $ff_wp [list [list inverter $out_wn $out_wp] \
-                [list diffusion_n $ff_wn] [list diffusion_p $ff_wp] [Wire $wires x${flop}_m2]] 0.13] \
-            [list $out_wn $out_wp [list [list diffusion_n $ff_wn] [list diffusion_p $ff_wp] \
-                [Wire $wires x${flop}_m3]] 0.13]]
+            [list $ff_wn $ff_wp [concat [FlopInput $params] [list [Wire $wires x${flop}_db]]] 0.13] \
+            [list $sa_inv_wn $sa_inv_wp [concat [FlopPair $params] [list [Wire $wires x${flop}_dbb]]] 0.13]]
         set results [::vernier::model::path $model rise [::vernier::model::launch_slew] $stages]
         set slewIn [::vernier::model::launch_slew]
         foreach stage $stages result $results {
@@ -363,7 +399,7 @@ proc ::vernier::size::front_figures {model params wires lsb} {
         set late($edge) [BranchDelay $model $params $wires stop 0 [dict get {rise x fall e} $edge] $edge]
         set offset($edge) [expr {[lindex $stop($edge) 0] - [lindex $start($edge) 0]}]
         set d0($edge) [expr {[lindex $late($edge) 0] - [lindex $stop($edge) 0]}]
-        set capture($edge) [flop_capture $model $params $edge]
+        set capture($edge) [flop_capture $model $params $edge $wires]
     }
     set sigma [front_sigma $model $params $stop(rise) $start(rise)]
     set t0 [expr {$lsb - $offset(rise)}]
@@ -674,7 +710,7 @@ proc ::vernier::size::D0Margin {models params wires edge load} {
             [BranchDelay $model $params $wires start 0 0 rise]]
         set offset [expr {[lindex $stop 0] - [lindex $start 0]}]
         set need [expr {max((1.0 + $d0_margin) * (abs($offset) + $sigmas * $sigma),
-            [flop_capture $model $params $edge] - $offset)}]
+            [flop_capture $model $params $edge $wires] - $offset)}]
         set margin [expr {[lindex $late 0] - [lindex $stop 0] - $need}]
         if {$least eq "" || $margin < $least} {
             set least $margin
@@ -718,7 +754,7 @@ proc ::vernier::size::front_text {result} {
         append text "rep_w$node [{*}$value $params rep_w$node]\nrep_ng$node [{*}$value $params rep_ng$node]\n"
     }
     foreach name {d0_wn d0_wp d0_l d0_w d0_ng d0e_w d0e_ng d0s_w d0s_ng in_wn in_wp gate_wn gate_wp latch_wn latch_wp
-                  drive_s_wn drive_s_wp drive_f_wn drive_f_wp ff_wn ff_wp} {
+                  drive_s_wn drive_s_wp drive_f_wn drive_f_wp ff_wn ff_wp sa_inv_wn sa_inv_wp sa_wn sa_xp_w sa_pre_w} {
         append text "$name [{*}$value $params $name]\n"
     }
     return $text

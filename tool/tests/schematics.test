@@ -152,13 +152,13 @@ test schematics-start-unit-sizes {each group of the start unit takes its own siz
     MQBSN2 {0.13u 0.6u 1} MQFP3 {0.13u 1.4u 1} MDRSP {0.13u 0.75u 1} MDRFN {0.13u 0.85u 1}]
 
 # SAMPLING FLIP-FLOP
-test schematics-flip-flop-sizes {the flip-flop's feedback and output inverters take the sampler's output size, all at 0.13 um} -body {
+test schematics-flip-flop-sizes {the flip-flop's input inverter, sense amplifier and precharge take their own sizes, the SR latch the start unit's NAND2 size, all at 0.13 um} -body {
     set folder [schematics_scratch]
     ::vernier::schematics::write [schematics_params out_l 0.15] $folder $folder
-    schematics_sizes $folder sample_ff.sch {MIP MCN MT1N MTF1P MM1N MT2P MTF2N MS1P MF1P MF2N MQP MQN}
-} -result [list MIP {0.13u 1.25u 1} MCN {0.13u 0.65u 1} MT1N {0.13u 0.65u 1} MTF1P {0.13u 1.25u 1} \
-    MM1N {0.13u 0.65u 1} MT2P {0.13u 1.25u 1} MTF2N {0.13u 0.65u 1} MS1P {0.13u 1.25u 1} \
-    MF1P {0.13u 0.6u 1} MF2N {0.13u 0.3u 1} MQP {0.13u 0.6u 1} MQN {0.13u 0.3u 1}]
+    schematics_sizes $folder sample_ff.sch {MIP MIN MBP MBN MT MIS MNR MPS MCXR MQAP MRBN}
+} -result [list MIP {0.13u 1.25u 1} MIN {0.13u 0.65u 1} MBP {0.13u 0.95u 1} MBN {0.13u 0.45u 1} \
+    MT {0.13u 1.85u 1} MIS {0.13u 1.85u 1} MNR {0.13u 1.85u 1} MPS {0.13u 2.35u 1} \
+    MCXR {0.13u 0.35u 1} MQAP {0.13u 1.05u 1} MRBN {0.13u 0.55u 1}]
 
 test schematics-every-new-device {every device of the three new cells is written from its row} -body {
     set folder [schematics_scratch]
@@ -191,7 +191,7 @@ test schematics-every-new-device {every device of the three new cells is written
         lappend result $file [llength $written] [expr {[lsort $written] eq [lsort $expected]}]
     }
     set result
-} -result {rdc.sch 31 1 start_unit.sch 86 1 sample_ff.sch 22 1}
+} -result {rdc.sch 31 1 start_unit.sch 86 1 sample_ff.sch 24 1}
 
 # BAD INPUT
 test schematics-missing-ng-line {a device without an ng line fails} -body {
