@@ -195,7 +195,7 @@ C {lab_pin.sym} 40 -60 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 40 160 0 0 {name=l13 lab=vss}
 T {BIT LOADS} 40 290 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 420 0 0 {name=ML0
-l=0.22u
+l=0.23u
 w=0.3u
 ng=1
 m=1
@@ -207,7 +207,7 @@ C {lab_pin.sym} 140 470 1 1 {name=l15 lab=rdcb0}
 C {lab_pin.sym} 70 420 0 0 {name=l16 lab=c1}
 C {lab_pin.sym} 170 420 0 1 {name=l17 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 420 0 0 {name=ML1
-l=0.22u
+l=0.23u
 w=0.6u
 ng=1
 m=1
@@ -219,7 +219,7 @@ C {lab_pin.sym} 300 470 1 1 {name=l19 lab=rdcb1}
 C {lab_pin.sym} 230 420 0 0 {name=l20 lab=c1}
 C {lab_pin.sym} 330 420 0 1 {name=l21 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 420 0 0 {name=ML2
-l=0.22u
+l=0.23u
 w=1.2u
 ng=1
 m=1
@@ -231,7 +231,7 @@ C {lab_pin.sym} 460 470 1 1 {name=l23 lab=rdcb2}
 C {lab_pin.sym} 390 420 0 0 {name=l24 lab=c1}
 C {lab_pin.sym} 490 420 0 1 {name=l25 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=ML3
-l=0.22u
+l=0.23u
 w=2.4u
 ng=1
 m=1
@@ -243,7 +243,7 @@ C {lab_pin.sym} 620 470 1 1 {name=l27 lab=rdcb3}
 C {lab_pin.sym} 550 420 0 0 {name=l28 lab=c1}
 C {lab_pin.sym} 650 420 0 1 {name=l29 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 420 0 0 {name=ML4
-l=0.22u
+l=0.23u
 w=4.8u
 ng=2
 m=1
@@ -255,7 +255,7 @@ C {lab_pin.sym} 780 470 1 1 {name=l31 lab=rdcb4}
 C {lab_pin.sym} 710 420 0 0 {name=l32 lab=c1}
 C {lab_pin.sym} 810 420 0 1 {name=l33 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 420 0 0 {name=ML5
-l=0.22u
+l=0.23u
 w=9.6u
 ng=4
 m=1
@@ -268,7 +268,7 @@ C {lab_pin.sym} 870 420 0 0 {name=l36 lab=c1}
 C {lab_pin.sym} 970 420 0 1 {name=l37 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 420 0 0 {name=ML6
 l=0.35u
-w=3.26u
+w=3.18u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -280,7 +280,7 @@ C {lab_pin.sym} 1030 420 0 0 {name=l40 lab=c2}
 C {lab_pin.sym} 1130 420 0 1 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 420 0 0 {name=ML7
 l=0.35u
-w=6.84u
+w=6.69u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -292,7 +292,7 @@ C {lab_pin.sym} 1190 420 0 0 {name=l44 lab=c2}
 C {lab_pin.sym} 1290 420 0 1 {name=l45 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 420 0 0 {name=ML8
 l=0.35u
-w=13.8u
+w=13.5u
 ng=6
 m=1
 model=sg13_lv_nmos

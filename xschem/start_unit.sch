@@ -276,7 +276,7 @@ C {lab_pin.sym} 1640 610 0 1 {name=l27 lab=rep_out}
 C {lab_pin.sym} 40 500 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 40 720 0 0 {name=l29 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 870 0 0 {name=MRL1
-l=0.22u
+l=0.23u
 w=18.88u
 ng=8
 m=1
@@ -289,7 +289,7 @@ C {lab_pin.sym} 170 870 0 0 {name=l32 lab=rc1}
 C {lab_pin.sym} 270 870 0 1 {name=l33 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 870 0 0 {name=MRL2
 l=0.35u
-w=10.1u
+w=9.85u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -301,7 +301,7 @@ C {lab_pin.sym} 490 870 0 0 {name=l36 lab=rc2}
 C {lab_pin.sym} 590 870 0 1 {name=l37 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 870 0 0 {name=MRL3
 l=0.35u
-w=13.8u
+w=13.5u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -375,7 +375,7 @@ C {lab_pin.sym} 40 1100 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 40 1320 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1210 0 0 {name=MDS
 l=0.35u
-w=4.7u
+w=3.1u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -424,7 +424,7 @@ C {lab_pin.sym} 740 1100 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 740 1320 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1210 0 0 {name=MDF
 l=0.35u
-w=12u
+w=11.5u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -1494,7 +1494,7 @@ N 2230 2260 2230 2320 {}
 N 2230 2320 2260 2320 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1360 0 0 {name=MDT
 l=0.35u
-w=12u
+w=11.5u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -1510,7 +1510,7 @@ N 540 1360 570 1360 {}
 N 540 1390 540 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1360 0 0 {name=MDTE
 l=0.35u
-w=9u
+w=8.4u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -1526,7 +1526,7 @@ N 700 1360 730 1360 {}
 N 700 1390 700 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1360 0 0 {name=MDFE
 l=0.35u
-w=9u
+w=8.4u
 ng=4
 m=1
 model=sg13_lv_nmos
