@@ -127,23 +127,10 @@ proc ::vernier::regen::measure {simulator} {
         lappend searches [search [dict get $run flipflop] [dict get $result arrival]]
     }
 
-    while {1} {
-        set runs {}
-        set owners {}
-        set index 0
-        foreach search $searches {
-            lassign [next $search] times search
-            lset searches $index $search
-            foreach time $times {
-                lappend runs [dict create kind sample flipflop [dict get $search flipflop] time $time]
-                lappend owners $index
-            }
-            incr index
-        }
-        if {[llength $runs] == 0} {
-            break
-        }
-        foreach run $runs owner $owners result [{*}$simulator runs $runs] {
+    while {[llength [set plan [Plan searches]]] > 0} {
+        set results [{*}$simulator runs [lmap item $plan {lindex $item 1}]]
+        foreach item $plan result $results {
+            lassign $item owner run
             lset searches $owner [record [lindex $searches $owner] [dict get $run time] \
                 [dict get $result q] [dict get $result vdd]]
         }
@@ -176,6 +163,21 @@ proc ::vernier::regen::measure {simulator} {
     return $figures
 }
 
+# The next probes of every open search as {search index, run}, the searches in the
+# caller's variable moved on.
+proc ::vernier::regen::Plan {variable} {
+    upvar 1 $variable searches
+    set plan {}
+    for {set owner 0} {$owner < [llength $searches]} {incr owner} {
+        lassign [next [lindex $searches $owner]] times search
+        lset searches $owner $search
+        foreach time $times {
+            lappend plan [list $owner [dict create kind sample flipflop [dict get $search flipflop] time $time]]
+        }
+    }
+    return $plan
+}
+
 # {name value} pairs in print order, the larger time constant last as tau_ps.
 proc ::vernier::regen::figures {measured} {
     variable flipflops
@@ -201,10 +203,9 @@ proc ::vernier::regen::figures {measured} {
 }
 
 proc ::vernier::regen::judge {figures} {
-    variable limit
-    set tau [dict get $figures tau_ps]
-    if {$tau > $limit} {
-        error [format "regen: a flip-flop's time constant is %.2f ps, over %.1f ps" $tau $limit]
+    if {[dict get $figures tau_ps] > $::vernier::regen::limit} {
+        error [format "regen: a flip-flop's time constant is %.2f ps, over %.1f ps" \
+            [dict get $figures tau_ps] $::vernier::regen::limit]
     }
 }
 
