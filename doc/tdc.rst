@@ -400,30 +400,125 @@ the inverse of `rdc_cal`). The start branch carries the idle twin of D0 and a sm
 bias load that is always in, so that in both calibration modes the start edge is a
 little late.
 
-The flip-flops are static master-slave flip-flops with transmission gates, an input
-inverter that gives the chain input one fixed gate load, and an output inverter. They
-sample on the rising edge of `sample_clk`. A first drawing as true single-phase clock
-flip-flops was replaced, because they have no regenerating stage and left their output
-at a middle level over 0.5 to 2 ps of sample time. The master-slave flip-flop resolves
-slowly near its boundary: on its schematic at typical (a 60 ps input ramp, the clock
-edge moved by bisection and the output read 1.4 ns after it, outside the tool) its
-clock-to-q delay is 126 ps 30 ps after the boundary, 323 ps 1 ps after it and grows by
-about 170 ps for each tenfold step closer, against 27 ps per e-fold for a bare pair of
-0.5/1.0 um inverters. Its master closes its loop through a transmission gate and
-drives the slave's input: with a feedback inverter as strong as the forward one it
-still gave about 150 ps per tenfold step, and a master fed without the input inverter,
-with a two-phase local clock and a buffer to the slave, about 110 ps (schematic
-variants, outside the tool). Read 250 ps after the clock edge, as the first reference
-bench did, it was still between 20% and 80% of vdd over 1.3 to 1.6 ps of sample time
-at typical and 9 to 14 ps at slow. The bench therefore reads it 2 ns after the edge,
-as the bus that reads the flip-flops a clock later would, and holds the plan's rule:
-an unresolved read is accepted only inside a closed bracket of 0.1 ps.
+The flip-flops are sense-amplifier flip-flops that sample on the rising edge of
+`sample_clk` (schematic sample_ff, ports d, clk, q, vdd, vss). Each one contains:
 
-The flip-flop's capture, the time from its input's crossing to its boundary, was 91 ps
-at typical on the extracted drawing of commit f8438b5 (the boundary found by bisection
-with a 1 ns read). `size tdc` estimates it as its input, master and feedback inverters
-in a row (121 ps at typical on the rising edge) and keeps the stop edge at least that
-far behind the start edge at code 0 (section Offsets, D0 and the bias).
+- an input inverter of ff_wn/ff_wp, which gives the chain input one fixed gate load,
+  and a second inverter, so that the input pair sees db and its inverse dbb;
+- a StrongARM latch: a clocked tail nmos, the input pair on dbb and db, cross-coupled
+  nmos and pmos pairs on the outputs sb and rb, pmos precharge of both outputs and of
+  both inner nodes xs and xr, and an nmos between the inner nodes gated by
+  `sample_clk`;
+- an SR latch of two NAND2 gates, which holds the decision while `sample_clk` is low
+  and drives q.
+
+Every device is a single finger, 24 in each flip-flop, and the extracted start unit
+holds 175 devices. The sizes are in design/tdc.params (sa_inv_wn/wp for the second
+inverter, sa_wn for every nmos of the latch, sa_xp_w for the cross-coupled pmos,
+sa_pre_w for the four precharge pmos); the NAND2 gates have the start unit's
+gate_wn/gate_wp. While `sample_clk` is low the latch is precharged, so a decision
+keeps no memory of the last one and only the two input inverters follow the chain
+input.
+
+The nmos between the inner nodes was added after a measurement. Without it, on the
+schematic at typical, a sample edge that came while d was switching left the latch
+undecided for over 1 ns: the input nmos of the losing side turned off as db and dbb
+crossed, its inner node floated at 0.44 V and its output stayed at 0.58 V with no
+path to pull it down. With the shorting nmos both sides keep a path to the tail. The
+SR latch is made of NAND2 gates because they are not ratioed and reuse the start
+unit's NAND2 gate in the layout. Cross-coupled inverters set by two pmos were not
+drawn or simulated.
+
+In the layout each flip-flop is, from the left, its two inverters, the input pair
+over the inner nodes' precharge, the cross-coupled pair with the shorting nmos, the
+tail under the outputs' precharge, and the two NAND2 gates. The latch's nmos share
+diffusion, and sb, rb, xs and xr each stand in both rows of one column, so that one
+metal1 strip spans the channel. The three clock pads sit on the level that
+`sample_clk` takes on metal3.
+
+We measure the time constant with `tool/vernier regen` (signoff bench regen) on the
+extracted start unit, with the extracted reference chain at code 0 and one extracted
+stage on the chain inputs, in normal mode. For each flip-flop a start or stop pin edge
+drives its chain input, the `sample_clk` edge is bisected to the flip-flop's boundary
+to 5 fs, and the clock-to-q delay (q crossing vdd/2 after the 50% point of the clock
+edge) is taken 1 ps and 0.1 ps after the boundary, on the side where q rises. The
+time constant is their difference over ln 10. The bench fails on a first bracket that
+never changes, a bracket still open after 20 halvings, an unresolved read 2 ns after a
+sample edge, a missing measure and a time constant over 30 ps. Its tests are
+regen-* in the tool's suite.
+
+Figures of the regen bench on the drawing of commit ba4fb33 (typical and slow run on
+commit a9d14ff, the others on commit 43f4510, each with 2 ngspice workers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Command
+     - Start tau
+     - Stop tau
+     - Start capture
+   * - typical
+     - `signoff sim signoff/tdc.toml regen --corner typical`
+     - 37.2 ps
+     - 35.6 ps
+     - -1.9 ps
+   * - slow
+     - `signoff sim signoff/tdc.toml regen --corner slow`
+     - 63.7 ps
+     - 63.5 ps
+     - 6.3 ps
+   * - fast
+     - `signoff sim signoff/tdc.toml regen --corner fast`
+     - 21.4 ps
+     - 21.4 ps
+     - -5.9 ps
+   * - slow and cold
+     - `signoff sim signoff/tdc.toml regen --corner slow --at temp=-40`
+     - 139.8 ps
+     - 139.2 ps
+     - 6.2 ps
+   * - fast and hot
+     - `signoff sim signoff/tdc.toml regen --corner fast --at temp=125 --at vdd=1.08`
+     - 33.9 ps
+     - 36.8 ps
+     - -4.6 ps
+
+As a hand check, the start flip-flop at typical reads 300.90 ps 1 ps after its
+boundary and 386.57 ps 0.1 ps after it, and (386.57 - 300.90) / 2.3026 = 37.2 ps.
+
+The plan's 30 ps at slow is missed at every corner but fast, and the bench fails there.
+A CMOS latch cannot regenerate faster than its two inverters do at their switching
+point, and with these devices that is slow: two bare cross-coupled inverters with no
+load, released 0.1, 1 and 10 mV apart on their schematic (outside the tool), have a
+time constant of 25.7 ps at typical, 46.7 ps at slow (1.0/1.0 um) and 43.5 ps at slow
+(2.0/2.0 um), 115.7 ps at slow and cold and 14.5 ps at fast. Wider latch devices
+buy little, because they load themselves. What the time constant is for still holds:
+a read 2 ns after the sample edge resolves every input more than about 0.1 fs from
+the boundary at slow and cold (711 ps at 1 ps, 1033 ps at 0.1 ps, about 1130 ps at
+0.05 ps, where the reference bench re-probes an unresolved read), against 61% of vdd
+left by the master-slave flip-flop there. The old flip-flop resolved at about 170 ps
+per tenfold step at typical (a time constant near 74 ps), twice the new one's.
+
+q is read through a NAND2 whose switching point lies a little above the latch's own
+at slow, so near the boundary q starts to rise a few ps before the latch has
+resolved. On the schematic the time constant read at q is 31.6 ps at typical and
+53.5 ps at slow, and the one read at the latch outputs (sb and rb 60% of vdd apart)
+35 and 60 ps; the bench's figures are therefore about 10% under the latch's own.
+
+The flip-flop's capture, the time from its input's crossing to its boundary, is the
+difference of two times of about 60 ps at typical: db and dbb cross 58.0 ps after
+s_out, and the latch decides 59.9 ps after the sample edge, so the boundary lies
+1.9 ps before s_out's crossing (start flip-flop, bisected by the regen bench on the
+drawing of commit ba4fb33). `size tdc` estimates the crossing as the input inverter's
+delay plus half the second inverter's, with the chain input's slew from its driver,
+and the decision as the fall of an inner node through the tail and an input nmos in
+series plus half the fall of an output through three nmos in series, with the
+wiring of the extracted start unit. It predicts 48.1 and 52.2 ps, 17% and 13% short,
+and a capture of -4.1 ps against the bisected -1.9 ps. The error is 2.2 ps, over the
+15% of the capture that we aimed for, because the capture is so small. D0 must put
+the stop edge at least the capture less the offset behind the start edge, and with a
+capture near zero that bound no longer sets D0; the offset and its sigma do.
 
 Layout
 ~~~~~~

@@ -35,10 +35,10 @@ namespace eval ::vernier::size {
         d0_wn 1.0 d0_wp 2.0 d0_l 0.35 ff_wn 1.0 ff_wp 2.0
         sa_inv_wn 0.5 sa_inv_wp 1.0 sa_wn 1.9 sa_xp_w 2.4 sa_pre_w 0.3
     }
-    # The flip-flop's sense amplifier regenerates at about 36 ps at typical and 60 ps
-    # at slow, extracted, near the 26 and 47 ps of a bare pair of 1.0/1.0 um inverters
-    # with no load (schematic), so wider devices buy little; every nmos of it is
-    # sa_wn, so that they share diffusion.
+    # The flip-flop's sense amplifier regenerates at about 37 ps at typical and 64 ps
+    # at slow, extracted, against 26 and 47 ps for a bare pair of 1.0/1.0 um inverters
+    # with no load on their schematic, so wider devices buy little. Every nmos of it
+    # is sa_wn, so that they share diffusion.
     # Each driver is sized for a fanout of two onto its chain's first inverter and
     # its flip-flop
     variable drive_fanout 2.0
@@ -277,9 +277,9 @@ proc ::vernier::size::front_sigma {model params stop start} {
 # and an input nmos in series pull an inner node down, then three nmos in series
 # pull the outputs halfway down. The chain input's slew is that of its driver
 # behind the chain's first inverter and the flip-flop. On the extracted drawing of
-# doc/tdc.rst at typical this gives -0.4 ps on the rising edge against a bisected
-# -1.8 ps (db and dbb cross 58.0 ps after s_out, 49.2 predicted; aperture 59.8 ps,
-# 49.6 predicted).
+# commit ba4fb33 at typical this gives -4.1 ps on the rising edge against a
+# bisected -1.9 ps: db and dbb cross 58.0 ps after s_out (48.1 predicted) and the
+# latch decides 59.9 ps after the sample edge (52.2 predicted).
 proc ::vernier::size::flop_capture {model params edge {wires {}}} {
     set get ::vernier::params::get
     set drive [list [{*}$get $params drive_s_wn] [{*}$get $params drive_s_wp]]
