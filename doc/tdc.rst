@@ -388,7 +388,10 @@ input follows the calibration path. The drivers are half the size of the first
 inverter of their chain.
 
 `cal_edge` enters through a NAND2 with `cal`, so the RDC and the replica hold still
-in normal mode, and one inverter drives both. The replica repeats the RDC's five
+in normal mode. The RDC and the replica each have an inverter of their own behind it:
+with one inverter on both, the RDC's first cell, whose load follows the code, moved
+the replica's edge, and s_out arrived 1.2 to 1.6 ps early with bits 0 to 5 in. The
+replica repeats the RDC's five
 cells with the same inverters, and each of its nodes carries the idle width of the
 RDC's loads on the same node, at the same length, in as few fingers as fit. Only
 the total width counts, because every finger is a device of its own after
@@ -525,36 +528,43 @@ Layout
 
 The start unit is one row of the stage's height with the same rails, so that the
 converter can abut it, the reference chain and the strip of stages in one row. From
-the left: the NAND and the inverter that drive rdc_in, the replica of the RDC's
-zero-code path (its five cells, loads tied to vdd), and the rdc_cal inverter. Then the
-two branches, interleaved part by part at one pitch: D0 front, its loads (the idle
-twin and the bias on x_s, D0 on x_f), D0 back and the loads on e, input inverter, mask
-NOR2, the two latch NOR3 gates and the driver, each start part followed one pitch
-later by its stop twin, so that twin wires are equally long. The two flip-flops come
-last, 1 um clear of the stop driver and the start one mirrored so that both d wires
-are equal. Wiring between parts runs on metal2 levels 0.51 um apart, chosen by a small
-router in the generator, with metal3 where no metal2 level is free. A start net and
-its stop twin (x, e, qb, the masks, the input inverters' outputs, the RDC and replica
-outputs) never take neighbouring levels where they overlap: side by side, x_s and x_f
-and e_s and e_f coupled 4.0 and 4.2 fF in the drawing of commit f8438b5, and the start
-branch's arrival moved by up to 20 ps with the code at typical, faster while both
-edges switch together. s_out and f_out run on metal4 from their drivers to the right
-edge, over the flip-flops, and come down to metal2 at their pins and just inside the
-right edge: on metal2, f_out coupled 1.2 fF into the start flip-flop's clkb and 1 fF
-into s_out, and the stop driver's output strip 1 fF into the start flip-flop's output
-strip beside it. cal, clear and sample_clk run on metal3 along the cell and are
-labelled there; rdc_in and rdc_out are on the left edge at the reference chain's
-heights, s_out and f_out on the right edge at the stage's s_in and f_in tracks, start,
-stop, cal_edge and rdc_cal on the bottom edge and the flip-flop outputs on the top
-edge. The generator prints the level and length of every routed net to its log. The
-cell is 164.3 x 8.28 um (1360 um2, from the sign-off figures of commit 60ced2c) with
-200 extracted devices, 46 of them the D0 loads' single fingers and their idle twins;
-it is over the plan's 1,000 um2 for the start unit, and with the reference chain (407
-um2) inside the 3,000 um2 the plan gives the two.
+the left:
 
-rdc_out runs about 55 um across the cell to the stop branch, against about 2 um for
-the replica's output, so the sizing takes the wiring of both from the extracted
-netlists.
+- the NAND, the inverter that drives rdc_in and the replica's own input inverter;
+- the rdc_cal inverter and the stop branch, next to the RDC's output: D0 front with
+  D0 on x_f, D0 back with D0 on e_f, input inverter, mask NOR2, the two latch NOR3
+  gates and the driver;
+- the replica of the RDC's zero-code path (its five cells, loads tied to vdd);
+- the start branch in the same order, with the idle twins and the bias load;
+- the start and the stop flip-flop.
+
+The two branches stand apart, so that no start net runs beside a stop net. The first
+drawing interleaved them part by part, and 13.5 fF between start and stop nets moved
+R(code) - R(0) by up to 22 ps between the calibration modes (design review, "Review
+of the drawn start unit", finding 14). d0b, which the D0 loads kick with every stop
+edge, stays inside the stop branch, and rep_in is the only net that crosses it, long
+before the stop edge arrives there.
+
+Wiring between parts runs on metal2 levels 0.51 um apart, chosen by a small router
+in the generator, with metal3 where no metal2 level is free. s_out and f_out run on
+metal4 from their drivers to the right edge and come down to metal2 at their pins and
+just inside the edge. Under them lies metal3 at vss: three levels tall under f_out
+from the stop driver on, and on to y_a under both from the start driver on, with a
+window at each landing. A metal4 line at vss runs between the two outputs over the
+flip-flops, on vias to the plate, and the plate drops to the vss rail on metal2 in
+the gap before the flip-flops. The residue between the two branches is 0.17 fF from
+f_out to s_out, which the extraction places at the two output pins. cal, clear and
+sample_clk run on metal3 along the cell and are labelled there; rdc_in and rdc_out
+are on the left edge at the reference chain's heights, s_out and f_out on the right
+edge at the stage's s_in and f_in tracks, start, stop, cal_edge and rdc_cal on the
+bottom edge and the flip-flop outputs on the top edge. The generator prints the level
+and length of every routed net to its log.
+
+The cell is 131.1 x 8.28 um (1085.3 um2) with 177 extracted devices (signoff run
+--only drc,lvs,pex on commit f98d65c). That is over our bound of 150 devices: 31 of
+them are the replica's load fingers and 48 the two flip-flops. The cell is still
+over the plan's 1,000 um2 for the start unit, and with the reference chain (407 um2)
+inside the 3,000 um2 the plan gives the two.
 
 Offsets, D0 and the bias
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,8 +591,10 @@ In an intermediate drawing (twins apart, f_out still on metal2) the stop edge ca
 coupling into the start flip-flop moved that flip-flop's boundary by 2 ps between
 codes 0 and 256, so the ports read the RDC short; with 25 fF added on x_f, which put
 the edge 155 ps behind, the move was 0.6 ps (both bisected outside the tool with a
-1 ns read). The capture sets D0 at every corner now: 178 ps on the rising edge at
-typical, where the offset needs 79 ps.
+1 ns read). With the master-slave flip-flop the capture set D0 at every corner (178
+ps on the rising edge at typical, where the offset needed 79 ps). The sense-amplifier
+flip-flop's capture is a few ps, so the offset and its 4 sigma now set D0, and D0
+drops from 13 and 10 fingers to 5 and 4, its twins with it.
 
 Timing of q and clear
 ---------------------

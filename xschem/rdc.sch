@@ -304,7 +304,7 @@ C {lab_pin.sym} 1350 420 0 0 {name=l48 lab=c3}
 C {lab_pin.sym} 1450 420 0 1 {name=l49 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 420 0 0 {name=ML9A
 l=0.35u
-w=13.38u
+w=13.32u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -316,7 +316,7 @@ C {lab_pin.sym} 1510 420 0 0 {name=l52 lab=c4}
 C {lab_pin.sym} 1610 420 0 1 {name=l53 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 420 0 0 {name=ML9B
 l=0.35u
-w=13.38u
+w=13.32u
 ng=6
 m=1
 model=sg13_lv_nmos

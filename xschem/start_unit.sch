@@ -313,7 +313,7 @@ C {lab_pin.sym} 810 870 0 0 {name=l40 lab=rc3}
 C {lab_pin.sym} 910 870 0 1 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 870 0 0 {name=MRL4
 l=0.35u
-w=13.38u
+w=13.32u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -325,7 +325,7 @@ C {lab_pin.sym} 1130 870 0 0 {name=l44 lab=rc4}
 C {lab_pin.sym} 1230 870 0 1 {name=l45 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 870 0 0 {name=MRL5
 l=0.35u
-w=13.38u
+w=13.32u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -375,7 +375,7 @@ C {lab_pin.sym} 40 1100 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 40 1320 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1210 0 0 {name=MDS
 l=0.35u
-w=3.1u
+w=4.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -424,8 +424,8 @@ C {lab_pin.sym} 740 1100 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 740 1320 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1210 0 0 {name=MDF
 l=0.35u
-w=11.5u
-ng=5
+w=31.2u
+ng=13
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1494,8 +1494,8 @@ N 2230 2260 2230 2320 {}
 N 2230 2320 2260 2320 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1360 0 0 {name=MDT
 l=0.35u
-w=11.5u
-ng=5
+w=31.2u
+ng=13
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1510,8 +1510,8 @@ N 540 1360 570 1360 {}
 N 540 1390 540 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 1360 0 0 {name=MDTE
 l=0.35u
-w=8.4u
-ng=4
+w=25.85u
+ng=11
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1526,8 +1526,8 @@ N 700 1360 730 1360 {}
 N 700 1390 700 1410 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 1360 0 0 {name=MDFE
 l=0.35u
-w=8.4u
-ng=4
+w=25.85u
+ng=11
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

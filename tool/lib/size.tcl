@@ -553,7 +553,8 @@ proc ::vernier::size::tdc {models wires locked {frontWires {}}} {
 
     # reference delay chain and start unit for the chosen stage
     set lsbs [dict map {name figures} [dict get $best corners] {dict get $figures lsb}]
-    lassign [front $models $frontWires [dict get $best params] $lsbs] params fraction
+    set slows [dict map {name figures} [dict get $best corners] {dict get $figures ts}]
+    lassign [front $models $frontWires [dict get $best params] $lsbs $slows] params fraction
     set front [dict create]
     dict for {name model} $models {
         dict set front $name [front_figures $model $params $frontWires [dict get $lsbs $name]]

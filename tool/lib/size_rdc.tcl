@@ -457,7 +457,7 @@ proc ::vernier::size::front_check {corners} {
 # the range with the model margin at every corner is kept. The replica's loads
 # hold the idle width of the RDC's nodes, the start branch's bias load is bisected
 # for T0 and D0 for its bound, both with a margin. Returns {params fraction}.
-proc ::vernier::size::front {models wires stage lsbs} {
+proc ::vernier::size::front {models wires stage lsbs {slows {}}} {
     variable rdc_bits
     variable rdc_fine_bits
     variable rdc_fine
@@ -548,7 +548,7 @@ proc ::vernier::size::front {models wires stage lsbs} {
     # comes last
     for {set pass 0} {$pass < 3} {incr pass} {
         set params [Bias $models $params $wires $lsbs]
-        set params [D0 $models $params $wires]
+        set params [D0 $models $params $wires $slows]
     }
     set params [Bias $models $params $wires $lsbs]
     return [list $params $fraction]
@@ -679,12 +679,12 @@ proc ::vernier::size::Fingers {params prefix total} {
 # 4 sigma with the margin at every corner, and the one on e until the falling edges
 # do. Each edge counts only its own load, because a gate load on a rising node adds
 # little and the model overstates it.
-proc ::vernier::size::D0 {models params wires} {
+proc ::vernier::size::D0 {models params wires {slows {}}} {
     variable trim_finger_max
     foreach prefix {d0 d0e} edge {rise fall} load {x e} {
         set total [Bisect 0.6 [expr {16 * $trim_finger_max}] 0.1 {
             set params [Fingers $params $prefix $x]
-            D0Margin $models $params $wires $edge $load
+            D0Margin $models $params $wires $edge $load $slows
         } 0.0]
         set params [Fingers $params $prefix $total]
     }
@@ -699,7 +699,13 @@ proc ::vernier::size::D0 {models params wires} {
 # s_out against a capture of about 91 ps at typical), it moved the boundary by 2 ps
 # between codes 0 and 256; 155 ps after s_out it moved it by 0.6 ps (each bisected
 # with a read 1 ns after the sample edge).
-proc ::vernier::size::D0Margin {models params wires edge load} {
+# Where the stage's slow delay ts of each corner is given, the stop edge must also
+# reach f_out at least ts after the start edge reaches s_out, so that in RDC
+# calibration mode the two edges never pass stage 0 together. With D0 at the offset
+# bound alone (about 75 ps at typical), R(code) - R(0) differed by up to 1.6 ps
+# between the modes at slow on the extracted cells, against 0.5 ps with the stop edge
+# 250 ps behind.
+proc ::vernier::size::D0Margin {models params wires edge load {slows {}}} {
     variable d0_margin
     variable sigmas
     set least ""
@@ -712,6 +718,9 @@ proc ::vernier::size::D0Margin {models params wires edge load} {
         set offset [expr {[lindex $stop 0] - [lindex $start 0]}]
         set need [expr {max((1.0 + $d0_margin) * (abs($offset) + $sigmas * $sigma),
             [flop_capture $model $params $edge $wires] - $offset)}]
+        if {[dict exists $slows $name]} {
+            set need [expr {max($need, [dict get $slows $name] - $offset)}]
+        }
         set margin [expr {[lindex $late 0] - [lindex $stop 0] - $need}]
         if {$least eq "" || $margin < $least} {
             set least $margin

@@ -70,14 +70,18 @@ proc trim_values {transients} {
 
 # A strip of 2 stages with 1 trim bit, whose schedule the canned logs were printed
 # for: codes 0 and 1 in one transient, two leads and one trailing launch.
+# The canned logs were written for a least high and low time of 5 stage delays.
 proc trim_small {body} {
     set stages $::vernier::trim::stages
     set bits $::vernier::trim::bits
+    set least $::vernier::trim::least
     set ::vernier::trim::stages 2
     set ::vernier::trim::bits 1
+    set ::vernier::trim::least 5.0
     set status [catch {uplevel 1 $body} result options]
     set ::vernier::trim::stages $stages
     set ::vernier::trim::bits $bits
+    set ::vernier::trim::least $least
     return -options $options $result
 }
 
@@ -119,25 +123,30 @@ test trim-pattern {even stages take the code and odd stages full trim less it} -
 # The margin is 2 stage delays and the lone launch's narrowing over 16 stages,
 # 200 + (2100 - 1920) = 380 ps; the least high time is 5 stage delays, 500 ps.
 test trim-high-time-follows-code {the least high time holds at code 0, and full trim adds the loss of 16 stages} -body {
+    set least $::vernier::trim::least
+    set ::vernier::trim::least 5.0
     set base [trim_base]
-    lmap code {0 63} {format %.1f [::vernier::trim::high_time $base [trim_figures] [lrepeat 16 $code]]}
+    set result [lmap code {0 63} {format %.1f [::vernier::trim::high_time $base [trim_figures] [lrepeat 16 $code]]}]
+    set ::vernier::trim::least $least
+    set result
 } -result {500.0 700.0}
 
 # The pattern of code 20 holds 8 x 20 + 8 x 43 = 504 codes, 20 x 504 / 63 = 160 ps of loss
 test trim-high-time-loss {with a short least high time, the high time is the margin and the loss at every stage's code} -body {
+    set least $::vernier::trim::least
     set ::vernier::trim::least 1.0
     set base [trim_base]
     set result [lmap codes [list [lrepeat 16 0] [lrepeat 16 63] [::vernier::trim::pattern 20]] {
         format %.1f [::vernier::trim::high_time $base [trim_figures] $codes]
     }]
-    set ::vernier::trim::least 5.0
+    set ::vernier::trim::least $least
     set result
 } -result {380.0 700.0 540.0}
 
 test trim-high-time-least {a short pulse is held at the start unit's least high time} -body {
     set base [dict create rise {0 100} fall {0 200}]
     format %.1f [::vernier::trim::high_time $base [dict create loss 0.0 tf 100.0 unit 1.0] {0 0}]
-} -result 500.0
+} -result [format %.1f [expr {100.0 * $::vernier::trim::least}]]
 
 test trim-schedule-periodic {one transient reads every code in order at one period and high time, after two leads and before one trailing launch} -body {
     set transients [::vernier::trim::schedule [trim_base] [trim_figures] [trim_codes] 200000.0]
