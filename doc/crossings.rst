@@ -110,6 +110,17 @@ slowly there than at the slow corner; a later read or a faster flip-flop would b
 needed, and neither was tried. Passives against transistors do not bear on these cells either,
 since they hold no kit resistor or capacitor.
 
+The start unit was then redrawn with a sense-amplifier flip-flop. Its time constant
+at the crossings (`tool/vernier regen` on the extracted start unit of commit fca4097)
+is 139.8 ps at slow and cold and 36.8 ps at fast and hot, against our target of
+30 ps (miss:regen-tau). The reference bench at slow and cold, run on that
+intermediate drawing (D0 at 5 and 4 fingers) on one core in 1,302 s, resolved every
+read, with the re-probe rule now in the search, but its ports and arrivals differed by
+0.438 ps against the bench's 0.2 ps, so it failed. It has not been run on the
+drawing of commit bdd2d0d, whose D0 puts the stop edge a stage delay behind the
+start edge, nor at fast and hot (miss:reference-crossings). The mode bench has not
+been run at the crossings.
+
 Converter
 ---------
 

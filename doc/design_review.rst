@@ -319,21 +319,18 @@ both calibration modes) ran outside the tool at typical.
        RDC calibration mode and applies them in VC calibration mode misplaces the
        targets by up to 15 ps.
      - high
-     - Not fixed. The start branch's move is capacitive: the extracted start unit
-       holds 13.5 fF between start and stop nets (2.5 fF x_s to x_f and 2.3 fF e_s to
-       e_f on levels two apart, 1.7 fF s_out to f_out, 2.8 fF from d0b, which D0's own
-       loads tie to x_f and e_f, to x_s, e_s and rep_out), and with all of it moved to
-       ground in a copy of the netlist the start branch stays within 1.5 ps over the
-       codes in VC mode and the two modes differ by 4 ps at full code, the rest
-       coming from the D0 load on x_f, which changes how rdc_out's slope delays the
-       next inverter. Moved to ground one group at a time, the twins' 4.8 fF cut
-       the start branch's move in VC mode from 21.8 to 8.7 ps, s_out to f_out to
-       15.9 ps, and d0b's coupling changed it by under 1 ps. Keeping the twins three
-       levels apart left the router no level for x_s. The calibration must measure
-       the codes in the mode it uses them, or the branches must be drawn apart
-       (shields, or the stop branch's D0 pair beside rather than between the start
-       branch's parts) and cell 5 kept free of code loads.
-     - Not covered yet: the calibration command is not built (unbuilt:tool_calibrate).
+     - The start branch's move was capacitive: the interleaved drawing held 13.5 fF
+       between start and stop nets. The branches are now drawn apart (stop branch
+       beside the reference chain's output, start branch behind the replica), d0b
+       stays in the stop branch, the replica has an input driver of its own, and
+       s_out and f_out run on metal4 over a metal3 plate at vss with a metal4 vss
+       line between them. D0 keeps the stop edge at least the stage's slow delay
+       behind the start edge in RDC calibration mode, because with D0 at the offset
+       bound alone the two modes differed by 1.6 ps at slow.
+     - The mode bench in `make size-check` (bound 1 ps on the modes' difference and
+       on the start branch's move, with tests in tool/tests/mode.test). On the
+       drawing of commit bdd2d0d: 0.40 and 0.51 ps at typical, 0.74 and 0.86 ps at
+       slow.
 
 Stage energy and simulation cost
 --------------------------------

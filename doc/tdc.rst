@@ -560,11 +560,11 @@ edge at the stage's s_in and f_in tracks, start, stop, cal_edge and rdc_cal on t
 bottom edge and the flip-flop outputs on the top edge. The generator prints the level
 and length of every routed net to its log.
 
-The cell is 131.1 x 8.28 um (1085.3 um2) with 177 extracted devices (signoff run
---only drc,lvs,pex on commit f98d65c). That is over our bound of 150 devices: 31 of
-them are the replica's load fingers and 48 the two flip-flops. The cell is still
-over the plan's 1,000 um2 for the start unit, and with the reference chain (407 um2)
-inside the 3,000 um2 the plan gives the two.
+The cell is 168.3 x 8.28 um (1393 um2) with 207 extracted devices (the drawing of
+commit bdd2d0d). That is over our bound of 150 devices (miss:start-unit-devices): 31
+of them are the replica's load fingers, 48 the two flip-flops and 48 the D0 loads
+and their idle twins. The cell is over the plan's 1,000 um2 for the start unit, and
+with the reference chain (407 um2) inside the 3,000 um2 the plan gives the two.
 
 Offsets, D0 and the bias
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -593,8 +593,15 @@ codes 0 and 256, so the ports read the RDC short; with 25 fF added on x_f, which
 the edge 155 ps behind, the move was 0.6 ps (both bisected outside the tool with a
 1 ns read). With the master-slave flip-flop the capture set D0 at every corner (178
 ps on the rising edge at typical, where the offset needed 79 ps). The sense-amplifier
-flip-flop's capture is a few ps, so the offset and its 4 sigma now set D0, and D0
-drops from 13 and 10 fingers to 5 and 4, its twins with it.
+flip-flop's capture is a few ps. Sized on the offset and its 4 sigma alone, D0 fell
+to 5 and 4 fingers (about 75 ps at typical), the stop edge then passed stage 0 close
+behind the start edge in RDC calibration mode too, and the mode bench read the two
+modes 0.95 ps apart at typical and 1.60 ps at slow (commit f98d65c). `size tdc`
+therefore also holds D0 at the stage's slow delay less the offset at every fitted
+corner, so that in RDC calibration mode the stop edge enters stage 0 only after the
+start edge has left it. That sets D0 at every corner now (186 ps on the rising edge
+at typical), at 13 and 11 fingers. The bound has no row of its own in the sizing
+report yet.
 
 Timing of q and clear
 ---------------------
@@ -752,6 +759,32 @@ in the reference bench. Re-run outside the tool on the first 12 runs at typical,
 R(code) - R(0) moved by at most 0.023 ps up to bit 9 with a 2.5 ps step and by up to
 0.25 ps with a 10 ps step, so the step was kept. Typical is then near the 2 minutes
 of one core we aimed at, and slow is over it (table below).
+
+Figures of the bench on the redrawn start unit of commit bdd2d0d (`signoff sim
+signoff/tdc.toml mode --corner C`, typical and slow side by side with other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+   * - mode_diff_ps (at code)
+     - 0.396 (256)
+     - 0.739 (281)
+   * - start_move_ps
+     - 0.508
+     - 0.863
+   * - normal_move_ps
+     - 0.339
+     - 0.534
+   * - offset o, window end
+     - 47.1, 197.1 ps
+     - 72.2, 222.2 ps
+
+Every figure is inside its bound. The fast corner's figures come from CI's
+`make size-check`. The figures below are those of the interleaved drawing, which the
+bench was first run on.
 
 Figures of `make -j3 mode` on commit 49fc914 (the drawing of commit 7f50cb8, the
 three corners side by side on a shared machine):
