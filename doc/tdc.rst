@@ -782,8 +782,9 @@ signoff/tdc.toml mode --corner C`, typical and slow side by side with other runs
      - 47.1, 197.1 ps
      - 72.2, 222.2 ps
 
-Every figure is inside its bound. The fast corner's figures come from CI's
-`make size-check`. The figures below are those of the interleaved drawing, which the
+Every figure is inside its bound. At fast, CI's `make size-check` on commit 9abf3a4
+read 0.274 ps (code 234), 0.321 ps and 0.234 ps, with o at 33.0 ps, and repeated the
+typical and slow figures above. The figures below are those of the interleaved drawing, which the
 bench was first run on.
 
 Figures of `make -j3 mode` on commit 49fc914 (the drawing of commit 7f50cb8, the
