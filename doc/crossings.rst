@@ -82,7 +82,7 @@ commit 60ced2c on 2026-12-23:
    * - Stop edge to valid q (three stages)
      - 679 ps
      - 526 ps
-   * - Shortest clear pulse
+   * - Shortest clear pulse (10 ps edges)
      - 155 ps
      - 99 ps
    * - Clear to idle (three stages)

@@ -358,3 +358,20 @@ sizing basis of the plan was changed after it.
        sizing report in `make size-check`, and `make bench`. The converter notes give the
        figures.
 
+Conditions of use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 28 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The notes omitted code-line drive, 16-stage q time, clear and pin pulse widths,
+       sample_clk's low time, power-up clear and recalibration after supply or
+       temperature moves.
+     - high
+     - Stated in the converter and start unit notes.
+     - No bench runs these cases.

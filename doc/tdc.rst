@@ -314,7 +314,10 @@ the RDC's zero-code path in the start branch, so that the input time is
 R(code) - R(0) plus a small fixed offset. Two flip-flops sample both chain inputs on
 `sample_clk`, so that the RDC's delays can be measured from the ports (In Situ
 Delay-Slack Monitor, section "TDC Calibration": statistical sampling provides
-relative delay measurements).
+relative delay measurements). Trim codes hold the LSB only near the supply and
+temperature at which they were found: codes found at 27 C and 1.2 V leave it over the
+specification's 12 ps at 1.08 V, so the converter is calibrated again whenever the
+supply or the temperature moves.
 
 Ports
 -----
@@ -383,9 +386,10 @@ Each branch has an input inverter, a NOR2 that masks the pin while `cal` is high
 hold latch of two NOR3 gates and a driver into its chain. The latch output qb falls
 with the first rising input and is held low by its partner q until `clear` or `cal`
 resets q, so a chain input that has risen stays high whatever its pin does
-afterwards. With `cal` high q is held low, the latch is transparent and the chain
-input follows the calibration path. The drivers are half the size of the first
-inverter of their chain.
+afterwards. `start` and `stop` must stay high until the hold latch has set (the hold
+bench holds them 1.5 ns); a 200 ps pulse is lost at slow. With `cal` high q is held
+low, the latch is transparent and the chain input follows the calibration path. The
+drivers are half the size of the first inverter of their chain.
 
 `cal_edge` enters through a NAND2 with `cal`, so the RDC and the replica hold still
 in normal mode. The RDC and the replica each have an inverter of their own behind it:
@@ -421,7 +425,8 @@ inverter, sa_wn for every nmos of the latch, sa_xp_w for the cross-coupled pmos,
 sa_pre_w for the four precharge pmos); the NAND2 gates have the start unit's
 gate_wn/gate_wp. While `sample_clk` is low the latch is precharged, so a decision
 keeps no memory of the last one and only the two input inverters follow the chain
-input.
+input. `sample_clk` must stay low long enough for the latch to precharge: after only
+0.5 ns low at slow the flip-flop repeats its last decision.
 
 The nmos between the inner nodes was added after a measurement. Without it, on the
 schematic at typical, a sample edge that came while d was switching left the latch
@@ -644,7 +649,7 @@ Figures of the hold bench from `make -j3 hold` on commit 60ced2c (2026-12-23):
      - 526 ps
      - 662 ps
      - 414 ps
-   * - Shortest clear pulse
+   * - Shortest clear pulse (10 ps edges)
      - 96 ps
      - 155 ps
      - 64 ps
@@ -658,12 +663,15 @@ Figures of the hold bench from `make -j3 hold` on commit 60ced2c (2026-12-23):
      - yes
 
 For the datasheet at the slow corner: q is valid 662 ps after the stop edge with three
-stages, and each further stage adds its fast-chain delay (161 ps predicted at slow), so
-about 2.8 ns with 16 stages; the time grows where an input lies close to a stage's
-boundary, because that sampler resolves slowly. A `clear` pulse of 155 ps releases
-the latches, and the next conversion must wait until both falling edges have left
-the last stage: 1014 ps with three stages, about 3.7 ns with 16, adding 208.9 ps
-a stage (the slow stage's delay at slow, predicted).
+stages. With 16 calibrated stages q is not yet valid 2.8 ns after the stop edge,
+because each further stage adds its fast-chain delay at its calibrated code, only one
+LSB short of the slow stage's delay (208.9 ps predicted at slow); the time grows where
+an input lies close to a stage's boundary, because that sampler resolves slowly. A
+`clear` pulse of 155 ps with 10 ps edges at the pin releases the latches at slow. The
+pin carries a long metal3 line, so from a kit sg13g2_buf_2 its edges are slow and a
+pulse of 200 ps at the pin still leaves the latches set. The next conversion must
+wait until both falling edges have left the last stage: 1014 ps with three stages,
+about 3.7 ns with 16, adding the slow stage's delay for each further stage.
 
 The sizing report's energy of the start unit reads 19 to 20% under the hold bench at
 every corner (0.227, 0.183 and 0.278 pJ predicted), because it takes each NOR gate as
@@ -1081,8 +1089,13 @@ Ports
 -----
 
 The code lines are active low, as in the cells: a low line switches its load in, so
-the registers that hold the codes drive their inverted outputs. With every line high
-the RDC is at code 0 and every stage at trim code 0.
+the registers that hold the codes drive their inverted outputs. Every code line must
+be driven at least as strongly as a kit sg13g2_inv_4, for example by a register
+followed by an inv_4 or buf_4. The loads' channel charge flows through the line in
+every conversion, and behind the Q_N output of a kit sg13g2_dfrbp_1 bit 5 is worth
+less than bits 0 to 4 together, so the trim step exceeds the specification's 2 ps and
+the reference chain's range falls short at fast. With every line high the RDC is at
+code 0 and every stage at trim code 0.
 
 .. list-table::
    :header-rows: 1
@@ -1105,7 +1118,7 @@ the RDC is at code 0 and every stage at trim code 0.
    * - clear
      - in
      - high to release the hold latches, so that both chains fall and the samplers
-       reset
+       reset. Pulse clear once after power-up, before the first conversion.
    * - rdcb0 .. rdcb9
      - in
      - reference delay code, inverted (the plan's rdc[9:0])
@@ -1138,7 +1151,7 @@ from a generated table (xschem/energy_corners.spice, written by `tool/vernier
 schematics`): each row matches one fitted corner's process (by the kit's
 sg13g2_lv_nmos_ctl), supply and temperature, and the deck fails unless exactly one
 row matches. `make size-check` compares both energies with the sizing report's
-converter lines within 15%.
+converter lines within 15%. Every code line is held on an ideal source.
 
 The supply node of a deck that instantiates tdc is not called vdd: in ngspice-45 an
 instance of more than 100 nodes leaves a node open that bears the name of a
@@ -1205,7 +1218,8 @@ falling edge and at least 100 ps before the next rising edge reaches it, which t
 bench checks on the measured crossings. trim.step_ps is the largest change of a
 stage's delay between adjacent codes. The bench fails where a pulse has not reached
 f16, a measure fails, a vector is missing or a transient ends before its reads, and
-it checks every probed net against the netlist before it runs.
+it checks every probed net against the netlist before it runs. Every code line is
+held on an ideal source.
 
 Figures of the bench on the extracted converter of commit 2b55a5d, with the tool as
 committed next (2026-12-23, run outside signoff's own run with `signoff sim`, the
