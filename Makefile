@@ -136,7 +136,6 @@ $(addprefix mode-bench-,$(STAGE_CORNERS)): mode-bench-%: build/xschem/start_unit
 	signoff sim signoff/tdc.toml mode --corner $* --out build/mode/$* > build/mode-$*.txt 2>&1 \
 	    || { cat build/mode-$*.txt >&2; exit 1; }
 	@grep '^mode $*:' build/mode-$*.txt
-size-check: mode
 
 # TRIM CHECK
 # One step of the trim bench at typical (stage 0's largest) against the shift of that
@@ -168,8 +167,11 @@ SIZE_CHECK_LIMIT := 15
 # without the inner nodes of their stacks, so it has a limit of its own, which
 # still catches a factor of two. The errors seen are in doc/tdc.rst.
 ENERGY_CHECK_LIMIT := 35
+
+# The longest benches come first, so that the cores stay busy to the end.
 .PHONY: size-check
-size-check: build/rebuilt/design/tdc.params stage-bench strip-bench hold reference_arrivals energy-from-signoff
+size-check: build/rebuilt/design/tdc.params hold mode strip-bench stage-bench reference_arrivals \
+    energy-from-signoff
 	status=0; \
 	tclsh tool/check_stage.tcl build/rebuilt/size_tdc.txt $(SIZE_CHECK_LIMIT) \
 	    $(foreach corner,$(STAGE_CORNERS),build/stage-$(corner).txt) || status=1; \
